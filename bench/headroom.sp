@@ -17,7 +17,7 @@ RIN13 vins13 vin13 100
 VTAP13 taps13 0 {vtap13}
 XRTAP13 taps13 tap13 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP13 tap13 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XN vin13 tap13 ck ckb qn qbn vdda 0 pentac_cmp_ntail
+XN vin13 tap13 ck qn qbn vdda 0 pentac_cmp_ntail
 XBN1 qn 0 0 vdda vdda qnbuf sky130_fd_sc_hd__buf_2
 XBN2 qbn 0 0 vdda vdda qbnbuf sky130_fd_sc_hd__buf_2
 
@@ -27,7 +27,7 @@ RIN12 vins12 vin12 100
 VTAP12 taps12 0 {vtap12}
 XRTAP12 taps12 tap12 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP12 tap12 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XP vin12 tap12 ck ckb qp qbp vdda 0 pentac_cmp_ptail
+XP vin12 tap12 ckb qp qbp vdda 0 pentac_cmp_ptail
 XBP1 qp 0 0 vdda vdda qpbuf sky130_fd_sc_hd__buf_2
 XBP2 qbp 0 0 vdda vdda qbpbuf sky130_fd_sc_hd__buf_2
 

@@ -21,7 +21,7 @@ XRTAP taps tap 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * COMPARATOR AND LOAD
-XDUT vin tap ck ckb q qb vdda 0 pentac_cmp_ntail
+XDUT vin tap ck q qb vdda 0 pentac_cmp_ntail
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 

@@ -23,7 +23,7 @@ XRTAP taps tap 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * COMPARATOR AND LOAD
-XDUT vin tap ck clkb q qb vdda 0 pentac_cmp_ptail
+XDUT vin tap clkb q qb vdda 0 pentac_cmp_ptail
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 

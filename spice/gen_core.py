@@ -36,9 +36,9 @@ def main():
     ]
     for k in range(1, TAPS + 1):
         if k <= PTAIL_TAPS:
-            lines.append(f"XCMP{k} VIN TAP{k} CK CKB Q{k} QB{k} VDDA VSSA pentac_cmp_ptail")
+            lines.append(f"XCMP{k} VIN TAP{k} CKB Q{k} QB{k} VDDA VSSA pentac_cmp_ptail")
         else:
-            lines.append(f"XCMP{k} VIN TAP{k} CK CKB Q{k} QB{k} VDDA VSSA pentac_cmp_ntail")
+            lines.append(f"XCMP{k} VIN TAP{k} CK Q{k} QB{k} VDDA VSSA pentac_cmp_ntail")
     lines += ["", "* THERMOMETER BUFFERS"]
     for k in range(1, TAPS + 1):
         lines.append(f"XBUF{k} Q{k} VSSD VSSD VDDD VDDD T{k} sky130_fd_sc_hd__buf_2")

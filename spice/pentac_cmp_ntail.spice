@@ -1,5 +1,5 @@
-.subckt pentac_cmp_ntail VIN VREF CK CKB Q QB VDDA VSSA
-XSA VIN VREF CK CKB OUTP OUTM VDDA VSSA pentac_sa_ntail
+.subckt pentac_cmp_ntail VIN VREF CK Q QB VDDA VSSA
+XSA VIN VREF CK OUTP OUTM VDDA VSSA pentac_sa_ntail
 XSR OUTM OUTP Q QB VDDA VSSA pentac_sr_nand
 
 * ESTIMATED WIRE LOAD

@@ -1,5 +1,5 @@
-.subckt pentac_cmp_ptail VIN VREF CK CKB Q QB VDDA VSSA
-XSA VIN VREF CK CKB OUTP OUTM VDDA VSSA pentac_sa_ptail
+.subckt pentac_cmp_ptail VIN VREF CKB Q QB VDDA VSSA
+XSA VIN VREF CKB OUTP OUTM VDDA VSSA pentac_sa_ptail
 XSR OUTP OUTM Q QB VDDA VSSA pentac_sr_nor
 
 * ESTIMATED WIRE LOAD

@@ -1,4 +1,4 @@
-.subckt pentac_sa_ntail INP INN CK CKB OUTP OUTM VDD VSS
+.subckt pentac_sa_ntail INP INN CK OUTP OUTM VDD VSS
 * INPUT PAIR
 * 7.2 um2 a device gives 2.0 mV sigma (5.456 mV.um), 2.9 mV for the pair. That leaves room for the
 * cross-coupled pair's share at tap 31. W/L of 10 gives the current needed at tap 13.
@@ -23,14 +23,4 @@ XM7 OUTM CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XM8 OUTP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM9 DM CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM10 DP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* KICK CANCELLATION
-* Each input gate carries a dummy that is on in reset and off in evaluation, so it
-* returns about the channel charge that the pair takes from VIN and the tap. The weak
-* inverter from CKB makes the dummies' node rise with the tail's fall, not with the
-* clock edge itself.
-XMD1 NDUMMY INP NDUMMY VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.85 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD2 NDUMMY INN NDUMMY VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.85 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB2N NDUMMY CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2P NDUMMY CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; sets the rise to match the tail
 .ends

@@ -1,4 +1,4 @@
-.subckt pentac_sa_ptail INP INN CK CKB OUTP OUTM VDD VSS
+.subckt pentac_sa_ptail INP INN CKB OUTP OUTM VDD VSS
 * INPUT PAIR
 * 12 um2 a device gives 3.1 mV sigma (10.89 mV.um), 4.4 mV for the pair. W/L of 48 gives the
 * current needed at tap 12.
@@ -22,14 +22,4 @@ XM7 OUTM CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM8 OUTP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM9 DM CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM10 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* KICK CANCELLATION
-* Each input gate carries a dummy that is on in reset and off in evaluation, so it
-* returns about the channel charge that the pair takes from VIN and the tap. The weak
-* inverter from CK makes the dummies' node fall with the tail's rise, not with the
-* clock edge itself.
-XMD1 NDUMMY INP NDUMMY VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMD2 NDUMMY INN NDUMMY VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMB2N NDUMMY CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; sets the fall to match the tail
-XMB2P NDUMMY CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

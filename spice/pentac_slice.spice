@@ -18,8 +18,8 @@ XC13A TAP13 VSSA sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XC13B TAP13 VSSA sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * COMPARATORS
-XCMP12 VIN TAP12 CK CKB Q12 QB12 VDDA VSSA pentac_cmp_ptail
-XCMP13 VIN TAP13 CK CKB Q13 QB13 VDDA VSSA pentac_cmp_ntail
+XCMP12 VIN TAP12 CKB Q12 QB12 VDDA VSSA pentac_cmp_ptail
+XCMP13 VIN TAP13 CK Q13 QB13 VDDA VSSA pentac_cmp_ntail
 
 * WIRE ESTIMATES
 * Same per-comparator shares as the core, as MIM squares at 2 fF/um2, removed
