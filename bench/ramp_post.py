@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
@@ -65,11 +64,8 @@ def measure(options, setup):
 
 
 def parser():
-    parser = argparse.ArgumentParser(prog="ramp_post", description="Codes, DNL and power of the ramp bench.")
-    parser.add_argument("--from-ns", type=float, required=True, help="first sample edge at or after this time")
-    parser.add_argument("--samples", type=int, default=128)
+    parser = post.parser("ramp_post", "Codes, DNL and power of the ramp bench.", samples=128)
     parser.add_argument("--samples-per-lsb", type=float, default=None, help="default: samples / 32")
-    parser.add_argument("--latency", type=int, default=2, help="clock cycles from sample to DOUT")
     return parser
 
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,29 +8,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from pentac import post
-from pentac.measure import OUTPUTS, read_codes, rising_edges, sample_edges, sine_code_error
+from pentac.measure import OUTPUTS, aperture_delay, read_codes, rising_edges, sample_edges, sine_code_error
 from pentac.table import read_table
 
 
 def measure(options, setup):
     rails = setup.rails
-    table = read_table(setup.directory / "sine.txt", ["vsrc", "ck", *OUTPUTS])
+    table = read_table(setup.directory / "sine.txt", ["vsrc", "hold", "ck", *OUTPUTS])
     t = table["time"]
 
     edges = rising_edges(t, table["ck"], rails.threshold)
     samples = sample_edges(edges, options.from_ns * 1e-9, options.samples)
     codes = read_codes(t, [table[bit] for bit in OUTPUTS], edges, samples, options.latency, rails.threshold)
-    error, ideal = sine_code_error(codes, np.interp(edges[samples], t, table["vsrc"]), rails)
 
+    # The delay comes from the held input itself, never from the codes, so it
+    # cannot absorb a gain, offset or code error.
+    delay = aperture_delay(t, table["vsrc"], table["hold"], edges[samples],
+                           options.hold_offset_ns * 1e-9, options.longest_ns * 1e-9)
+    error, ideal = sine_code_error(codes, np.interp(edges[samples] - delay, t, table["vsrc"]), rails)
+
+    post.emit("aperture_delay_ns", delay * 1e9)
     post.emit("code_error_max_lsb", error)
     post.emit("code_errors", int(np.count_nonzero(codes != ideal)))
 
 
 def parser():
-    parser = argparse.ArgumentParser(prog="sine_post", description="Worst code error of the sine bench.")
-    parser.add_argument("--from-ns", type=float, required=True, help="first sample edge at or after this time")
-    parser.add_argument("--samples", type=int, default=64)
-    parser.add_argument("--latency", type=int, default=2, help="clock cycles from sample to DOUT")
+    parser = post.parser("sine_post", "Aperture delay and worst code error of the sine bench.", samples=64)
+    parser.add_argument("--hold-offset-ns", type=float, default=-0.05,
+                        help="held input read this long after the CK edge")
+    parser.add_argument("--longest-ns", type=float, default=5, help="longest aperture delay searched")
     return parser
 
 

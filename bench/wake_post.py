@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
@@ -36,12 +35,11 @@ def measure(options, setup):
 
 
 def parser():
-    parser = argparse.ArgumentParser(prog="wake_post", description="Wake-up time after each rise of EN.")
+    parser = post.parser("wake_post", "Wake-up time after each rise of EN.")
     parser.add_argument("--window-ns", type=float, default=1000, help="samples taken this long after EN")
     parser.add_argument("--settle-ns", type=float, default=500, help="final code from samples after this")
     parser.add_argument("--final-min", type=float, default=22)
     parser.add_argument("--final-max", type=float, default=25)
-    parser.add_argument("--latency", type=int, default=2, help="clock cycles from sample to DOUT")
     return parser
 
 

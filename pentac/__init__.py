@@ -2,7 +2,9 @@ from pentac.table import MeasureError, read_table
 from pentac.measure import (
     CODES,
     OUTPUTS,
+    Kick,
     Rails,
+    aperture_delay,
     WakeEvent,
     code_density_levels,
     dnl_abs_max,
@@ -12,6 +14,7 @@ from pentac.measure import (
     read_codes,
     rising_edges,
     sample_edges,
+    signed_worst,
     sine_code_error,
     sleep_currents,
     source_power,
@@ -21,11 +24,13 @@ from pentac.measure import (
 )
 
 __all__ = [
+    "aperture_delay",
     "code_density_levels",
     "CODES",
     "dnl_abs_max",
     "falling_edges",
     "ideal_codes",
+    "Kick",
     "kickback",
     "MeasureError",
     "OUTPUTS",
@@ -34,11 +39,13 @@ __all__ = [
     "read_table",
     "rising_edges",
     "sample_edges",
+    "signed_worst",
     "sine_code_error",
     "sleep_currents",
     "source_power",
     "wake",
     "WakeEvent",
     "window_mean",
+    "window_peak",
     "worst_wake",
 ]

@@ -225,13 +225,44 @@ def sleep_currents(t, clk, currents, threshold, start, stop=None):
 
 # KICKBACK
 
-def kickback(t, ck, vin, vsrc, taps, rails, window, band):
-    """Mean of (tap - vin) and of (vin - vsrc), in LSB, over [edge, edge +
-    window] at the clock edges where vsrc sits within band LSB of each nominal
-    tap. The first edge of each level of the staircase is left out.
+def window_peak(t, y, start, stop):
+    """The value of y of largest magnitude over [start, stop], ends interpolated."""
+    if not stop > start or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start * 1e9:.3f} ns to {stop * 1e9:.3f} ns is empty or leaves the record")
+    first = np.searchsorted(t, start, side="right")
+    last = np.searchsorted(t, stop, side="left")
+    values = np.concatenate(([np.interp(start, t, y)], y[first:last], [np.interp(stop, t, y)]))
+    return float(values[np.argmax(np.abs(values))])
 
-    taps maps the tap number to its voltage column. Returns a dict from the
-    tap number to (tap kick, vin kick, edge count).
+
+def signed_worst(values):
+    """The value of largest magnitude, the earlier one on a tie."""
+    values = list(values)
+    return max(values, key=lambda value: (abs(value), -values.index(value)))
+
+
+@dataclass(frozen=True)
+class Kick:
+    tap_peak: float  # LSB
+    tap_mean: float
+    vin_peak: float
+    vin_mean: float
+    hold: float  # nan where no hold nodes are given
+    edges: int
+
+
+def kickback(t, ck, vin, vsrc, taps, rails, window, band, holds=None, hold_offset=0.0):
+    """Kick on VIN and on each tap over [edge, edge + window] at the clock edges
+    where vsrc sits within band LSB of the nominal tap. The first edge of each
+    level of the staircase is left out.
+
+    The VIN kick is vin - vsrc. The tap kick is the tap's move from its own
+    mean over the level, less the VIN kick, so a static ladder error does not
+    count as kick. Peaks are the signed worst over every window, means the
+    average over the windows. holds maps the tap number to the latch's two
+    input nodes (VIN side, tap side); their difference at edge + hold_offset,
+    against the tap's mean less vsrc, is the error of the held input.
+    Returns a dict from the tap number to a Kick.
     """
     edges = rising_edges(t, ck, rails.threshold)
     if edges.size == 0:
@@ -242,14 +273,54 @@ def kickback(t, ck, vin, vsrc, taps, rails, window, band):
     moved = np.abs(np.diff(held)) > 1e-3 * rails.lsb
     first_of_level = np.concatenate(([True], moved))
 
-    tap_gap = {k: column - vin for k, column in taps.items()}
     vin_gap = vin - vsrc
     results = {}
-    for k in taps:
+    for k, tap in taps.items():
         chosen = edges[(np.abs(held - rails.tap(k)) < band * rails.lsb) & ~first_of_level]
-        if chosen.size == 0:
-            raise MeasureError(f"no clock edge with vsrc held at tap {k}")
-        tap_kick = np.mean([window_mean(t, tap_gap[k], edge, edge + window) for edge in chosen])
-        vin_kick = np.mean([window_mean(t, vin_gap, edge, edge + window) for edge in chosen])
-        results[k] = (tap_kick / rails.lsb, vin_kick / rails.lsb, chosen.size)
+        if chosen.size < 2:
+            raise MeasureError(f"{chosen.size} clock edges with vsrc held at tap {k}, 2 needed")
+        level = window_mean(t, tap, chosen[0], chosen[-1])
+        tap_gap = tap - level - vin_gap
+        spans = [(edge, edge + window) for edge in chosen]
+        hold = float("nan")
+        if holds is not None:
+            vin_side, tap_side = holds[k]
+            instants = chosen + hold_offset
+            errors = (np.interp(instants, t, tap_side) - np.interp(instants, t, vin_side)
+                      - (level - np.interp(instants, t, vsrc)))
+            hold = signed_worst(errors) / rails.lsb
+        results[k] = Kick(
+            tap_peak=signed_worst(window_peak(t, tap_gap, *span) for span in spans) / rails.lsb,
+            tap_mean=float(np.mean([window_mean(t, tap_gap, *span) for span in spans])) / rails.lsb,
+            vin_peak=signed_worst(window_peak(t, vin_gap, *span) for span in spans) / rails.lsb,
+            vin_mean=float(np.mean([window_mean(t, vin_gap, *span) for span in spans])) / rails.lsb,
+            hold=hold,
+            edges=int(chosen.size),
+        )
     return results
+
+
+# APERTURE
+
+def aperture_delay(t, vsrc, hold, edges, offset, longest):
+    """Median delay d at which vsrc(edge - d) equals the held input at
+    edge + offset, over the edges where vsrc is steep (at least half its
+    steepest) and so the delay is well defined. longest bounds the search."""
+    slope = np.gradient(vsrc, t)
+    steepness = np.abs(np.interp(edges, t, slope))
+    steep = edges[steepness >= 0.5 * steepness.max()] if steepness.size else edges
+    steep = steep[steep - longest >= t[0]]
+    if steep.size == 0:
+        raise MeasureError("no sample edge where the source is steep")
+    delays = []
+    for edge in steep:
+        target = np.interp(edge + offset, t, hold)
+        lags = np.linspace(0.0, longest, 2001)
+        gap = np.interp(edge - lags, t, vsrc) - target
+        crossing = np.flatnonzero(np.sign(gap[:-1]) != np.sign(gap[1:]))
+        if crossing.size == 0:
+            raise MeasureError(f"the held input at {edge * 1e9:.3f} ns matches no source value "
+                               f"in the {longest * 1e9:g} ns before")
+        i = crossing[0]
+        delays.append(lags[i] + gap[i] * (lags[i + 1] - lags[i]) / (gap[i] - gap[i + 1]))
+    return float(np.median(delays))

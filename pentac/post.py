@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from dataclasses import dataclass
@@ -31,6 +32,18 @@ def environment():
         raise MeasureError("SIGNOFF_DIR is not set")
     rails = Rails(_number("SIGNOFF_VDD"), _number("SIGNOFF_VREFP"), _number("SIGNOFF_VREFN"))
     return Setup(Path(directory), os.environ.get("SIGNOFF_CORNER", ""), rails)
+
+
+def parser(prog, description, samples=None, latency=True):
+    """Options of a post script. samples adds the sampled-record options
+    (first sample edge and count), latency the cycles from sample to DOUT."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    if samples is not None:
+        parser.add_argument("--from-ns", type=float, required=True, help="first sample edge at or after this time")
+        parser.add_argument("--samples", type=int, default=samples)
+    if latency:
+        parser.add_argument("--latency", type=int, default=2, help="clock cycles from sample to DOUT")
+    return parser
 
 
 def emit(name, value):

@@ -121,11 +121,26 @@ STAIRCASE = [0.0, 1.0, 5.0, 12.0, 12.1, 13.0, 31.0, 20.0]
 VIN_KICK = {1.0: 0.01, 12.0: -0.03, 12.1: -0.03, 13.0: 0.05, 31.0: 0.02}  # vin - vsrc, LSB
 
 
-def kick_record(tap_errors, staircase=STAIRCASE):
-    """tap_errors: tap number to its static error in LSB."""
+def trapezoid(t, starts, top, ramp=50e-12, width=100e-12):
+    """Sum of trapezoids of height top, flat from each start for width, with
+    linear ramps of ramp on both sides."""
+    out = np.zeros_like(t)
+    for start in starts:
+        rise = np.clip((t - start + ramp) / ramp, 0, 1)
+        fall = np.clip((start + width + ramp - t) / ramp, 0, 1)
+        out += top * np.minimum(rise, fall)
+    return out
+
+
+def kick_record(tap_errors, staircase=STAIRCASE, tap_spikes=None, hold_errors=None):
+    """tap_errors: tap number to its static error in LSB. tap_spikes: staircase
+    position to the height in LSB of a short kick on the tap at that position,
+    flat from 100 to 200 ps after each edge. hold_errors: tap number to the error of the
+    held input in LSB, tap side minus VIN side."""
     count = 4 * len(staircase)
-    t = grid(FIRST_EDGE + (count + 1) * PERIOD)
+    t = grid(FIRST_EDGE + (count + 1) * PERIOD, step=10e-12, spread=0.2)
     ck = pulse_train(t, FIRST_EDGE, count)
+    edges = FIRST_EDGE + np.arange(count) * PERIOD
 
     # Levels switch half a cycle before the first edge of each level.
     change = FIRST_EDGE + (4 * np.arange(1, len(staircase)) - 0.5) * PERIOD
@@ -138,5 +153,13 @@ def kick_record(tap_errors, staircase=STAIRCASE):
     kick = np.array([VIN_KICK.get(p, 0.0) for p in staircase])[edge // 4] + np.where(edge % 4 == 0, 1.0, 0.0)
     plateau = pulse_train(t, FIRST_EDGE - 0.2e-9, count, high=0.9e-9) / RAILS.vdd
     vin = vsrc + kick * plateau * LSB
-    taps = {k: np.full_like(t, RAILS.tap(k) + error * LSB) for k, error in tap_errors.items()}
-    return t, ck, vin, vsrc, taps
+
+    taps = {}
+    for k, error in tap_errors.items():
+        taps[k] = np.full_like(t, RAILS.tap(k) + error * LSB)
+        for where, height in (tap_spikes or {}).items():
+            if abs(where - k) < 0.25:
+                starts = [e + 100e-12 for n, e in enumerate(edges) if staircase[n // 4] == where]
+                taps[k] += trapezoid(t, starts, height * LSB)
+    holds = {k: (vsrc - (hold_errors or {}).get(k, 0.0) * LSB, taps[k].copy()) for k in tap_errors}
+    return t, ck, vin, vsrc, taps, holds

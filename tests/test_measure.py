@@ -5,6 +5,7 @@ from pentac.measure import (
     code_density_levels,
     dnl_abs_max,
     falling_edges,
+    aperture_delay,
     kickback,
     read_codes,
     rising_edges,
@@ -280,16 +281,66 @@ def test_sleep_window_must_lie_in_the_record():
 
 # KICKBACK
 
-def test_kickback_per_tap():
-    t, ck, vin, vsrc, taps = kick_record({1: 0.31, 12: -0.02, 13: 0.07, 31: 0.12})
-    found = kickback(t, ck, vin, vsrc, taps, RAILS, 0.5e-9, 0.25)
-    assert found[1] == pytest.approx((0.30, 0.01, 3), abs=1e-6)
-    assert found[12] == pytest.approx((-0.04, -0.03, 6), abs=1e-6)  # half the edges at 12.1 LSB
-    assert found[13] == pytest.approx((0.02, 0.05, 3), abs=1e-6)
-    assert found[31] == pytest.approx((0.10, 0.02, 3), abs=1e-6)
+def test_kickback_static_tap_error_is_no_kick():
+    t, ck, vin, vsrc, taps, _ = kick_record({1: 0.31, 12: -0.02, 13: 0.07, 31: 0.12})
+    found = kickback(t, ck, vin, vsrc, taps, RAILS, 0.3e-9, 0.25)
+    for k, vin_kick in ((1, 0.01), (13, 0.05), (31, 0.02)):
+        assert found[k].vin_peak == pytest.approx(vin_kick, abs=1e-6)
+        assert found[k].vin_mean == pytest.approx(vin_kick, abs=1e-6)
+        assert found[k].tap_peak == pytest.approx(-vin_kick, abs=1e-6)
+        assert found[k].edges == 3
+    assert found[12].vin_peak == pytest.approx(-0.03, abs=1e-6)
+    assert found[12].edges == 6  # half the edges at 12.1 LSB
+    assert np.isnan(found[12].hold)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.3), (0.3, -0.2), (-0.3, 0.2)])
+def test_kickback_tap_peak_and_mean(first, second):
+    # The spikes on the two levels near tap 12 differ in sign and size, in both orders.
+    t, ck, vin, vsrc, taps, _ = kick_record({1: 0, 12: 0, 13: 0, 31: 0}, tap_spikes={12.0: first, 12.1: second})
+    found = kickback(t, ck, vin, vsrc, taps, RAILS, 0.3e-9, 0.25)
+    worst = first if abs(first) > abs(second) else second
+    assert found[12].tap_peak == pytest.approx(worst + 0.03, rel=0.03)
+    # Each trapezoid holds 0.15 ns of its height in a 0.3 ns window.
+    assert found[12].tap_mean == pytest.approx((first + second) / 4 + 0.03, abs=0.01)
+    assert found[13].tap_peak == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_kickback_window_start():
+    # A spike that starts rising 50 ps after the edge is missed by a window that ends at 40 ps.
+    t, ck, vin, vsrc, taps, _ = kick_record({1: 0, 12: 0, 13: 0, 31: 0}, tap_spikes={31.0: 0.4})
+    assert kickback(t, ck, vin, vsrc, taps, RAILS, 0.3e-9, 0.25)[31].tap_peak == pytest.approx(0.38, abs=0.02)
+    assert kickback(t, ck, vin, vsrc, taps, RAILS, 0.04e-9, 0.25)[31].tap_peak == pytest.approx(-0.026, abs=0.005)
+
+
+@pytest.mark.parametrize("errors", [{1: 0.04, 12: -0.12, 13: 0.0, 31: 0.09}, {1: -0.12, 12: 0.04, 13: 0.09, 31: 0.0}])
+def test_kickback_hold_error(errors):
+    t, ck, vin, vsrc, taps, holds = kick_record({1: 0.2, 12: 0, 13: -0.1, 31: 0}, hold_errors=errors)
+    found = kickback(t, ck, vin, vsrc, taps, RAILS, 0.3e-9, 0.25, holds=holds, hold_offset=-0.05e-9)
+    for k, error in errors.items():
+        assert found[k].hold == pytest.approx(error, abs=1e-6)
 
 
 def test_kickback_needs_every_tap():
-    t, ck, vin, vsrc, taps = kick_record({1: 0, 12: 0, 13: 0, 31: 0}, STAIRCASE[:-2])
+    t, ck, vin, vsrc, taps, _ = kick_record({1: 0, 12: 0, 13: 0, 31: 0}, STAIRCASE[:-2])
     with pytest.raises(MeasureError, match="tap 31"):
-        kickback(t, ck, vin, vsrc, taps, RAILS, 0.5e-9, 0.25)
+        kickback(t, ck, vin, vsrc, taps, RAILS, 0.3e-9, 0.25)
+
+
+# APERTURE
+
+def test_aperture_delay_of_a_delayed_hold():
+    t = np.arange(0, 800e-9, 20e-12)
+    source = lambda x: 0.9 + 0.66 * np.sin(2 * np.pi * 4.6875e6 * x + 0.1)
+    edges = 100e-9 + np.arange(64) * 10e-9
+    for delay in (0.7e-9, 1.9e-9):
+        found = aperture_delay(t, source(t), source(t - delay), edges, -0.05e-9, 5e-9)
+        assert found == pytest.approx(delay + 0.05e-9, abs=5e-12)
+
+
+def test_aperture_delay_beyond_the_search_fails():
+    t = np.arange(0, 800e-9, 20e-12)
+    source = lambda x: 0.9 + 0.66 * np.sin(2 * np.pi * 4.6875e6 * x)
+    edges = 100e-9 + np.arange(64) * 10e-9
+    with pytest.raises(MeasureError, match="matches no source value"):
+        aperture_delay(t, source(t), source(t - 8e-9), edges, 0.0, 5e-9)

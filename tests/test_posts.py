@@ -142,27 +142,64 @@ def test_ramp_too_short(run):
 
 # SINE
 
+SINE_DELAY = 1.35e-9  # from the CK edge back to the instant the held input was the source's
 
-def sine_record(errors=()):
+
+def sine_record(errors=(), gain=1.0, offset=0.0, delay=SINE_DELAY):
+    """Codes of the source as it was delay before each edge, with a gain and
+    offset (in LSB) error, and code errors as (index, step)."""
     count = 64 + 5
     first = 200e-9
-    t = grid(first + (count + 1) * PERIOD)
+    t = grid(first + (count + 1) * PERIOD, step=20e-12)
     # The phase keeps samples off the taps. At 3/64 of the clock with no phase,
     # every sample at a zero crossing sits exactly on tap 16.
-    vsrc = 0.9 + 0.66 * np.sin(2 * np.pi * 4.6875e6 * t + 0.1)
+    source = lambda x: 0.9 + 0.66 * np.sin(2 * np.pi * 4.6875e6 * x + 0.1)
     edges = first + np.arange(count) * PERIOD
-    codes = convert(0.9 + 0.66 * np.sin(2 * np.pi * 4.6875e6 * edges + 0.1), ideal_levels())
+    seen = 0.9 + gain * (source(edges - delay) - 0.9) + offset * LSB
+    codes = convert(seen, ideal_levels())
     for index, step in errors:
         codes[index] += step
-    record = {"time": t, "vin": vsrc, "vsrc": vsrc, "ck": pulse_train(t, first, count)}
+    # The held input tracks the source and is read 50 ps before each edge.
+    record = {"time": t, "vsrc": source(t), "hold": source(t - delay + 0.05e-9), "ck": pulse_train(t, first, count)}
     return record | code_bits(t, edges, codes)
+
+
+SINE_OPTIONS = ("--from-ns", 200, "--samples", 64)
 
 
 @pytest.mark.parametrize("errors, worst", [((), 0), (((5, 1),), 1), (((5, 1), (30, -2)), 2), (((30, -2), (5, 1)), 2)])
 def test_sine(run, errors, worst):
-    code, figures, _ = run("sine_post", {"sine.txt": sine_record(errors)}, "--from-ns", 200, "--samples", 64)
+    code, figures, _ = run("sine_post", {"sine.txt": sine_record(errors)}, *SINE_OPTIONS)
     assert code == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(SINE_DELAY * 1e9, abs=0.01)
     assert figures["code_error_max_lsb"] == worst
+    assert figures["code_errors"] == len(errors)
+
+
+def test_sine_delay_is_taken_from_the_hold(run):
+    # The same codes against a hold that lags 3 ns more must read as errors.
+    record = sine_record()
+    record["hold"] = sine_record(delay=SINE_DELAY + 3e-9)["hold"]
+    code, figures, _ = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
+    assert code == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(SINE_DELAY * 1e9 + 3, abs=0.01)
+    assert figures["code_error_max_lsb"] >= 1
+
+
+@pytest.mark.parametrize("gain, offset", [(1.08, 0.0), (0.92, 0.0), (1.0, 1.0), (1.0, -1.0)])
+def test_sine_gain_and_offset_are_not_absorbed(run, gain, offset):
+    code, figures, _ = run("sine_post", {"sine.txt": sine_record(gain=gain, offset=offset)}, *SINE_OPTIONS)
+    assert code == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(SINE_DELAY * 1e9, abs=0.01)
+    assert figures["code_error_max_lsb"] >= 1
+
+
+def test_sine_missing_hold(run):
+    record = sine_record()
+    del record["hold"]
+    code, _, err = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
+    assert code == 1
+    assert "hold" in err
 
 
 def test_sine_missing_file(run):
@@ -263,36 +300,52 @@ def test_sleep_nan(run):
 # KICKBACK
 
 
-def kick_table(tap_errors):
-    t, ck, vin, vsrc, taps = kick_record(tap_errors)
-    return {"time": t, "ck": ck, "vin": vin, "vsrc": vsrc} | {f"tap{k}": column for k, column in taps.items()}
+def kick_table(tap_errors, **kicks):
+    t, ck, vin, vsrc, taps, holds = kick_record(tap_errors, **kicks)
+    table = {"time": t, "ck": ck, "vin": vin, "vsrc": vsrc} | {f"tap{k}": column for k, column in taps.items()}
+    for k, (vin_side, tap_side) in holds.items():
+        table |= {f"hin{k}": vin_side, f"href{k}": tap_side}
+    return table
 
 
 @pytest.mark.parametrize(
-    "errors, worst",
+    "spikes, worst",
     [
-        ({1: 0.31, 12: -0.02, 13: 0.07, 31: 0.12}, 0.30),
-        ({1: 0.11, 12: -0.02, 13: 0.07, 31: 0.32}, 0.30),
-        ({1: 0.11, 12: -0.42, 13: 0.07, 31: 0.12}, 0.44),
+        ({1.0: 0.31, 12.0: -0.02, 13.0: 0.07, 31.0: 0.12}, 0.30),
+        ({1.0: 0.11, 12.0: -0.02, 13.0: 0.07, 31.0: 0.32}, 0.30),
+        ({1.0: 0.11, 12.0: -0.42, 13.0: 0.07, 31.0: 0.12}, 0.39),
     ],
 )
-def test_kickback(run, errors, worst):
-    code, figures, _ = run("kickback_post", {"kickback.txt": kick_table(errors)})
+def test_kickback(run, spikes, worst):
+    code, figures, _ = run("kickback_post", {"kickback.txt": kick_table({1: 0.2, 12: 0, 13: 0, 31: -0.1},
+                                                                        tap_spikes=spikes)})
     assert code == 0
-    assert figures["kick_tap1_lsb"] == pytest.approx(errors[1] - 0.01, abs=1e-6)
-    assert figures["kick_tap12_lsb"] == pytest.approx(errors[12] - 0.05 + 0.03, abs=1e-6)
-    assert figures["kick_max_lsb"] == pytest.approx(worst, abs=1e-6)
+    assert figures["kick_tap1_lsb"] == pytest.approx(spikes[1.0] - 0.01, rel=0.03)
+    assert figures["kick_tap1_mean_lsb"] == pytest.approx(spikes[1.0] / 2 - 0.01, abs=0.01)
+    assert figures["kick_max_lsb"] == pytest.approx(worst, rel=0.03)
     assert figures["vin_kick_tap13_lsb"] == pytest.approx(0.05, abs=1e-6)
     assert figures["vin_kick_tap12_lsb"] == pytest.approx(-0.03, abs=1e-6)
     assert figures["vin_kick_max_lsb"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["hold_error_max_lsb"] == pytest.approx(0, abs=0.01)  # the tap level holds a share of the kick
 
 
-def test_kickback_missing_tap_column(run):
+@pytest.mark.parametrize("errors, worst", [({1: 0.04, 12: -0.12, 13: 0, 31: 0.09}, 0.12),
+                                           ({1: 0.04, 12: 0.02, 13: 0, 31: -0.09}, 0.09)])
+def test_kickback_hold(run, errors, worst):
+    code, figures, _ = run("kickback_post", {"kickback.txt": kick_table({1: 0, 12: 0, 13: 0, 31: 0},
+                                                                        hold_errors=errors)})
+    assert code == 0
+    assert figures["hold_error_tap12_lsb"] == pytest.approx(errors[12], abs=1e-6)
+    assert figures["hold_error_max_lsb"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("column", ["tap13", "href31"])
+def test_kickback_missing_column(run, column):
     table = kick_table({1: 0, 12: 0, 13: 0, 31: 0})
-    del table["tap13"]
+    del table[column]
     code, _, err = run("kickback_post", {"kickback.txt": table})
     assert code == 1
-    assert "tap13" in err
+    assert column in err
 
 
 # AS SIGNOFF RUNS THEM
