@@ -4,7 +4,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists ramp test check signoff clean
+.PHONY: all setup netlists ramp test check signoff clean crossings headroom-sweep
 
 all: netlists cosim
 
@@ -26,6 +26,22 @@ ramp: setup all
 
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# DESIGN RUNS OUTSIDE CI
+# Each block's shortest bench at the crossings of the specification's ranges, and
+# the crossover headroom over every tap pair at every locked corner. Results go to
+# build/signoff/crossings and build/signoff/headroom_sweep.
+CROSSING_CORNERS := ss_cold,ff_lowv_hot,ss_cold_low_rc,ff_hot_high_rc
+CROSSING_BENCHES := ladder clkgen headroom slice_delay offset_ntail offset_ptail kickback
+
+crossings: all
+	$(PYTHON) bench/crossings.py
+	signoff sim build/crossings/pentac.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 \
+		--out build/signoff/crossings
+
+headroom-sweep: all
+	signoff sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot --at sweep=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19 \
+		--out build/signoff/headroom_sweep
 
 # TESTS AND SIGN-OFF
 test: setup

@@ -1,15 +1,15 @@
 input-pair overdrive at the crossover
-.param vtap13={vrefn+13*(vrefp-vrefn)/32}
-.param vtap12={vrefn+12*(vrefp-vrefn)/32}
+* Sweep 1 is the crossover (taps 13 and 12); make headroom-sweep steps the NMOS tail up to
+* tap 31 and the PMOS tail down to tap 1.
+.param sweep=1
+.param ntap={12+sweep}
+.param ptap={max(13-sweep, 1)}
+.param vtap13={vrefn+ntap*(vrefp-vrefn)/32}
+.param vtap12={vrefn+ptap*(vrefp-vrefn)/32}
 
-* SUPPLY AND CLOCK
+* SUPPLY AND CLOCKS
 VDD vdda 0 {vdd}
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-XCK1 clk 0 0 vdda vdda clkb sky130_fd_sc_hd__inv_2
-XCK2 clkb 0 0 vdda vdda ck sky130_fd_sc_hd__inv_4
-XCK3 clk 0 0 vdda vdda clkb2 sky130_fd_sc_hd__inv_2
-XCK4 clkb2 0 0 vdda vdda clk2 sky130_fd_sc_hd__inv_2
-XCK5 clk2 0 0 vdda vdda ckb sky130_fd_sc_hd__inv_4
+.include $ROOT/bench/comparator_clocks.inc
 
 * NMOS TAIL AT TAP 13
 VIN13 vins13 0 {vtap13}
@@ -17,7 +17,7 @@ RIN13 vins13 vin13 100
 VTAP13 taps13 0 {vtap13}
 XRTAP13 taps13 tap13 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP13 tap13 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XN vin13 tap13 ck qn qbn vdda 0 pentac_cmp_ntail
+XN vin13 tap13 ck smp smpb qn qbn vdda 0 pentac_cmp_ntail
 XBN1 qn 0 0 vdda vdda qnbuf sky130_fd_sc_hd__buf_2
 XBN2 qbn 0 0 vdda vdda qbnbuf sky130_fd_sc_hd__buf_2
 
@@ -27,7 +27,7 @@ RIN12 vins12 vin12 100
 VTAP12 taps12 0 {vtap12}
 XRTAP12 taps12 tap12 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP12 tap12 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XP vin12 tap12 ckb qp qbp vdda 0 pentac_cmp_ptail
+XP vin12 tap12 ckb smp smpb qp qbp vdda 0 pentac_cmp_ptail
 XBP1 qp 0 0 vdda vdda qpbuf sky130_fd_sc_hd__buf_2
 XBP2 qbp 0 0 vdda vdda qbpbuf sky130_fd_sc_hd__buf_2
 

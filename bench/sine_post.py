@@ -8,26 +8,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from pentac import post
-from pentac.measure import OUTPUTS, aperture_delay, read_codes, rising_edges, sample_edges, sine_code_error
+from pentac.measure import OUTPUTS, read_codes, rising_edges, sample_edges, sine_code_error, tap_delays
 from pentac.table import read_table
 
 
 def measure(options, setup):
     rails = setup.rails
-    table = read_table(setup.directory / "sine.txt", ["vsrc", "hold", "ck", *OUTPUTS])
+    holds = [f"hin{k}" for k in range(1, 32)]
+    table = read_table(setup.directory / "sine.txt", ["vsrc", "ck", *holds, *OUTPUTS])
     t = table["time"]
 
     edges = rising_edges(t, table["ck"], rails.threshold)
     samples = sample_edges(edges, options.from_ns * 1e-9, options.samples)
     codes = read_codes(t, [table[bit] for bit in OUTPUTS], edges, samples, options.latency, rails.threshold)
 
-    # The delay comes from the held input itself, never from the codes, so it
-    # cannot absorb a gain, offset or code error.
-    delay = aperture_delay(t, table["vsrc"], table["hold"], edges[samples],
-                           options.hold_offset_ns * 1e-9, options.longest_ns * 1e-9)
+    # The delays come from the held inputs themselves, never from the codes, so
+    # they cannot absorb a gain, offset or code error.
+    delays = tap_delays(t, table["vsrc"], {k: table[f"hin{k}"] for k in range(1, 32)}, edges[samples], rails,
+                        options.hold_offset_ns * 1e-9, options.longest_ns * 1e-9, options.band_lsb)
+    delay = float(np.median(list(delays.values())))
     error, ideal = sine_code_error(codes, np.interp(edges[samples] - delay, t, table["vsrc"]), rails)
 
+    late = max(delays, key=delays.get)
+    early = min(delays, key=delays.get)
+    post.note(f"aperture delay from {len(delays)} taps, {delays[early] * 1e9:.3f} ns at tap {early} "
+              f"to {delays[late] * 1e9:.3f} ns at tap {late}")
     post.emit("aperture_delay_ns", delay * 1e9)
+    post.emit("aperture_spread_ns", (delays[late] - delays[early]) * 1e9)
     post.emit("code_error_max_lsb", error)
     post.emit("code_errors", int(np.count_nonzero(codes != ideal)))
 
@@ -37,6 +44,7 @@ def parser():
     parser.add_argument("--hold-offset-ns", type=float, default=-0.05,
                         help="held input read this long after the CK edge")
     parser.add_argument("--longest-ns", type=float, default=5, help="longest aperture delay searched")
+    parser.add_argument("--band-lsb", type=float, default=3, help="samples this close to a tap time its comparator")
     return parser
 
 

@@ -6,21 +6,19 @@ Pentac wake-up from dark with a DC input at three-quarter scale
 .include $ROOT/bench/converter.inc
 
 * PARAMETERS
-* Each event converts 0.2 V and then 1.6 V, goes dark for 200 ns, and wakes
-* with VIN on tap 24. EN rises 2.5 ns into a CLK high phase in the first
-* event and 2.5 ns into a low phase in the second.
-.param t_wake1 = 312.5n
-.param t_wake2 = 1627.5n
+* The converter reads 0.2 V and then 1.6 V, goes dark for 200 ns, and wakes
+* with VIN on tap 24. EN rises 2.5 ns into a CLK high phase (en_phase 0) or
+* a low phase (en_phase 1). The run ends 430 ns after EN.
+.param en_phase = 0
+.param t_wake = {312.5n + 5n*en_phase}
 .param v_wake = {vrefn + 0.75*(vrefp - vrefn)}
 
 * SOURCES
 VCLK clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-VIN vsrc 0 pwl(0 {vrefn} 50n {vrefn} 50.2n {vrefp} 150n {vrefp} 150.2n {v_wake}
-+ 1320n {v_wake} 1320.2n {vrefn} 1370n {vrefn} 1370.2n {vrefp} 1450n {vrefp} 1450.2n {v_wake})
-VEN en_src 0 pwl(0 {vdd} 110n {vdd} 110.1n 0 {t_wake1} 0 {t_wake1 + 0.1n} {vdd}
-+ 1420n {vdd} 1420.1n 0 {t_wake2} 0 {t_wake2 + 0.1n} {vdd})
+VIN vsrc 0 pwl(0 {vrefn} 50n {vrefn} 50.2n {vrefp} 150n {vrefp} 150.2n {v_wake})
+VEN en_src 0 pwl(0 {vdd} 110n {vdd} 110.1n 0 {t_wake} 0 {t_wake + 0.1n} {vdd})
 
-.tran 100p 2670n
+.tran 100p {t_wake + 430n}
 .save v(en) v(xcore.ck) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control

@@ -302,20 +302,20 @@ def kickback(t, ck, vin, vsrc, taps, rails, window, band, holds=None, hold_offse
 
 # APERTURE
 
-def aperture_delay(t, vsrc, hold, edges, offset, longest):
+def aperture_delay(t, vsrc, hold, edges, offset, longest, steepness=0.5):
     """Median delay d at which vsrc(edge - d) equals the held input at
-    edge + offset, over the edges where vsrc is steep (at least half its
-    steepest) and so the delay is well defined. longest bounds the search."""
-    slope = np.gradient(vsrc, t)
-    steepness = np.abs(np.interp(edges, t, slope))
-    steep = edges[steepness >= 0.5 * steepness.max()] if steepness.size else edges
-    steep = steep[steep - longest >= t[0]]
+    edge + offset, over the edges where vsrc is steep (at least steepness
+    times its steepest slope over the record) and so the delay is well
+    defined. longest bounds the search."""
+    slope = np.abs(np.gradient(vsrc, t))
+    at_edges = np.interp(edges, t, slope)
+    steep = edges[(at_edges >= steepness * slope.max()) & (edges - longest >= t[0])]
     if steep.size == 0:
         raise MeasureError("no sample edge where the source is steep")
     delays = []
+    lags = np.linspace(0.0, longest, 2001)
     for edge in steep:
         target = np.interp(edge + offset, t, hold)
-        lags = np.linspace(0.0, longest, 2001)
         gap = np.interp(edge - lags, t, vsrc) - target
         crossing = np.flatnonzero(np.sign(gap[:-1]) != np.sign(gap[1:]))
         if crossing.size == 0:
@@ -324,3 +324,24 @@ def aperture_delay(t, vsrc, hold, edges, offset, longest):
         i = crossing[0]
         delays.append(lags[i] + gap[i] * (lags[i + 1] - lags[i]) / (gap[i] - gap[i + 1]))
     return float(np.median(delays))
+
+
+def tap_delays(t, vsrc, holds, edges, rails, offset, longest, band):
+    """Aperture delay of each comparator, from the samples at which vsrc lies
+    within band LSB of its tap and is at least a fifth as steep as at its
+    steepest. holds maps the tap number to its VIN-side held input. Taps with
+    no such sample (at the peaks of a sine) are left out."""
+    delays = {}
+    held = np.interp(edges, t, vsrc)
+    for k, hold in holds.items():
+        near = edges[np.abs(held - rails.tap(k)) < band * rails.lsb]
+        if near.size == 0:
+            continue
+        try:
+            delays[k] = aperture_delay(t, vsrc, hold, near, offset, longest, steepness=0.2)
+        except MeasureError as error:
+            if "steep" not in str(error):
+                raise MeasureError(f"tap {k}: {error}") from None
+    if not delays:
+        raise MeasureError("no tap has a steep sample near it")
+    return delays

@@ -6,6 +6,16 @@ from pathlib import Path
 TAPS = 31
 PTAIL_TAPS = 12          # taps 1..12 on PMOS tails, 13..31 on NMOS tails
 
+# Sampling switch widths (um) of the NMOS and PMOS halves, taps 1 to 31. Each gives about
+# 2.5 kohm at its own tap's voltage at ss, 1.62 V and -20 C, from DC on-resistance runs of
+# nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 1/0.35 (1.06 kohm and 730 Mohm at 0.24 V, 13 kohm
+# and 65 kohm at 0.77 V, 640 Mohm and 5.6 kohm at 1.56 V). The other half stays at the
+# smallest width. Taps 13 to 15 keep both halves, because neither conducts well alone there.
+SWITCH_NMOS = [0.44, 0.46, 0.5, 0.54, 0.6, 0.68, 0.76, 0.86, 1.06, 1.3, 1.9, 2.8,
+               5.2, 8, 1] + [0.42] * 16
+SWITCH_PMOS = [0.42] * 12 + [2, 6, 12.5, 9.6, 8, 6.6, 5.7, 5, 4.4, 4, 3.6, 3.4, 3.1, 2.9,
+                             2.7, 2.6, 2.5, 2.4, 2.3]
+
 # Wire estimates (fF) for a 15 um comparator pitch on metal 2, until the core is drawn
 WIRE_VIN_FF = 3          # VIN spine, a share for each comparator
 WIRE_TAP_FF = 6          # ladder tap to comparator, about 30 um
@@ -21,6 +31,10 @@ def wire(name, node, ground, femto):
     return f"XCW{name} {node} {ground} sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}"
 
 
+def switch(k):
+    return f" wsn={SWITCH_NMOS[k - 1]:g} wsp={SWITCH_PMOS[k - 1]:g}"
+
+
 def main():
     taps = " ".join(f"TAP{k}" for k in range(1, TAPS + 1))
     therm = " ".join(f"T{k}" for k in range(1, TAPS + 1))
@@ -32,13 +46,19 @@ def main():
         f"XLADDER VREFP VREFN ENA {taps} VSSA pentac_ladder",
         "XCLOCK CLK EN CK CKB CKD ENA VDDA VSSA pentac_clkgen",
         "",
+        "* INPUT CAPACITOR",
+        "* 4 pF on VIN holds the pin still while the 62 sampling switches open at once and",
+        "* while they refill the hold capacitors, and matches VIN to the decoupled taps.",
+        "XCVIN1 VIN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+        "XCVIN2 VIN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+        "",
         "* COMPARATORS",
     ]
     for k in range(1, TAPS + 1):
         if k <= PTAIL_TAPS:
-            lines.append(f"XCMP{k} VIN TAP{k} CKB Q{k} QB{k} VDDA VSSA pentac_cmp_ptail")
+            lines.append(f"XCMP{k} VIN TAP{k} CKB SMP SMPB Q{k} QB{k} VDDA VSSA pentac_cmp_ptail{switch(k)}")
         else:
-            lines.append(f"XCMP{k} VIN TAP{k} CK Q{k} QB{k} VDDA VSSA pentac_cmp_ntail")
+            lines.append(f"XCMP{k} VIN TAP{k} CK SMP SMPB Q{k} QB{k} VDDA VSSA pentac_cmp_ntail{switch(k)}")
     lines += ["", "* THERMOMETER BUFFERS"]
     for k in range(1, TAPS + 1):
         lines.append(f"XBUF{k} Q{k} VSSD VSSD VDDD VDDD T{k} sky130_fd_sc_hd__buf_2")

@@ -1,8 +1,29 @@
-.subckt pentac_cmp_ntail VIN VREF CK Q QB VDDA VSSA
-XSA VIN VREF CK OUTP OUTM VDDA VSSA pentac_sa_ntail
+.subckt pentac_cmp_ntail VIN VREF CK SMP SMPB Q QB VDDA VSSA wsn=5.2 wsp=2
+
+* SAMPLING SWITCHES
+* Closed in reset and opened ahead of the tail, so the pair's channel charge and the
+* regeneration kick come from the hold capacitors and never reach VIN or the tap. The
+* core sizes each switch for about 2.5 kohm at its own tap's voltage at ss, 1.62 V and
+* -20 C, so every comparator tracks VIN with the same lag. lvt on both halves, because a
+* standard-Vt gate is nearly off at mid-rail there. Defaults are the tap-13 sizes.
+XSWIN VIN SMP HIN VSSA sky130_fd_pr__nfet_01v8_lvt w={wsn} l=0.15 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XSWIP VIN SMPB HIN VDDA sky130_fd_pr__pfet_01v8_lvt w={wsp} l=0.35 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XSWRN VREF SMP HREF VSSA sky130_fd_pr__nfet_01v8_lvt w={wsn} l=0.15 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XSWRP VREF SMPB HREF VDDA sky130_fd_pr__pfet_01v8_lvt w={wsp} l=0.35 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+
+* HOLD CAPACITORS
+* 0.2 pF holds the floating gates' common-mode drop near 20 mV at tap 13 (ss_cold) and
+* lets VIN refill all 31 holds through its 100 ohm within the reset phase.
+XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* LATCHES
+XSA HIN HREF CK OUTP OUTM VDDA VSSA pentac_sa_ntail
 XSR OUTM OUTP Q QB VDDA VSSA pentac_sr_nand
 
 * ESTIMATED WIRE LOAD
 XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends

@@ -1,8 +1,24 @@
-.subckt pentac_cmp_ptail VIN VREF CKB Q QB VDDA VSSA
-XSA VIN VREF CKB OUTP OUTM VDDA VSSA pentac_sa_ptail
+.subckt pentac_cmp_ptail VIN VREF CKB SMP SMPB Q QB VDDA VSSA wsn=2.8 wsp=0.42 wpair=24 lpair=0.5
+
+* SAMPLING SWITCHES
+* As in the NMOS-tail comparator. At these taps (0.24 V to 0.73 V) the NMOS half carries
+* the current and the PMOS half is kept at minimum. Defaults are the tap-12 sizes.
+XSWIN VIN SMP HIN VSSA sky130_fd_pr__nfet_01v8_lvt w={wsn} l=0.15 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XSWIP VIN SMPB HIN VDDA sky130_fd_pr__pfet_01v8_lvt w={wsp} l=0.35 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XSWRN VREF SMP HREF VSSA sky130_fd_pr__nfet_01v8_lvt w={wsn} l=0.15 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XSWRP VREF SMPB HREF VDDA sky130_fd_pr__pfet_01v8_lvt w={wsp} l=0.35 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+
+* HOLD CAPACITORS
+XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* LATCHES
+XSA HIN HREF CKB OUTP OUTM VDDA VSSA pentac_sa_ptail wpair={wpair} lpair={lpair}
 XSR OUTP OUTM Q QB VDDA VSSA pentac_sr_nor
 
 * ESTIMATED WIRE LOAD
 XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends

@@ -145,9 +145,10 @@ def test_ramp_too_short(run):
 SINE_DELAY = 1.35e-9  # from the CK edge back to the instant the held input was the source's
 
 
-def sine_record(errors=(), gain=1.0, offset=0.0, delay=SINE_DELAY):
+def sine_record(errors=(), gain=1.0, offset=0.0, delay=SINE_DELAY, lags=None):
     """Codes of the source as it was delay before each edge, with a gain and
-    offset (in LSB) error, and code errors as (index, step)."""
+    offset (in LSB) error, and code errors as (index, step). lags maps a tap to
+    its comparator's own extra delay."""
     count = 64 + 5
     first = 200e-9
     t = grid(first + (count + 1) * PERIOD, step=20e-12)
@@ -160,7 +161,9 @@ def sine_record(errors=(), gain=1.0, offset=0.0, delay=SINE_DELAY):
     for index, step in errors:
         codes[index] += step
     # The held input tracks the source and is read 50 ps before each edge.
-    record = {"time": t, "vsrc": source(t), "hold": source(t - delay + 0.05e-9), "ck": pulse_train(t, first, count)}
+    record = {"time": t, "vsrc": source(t), "ck": pulse_train(t, first, count)}
+    for k in range(1, 32):
+        record[f"hin{k}"] = source(t - delay - (lags or {}).get(k, 0.0) + 0.05e-9)
     return record | code_bits(t, edges, codes)
 
 
@@ -177,9 +180,11 @@ def test_sine(run, errors, worst):
 
 
 def test_sine_delay_is_taken_from_the_hold(run):
-    # The same codes against a hold that lags 3 ns more must read as errors.
+    # The same codes against holds that lag 3 ns more must read as errors.
     record = sine_record()
-    record["hold"] = sine_record(delay=SINE_DELAY + 3e-9)["hold"]
+    later = sine_record(delay=SINE_DELAY + 3e-9)
+    for k in range(1, 32):
+        record[f"hin{k}"] = later[f"hin{k}"]
     code, figures, _ = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
     assert code == 0
     assert figures["aperture_delay_ns"] == pytest.approx(SINE_DELAY * 1e9 + 3, abs=0.01)
@@ -194,12 +199,21 @@ def test_sine_gain_and_offset_are_not_absorbed(run, gain, offset):
     assert figures["code_error_max_lsb"] >= 1
 
 
+@pytest.mark.parametrize("lags", [{10: 0.4e-9, 20: -0.3e-9}, {10: -0.3e-9, 20: 0.4e-9}])
+def test_sine_aperture_spread(run, lags):
+    code, figures, _ = run("sine_post", {"sine.txt": sine_record(lags=lags)}, *SINE_OPTIONS)
+    assert code == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(SINE_DELAY * 1e9, abs=0.01)
+    assert figures["aperture_spread_ns"] == pytest.approx(0.7, abs=0.01)
+    assert figures["code_error_max_lsb"] == 0
+
+
 def test_sine_missing_hold(run):
     record = sine_record()
-    del record["hold"]
+    del record["hin17"]
     code, _, err = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
     assert code == 1
-    assert "hold" in err
+    assert "hin17" in err
 
 
 def test_sine_missing_file(run):
