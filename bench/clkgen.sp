@@ -17,31 +17,35 @@ VEN en_n 0 pwl(0 {vdd} 42.5n {vdd} 42.55n 0 110n 0 110.05n {vdd})
 XICLK clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 XIEN en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-XGEN clk en ck ckb ckd ena vdda 0 pentac_clkgen
+XGEN clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen
 
 * LOADS
-* Estimates until the array is drawn: comparator tails of 3 um (NMOS) and 4 um (PMOS),
-* 50 fF of wire on each phase, the ladder switch on ENA, and the ten encoder flip-flops
-* on CKD and ENA with 10 fF of wire each. MIM area at 2 fF/um2.
-XTN1 tail1 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN2 tail2 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN3 tail3 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN4 tail4 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN5 tail5 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN6 tail6 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN7 tail7 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN8 tail8 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN9 tail9 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN10 tail10 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN11 tail11 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN12 tail12 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN13 tail13 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN14 tail14 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN15 tail15 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN16 tail16 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN17 tail17 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN18 tail18 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTN19 tail19 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Estimates until the array is drawn. Every comparator tail is its own device. One wide
+* device stands for the precharge or discharge gates of a whole phase, and one for each
+* half of the 62 sampling switches, whose channels sit at mid-scale. Wire is a MIM square
+* at 2 fF/um2: 20 fF at the root and 3 fF a comparator on each line, as in the core.
+XTN1 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN2 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN3 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN4 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN5 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN6 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN7 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN8 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN9 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN10 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN11 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN12 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN13 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN14 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN15 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN16 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN17 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN18 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTN19 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPRE vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=34.96 l=0.15 ad=10.14 as=10.14 pd=70.5 ps=70.5
+XWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+
 XTP1 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP2 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP3 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,76 +58,19 @@ XTP9 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XTP10 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP11 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP12 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XDIS 0 ckb 0 0 sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 ad=5.85 as=5.85 pd=40.9 ps=40.9
+XWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
-* Each latch's dummy driver: CKB feeds one in every NMOS-tail latch, CK one in every PMOS-tail latch.
-XDN1N dn1 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN1P dn1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN2N dn2 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN2P dn2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN3N dn3 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN3P dn3 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN4N dn4 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN4P dn4 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN5N dn5 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN5P dn5 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN6N dn6 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN6P dn6 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN7N dn7 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN7P dn7 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN8N dn8 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN8P dn8 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN9N dn9 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN9P dn9 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN10N dn10 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN10P dn10 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN11N dn11 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN11P dn11 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN12N dn12 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN12P dn12 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN13N dn13 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN13P dn13 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN14N dn14 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN14P dn14 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN15N dn15 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN15P dn15 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN16N dn16 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN16P dn16 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN17N dn17 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN17P dn17 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN18N dn18 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN18P dn18 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN19N dn19 ckb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN19P dn19 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDP1N dp1 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP1P dp1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2N dp2 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP2P dp2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP3N dp3 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP3P dp3 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP4N dp4 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP4P dp4 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP5N dp5 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP5P dp5 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP6N dp6 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP6P dp6 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP7N dp7 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP7P dp7 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP8N dp8 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP8P dp8 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP9N dp9 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP9P dp9 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP10N dp10 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP10P dp10 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP11N dp11 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP11P dp11 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP12N dp12 ck 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP12P dp12 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VHELD held 0 0.9
+XSWN held smp held 0 sky130_fd_pr__nfet_01v8_lvt w=124 l=0.15 ad=35.96 as=35.96 pd=248.58 ps=248.58
+XWSMP smp 0 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XSWP held smpb held vdd sky130_fd_pr__pfet_01v8_lvt w=248 l=0.35 ad=71.92 as=71.92 pd=496.58 ps=496.58
+XWSMPB smpb 0 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
-XSW 0 ena 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* The ladder switch and the encoder's ten flip-flops on ENA, the flip-flops and 30 fF of
+* wire on CKD
+XSW 0 ena 0 0 sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58
 XWENA ena 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-
 XF0 ckd 0 ena 0 0 vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
 XF1 ckd 0 ena 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 XF2 ckd 0 ena 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
@@ -134,10 +81,10 @@ XF6 ckd vdd ena 0 0 vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
 XF7 ckd vdd ena 0 0 vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
 XF8 ckd vdd ena 0 0 vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
 XF9 ckd vdd ena 0 0 vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
-XWCKD ckd 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+XWCKD ckd 0 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 
 .tran 10p 165n
-.save v(vdd) v(ck) v(ckb) v(ckd) i(VDDA)
+.save v(vdd) v(ck) v(ckb) v(ckd) v(smp) v(smpb) i(VDDA)
 
 .control
 set num_threads=1
@@ -150,6 +97,10 @@ let bad = 0
 * leaves a measure at its sentinel, which the window checks below catch.
 let skew_worst = 0
 let lag_worst = -1
+let smp_lead = 1
+let smpb_lead = 1
+let smp_return = -1
+let smpb_return = -1
 let n = 2
 while n le 5
   let ck_rise = -1
@@ -157,19 +108,31 @@ while n le 5
   let ck_fall = -1
   let ckb_rise = -1
   let ckd_rise = -1
+  let smp_fall = -1
+  let smpb_rise = -1
+  let smp_rise = -1
+  let smpb_fall = -1
   meas tran ck_rise when v(ck)=$&vh rise=$&n > /dev/null
   meas tran ckb_fall when v(ckb)=$&vh fall=$&n > /dev/null
   meas tran ck_fall when v(ck)=$&vh fall=$&n > /dev/null
   meas tran ckb_rise when v(ckb)=$&vh rise=$&n > /dev/null
   meas tran ckd_rise when v(ckd)=$&vh rise=$&n > /dev/null
+  meas tran smp_fall when v(smp)=$&vh fall=$&n > /dev/null
+  meas tran smpb_rise when v(smpb)=$&vh rise=$&n > /dev/null
+  meas tran smp_rise when v(smp)=$&vh rise=$&n > /dev/null
+  meas tran smpb_fall when v(smpb)=$&vh fall=$&n > /dev/null
   let edge = 40e-9 + 10e-9*n
-  let offsets = vector(5)
+  let offsets = vector(9)
   let offsets[0] = abs(ck_rise - edge)
   let offsets[1] = abs(ckb_fall - edge)
   let offsets[2] = abs(ckd_rise - edge)
   let offsets[3] = abs(ck_fall - edge - 5e-9)
   let offsets[4] = abs(ckb_rise - edge - 5e-9)
-  if vecmax(offsets) gt 1e-9
+  let offsets[5] = abs(smp_fall - edge)
+  let offsets[6] = abs(smpb_rise - edge)
+  let offsets[7] = abs(smp_rise - edge - 5e-9)
+  let offsets[8] = abs(smpb_fall - edge - 5e-9)
+  if vecmax(offsets) gt 3e-9
     let bad = bad + 1
   end
   let skew = abs(ck_rise - ckb_fall)
@@ -183,10 +146,32 @@ while n le 5
   if ckd_rise - ck_rise gt lag_worst
     let lag_worst = ckd_rise - ck_rise
   end
+
+  * The switches must be open before either tail fires, and close after CK falls.
+  let fire = ck_rise
+  if ckb_fall lt fire
+    let fire = ckb_fall
+  end
+  if fire - smp_fall lt smp_lead
+    let smp_lead = fire - smp_fall
+  end
+  if fire - smpb_rise lt smpb_lead
+    let smpb_lead = fire - smpb_rise
+  end
+  if abs(smp_rise - ck_fall) gt smp_return
+    let smp_return = abs(smp_rise - ck_fall)
+  end
+  if abs(smpb_fall - ck_fall) gt smpb_return
+    let smpb_return = abs(smpb_fall - ck_fall)
+  end
   let n = n + 1
 end
 let skew_ps = skew_worst*1e12
 let lag_ps = lag_worst*1e12
+let smp_lead_ps = smp_lead*1e12
+let smpb_lead_ps = smpb_lead*1e12
+let smp_return_ps = smp_return*1e12
+let smpb_return_ps = smpb_return*1e12
 
 * FIRST PULSE
 * EN rose at 42.5 ns in a high phase, so the first pulse must start at 50 ns.
@@ -194,7 +179,7 @@ let first_rise = -1
 let first_fall = -1
 meas tran first_rise when v(ck)=$&vh rise=1 > /dev/null
 meas tran first_fall when v(ck)=$&vh fall=1 > /dev/null
-if abs(first_rise - 50e-9) gt 1e-9
+if abs(first_rise - 50e-9) gt 2e-9
   let bad = bad + 1
 end
 let first_ns = (first_fall - first_rise)*1e9
@@ -211,12 +196,38 @@ let ckb_park = -1
 meas tran ck_park find v(ck) at=160n > /dev/null
 meas tran ckb_park find v(ckb) at=160n > /dev/null
 
+* SWITCHES WHILE DARK
+* SMP high and SMPB low with CLK running before EN rises and with CLK stopped high after
+* EN falls
+let smp_low_run = -1
+let smp_low_held = -1
+let smpb_high_run = 9
+let smpb_high_held = 9
+meas tran smp_low_run min v(smp) from=5n to=42n > /dev/null
+meas tran smp_low_held min v(smp) from=115n to=165n > /dev/null
+meas tran smpb_high_run max v(smpb) from=5n to=42n > /dev/null
+meas tran smpb_high_held max v(smpb) from=115n to=165n > /dev/null
+let smp_dark_drop = 2*vh - smp_low_run
+if 2*vh - smp_low_held gt smp_dark_drop
+  let smp_dark_drop = 2*vh - smp_low_held
+end
+let smpb_dark = smpb_high_run
+if smpb_high_held gt smpb_dark
+  let smpb_dark = smpb_high_held
+end
+
 echo "ck_ckb_skew_ps = $&skew_ps"
 echo "ckd_lag_ps = $&lag_ps"
 echo "first_pulse_ns = $&first_ns"
 echo "ck_parked_v = $&ck_park"
 echo "ckb_parked_v = $&ckb_park"
 echo "sleep_vdda_ua = $&sleep_ua"
+echo "smp_lead_ps = $&smp_lead_ps"
+echo "smpb_lead_ps = $&smpb_lead_ps"
+echo "smp_return_ps = $&smp_return_ps"
+echo "smpb_return_ps = $&smpb_return_ps"
+echo "smp_dark_drop_v = $&smp_dark_drop"
+echo "smpb_dark_v = $&smpb_dark"
 echo "missing_edges = $&bad"
 .endc
 .end

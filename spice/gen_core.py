@@ -11,6 +11,7 @@ WIRE_VIN_FF = 3          # VIN spine, a share for each comparator
 WIRE_TAP_FF = 6          # ladder tap to comparator, about 30 um
 WIRE_CLOCK_FF = 3        # CK or CKB spine, a share for each tail
 WIRE_CLOCK_ROOT_FF = 20  # clock generator to the array
+WIRE_SAMPLE_FF = 3       # SMP or SMPB spine, a share for each comparator
 WIRE_Q_FF = 2            # SR latch to its buffer
 WIRE_THERM_FF = 20       # buffer to the encoder, about 100 um
 
@@ -30,7 +31,7 @@ def main():
         "",
         "* LADDER AND CLOCKS",
         f"XLADDER VREFP VREFN ENA {taps} VSSA pentac_ladder",
-        "XCLOCK CLK EN CK CKB CKD ENA VDDA VSSA pentac_clkgen",
+        "XCLOCK CLK EN CK CKB CKD ENA SMP SMPB VDDA VSSA pentac_clkgen",
         "",
         "* COMPARATORS",
     ]
@@ -54,6 +55,8 @@ def main():
     lines += [
         wire("CK", "CK", "VSSA", WIRE_CLOCK_ROOT_FF + WIRE_CLOCK_FF * (TAPS - PTAIL_TAPS)),
         wire("CKB", "CKB", "VSSA", WIRE_CLOCK_ROOT_FF + WIRE_CLOCK_FF * PTAIL_TAPS),
+        wire("SMP", "SMP", "VSSA", WIRE_CLOCK_ROOT_FF + WIRE_SAMPLE_FF * TAPS),
+        wire("SMPB", "SMPB", "VSSA", WIRE_CLOCK_ROOT_FF + WIRE_SAMPLE_FF * TAPS),
         wire("CKD", "CKD", "VSSA", WIRE_THERM_FF),
         ".ends pentac_core",
         "",
