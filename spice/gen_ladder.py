@@ -4,24 +4,22 @@
 from pathlib import Path
 
 TAPS = 31
-PTAIL_TAPS = 12          # taps 1..12 feed PMOS-tail comparators
-UNIT_PF_PTAIL = 5
-UNIT_PF_NTAIL = 2
+UNIT_L = 2.0             # two 5.73/2.0 in parallel, about 94 ohm a unit with heads
+TAP_PF = 1
 
 
 def unit(k):
     low = "LBOT" if k == 1 else f"TAP{k - 1}"
     high = "VREFP" if k == 32 else f"TAP{k}"
     return [
-        f"XR{k}A {low} {high} VSSA sky130_fd_pr__res_high_po w=5.73 l=1.0",
-        f"XR{k}B {low} {high} VSSA sky130_fd_pr__res_high_po w=5.73 l=1.0",
+        f"XR{k}A {low} {high} VSSA sky130_fd_pr__res_high_po w=5.73 l={UNIT_L}",
+        f"XR{k}B {low} {high} VSSA sky130_fd_pr__res_high_po w=5.73 l={UNIT_L}",
     ]
 
 
 def decoupling(k):
-    count = UNIT_PF_PTAIL if k <= PTAIL_TAPS else UNIT_PF_NTAIL
     return [f"XC{k}_{i} TAP{k} VSSA sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36"
-            for i in range(1, count + 1)]
+            for i in range(1, TAP_PF + 1)]
 
 
 def main():
@@ -31,20 +29,21 @@ def main():
         f".subckt pentac_ladder VREFP VREFN ENA {taps} VSSA",
         "",
         "* POWER SWITCH",
-        "* Sixteen 8 um fingers keep it near 7 ohm at every corner: a 0.15 LSB",
-        "* gain error at the top tap. Off, it leaves the ladder floating at VREFP.",
+        "* Sixteen 8 um fingers keep it near 7 ohm at every corner, about 0.07 LSB",
+        "* of gain error on 3 kohm. Off, it leaves the ladder floating at VREFP.",
     ]
     for i in range(1, 17):
         lines.append(f"XSW{i} LBOT ENA VREFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 "
                      "ad=2.32 as=2.32 pd=16.58 ps=16.58")
     lines += ["", "* UNITS",
-              "* Two 5.73/1.0 res_high_po in parallel make one 65 ohm unit, heads included,",
-              "* for about 2.1 kohm in all."]
+              "* Two 5.73/2.0 res_high_po in parallel make one unit of about 94 ohm, heads",
+              "* included, for about 3 kohm in all."]
     for k in range(1, 33):
         lines += unit(k)
     lines += ["", "* TAP DECOUPLING",
-              "* 1 pF MIM squares, five on PMOS-tail taps (20 fC kick) and two on",
-              "* NMOS-tail taps (6 fC), to hold charge over capacitance near 0.1 LSB."]
+              "* One 1 pF MIM square a tap. The sampling switches keep the pairs' charge",
+              "* off the taps, so the capacitor only has to absorb the switches' own",
+              "* injection and keeps the wake-up time constant near 10 ns."]
     for k in range(1, TAPS + 1):
         lines += decoupling(k)
     lines += [".ends pentac_ladder", ""]
