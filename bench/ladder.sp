@@ -167,10 +167,12 @@ let ron = (vlb - vrnp)/(-iref)
 echo "switch_ohm = $&ron"
 
 * SETTLING
-* Last crossing of half an LSB above tap 24's ideal level after EN
-let level = vrn0 + 24.5*(vrp0 - vrn0)/32
-meas tran tset trig at=20.1n targ v(t24) val=$&level cross=last > /dev/null
-let twake = tset*1e9
+* Last instant at which tap 24 lies more than half an LSB from its ideal level. Taken
+* from the whole record rather than a crossing, so a ladder that never settles still
+* gives a figure.
+let ideal = vrn0 + 24*(vrp0 - vrn0)/32
+let outside = abs(v(t24) - ideal) gt 0.5*(vrp0 - vrn0)/32
+let twake = (vecmax(outside*time) - 20.1e-9)*1e9
 echo "settle_t24_ns = $&twake"
 .endc
 .end

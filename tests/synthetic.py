@@ -99,6 +99,8 @@ SETTLING = [0] * 5 + [10, 30, 24, 24, 22] + [24, 23, 24, 25] * 22 + [24, 24]  # 
 
 # SLEEP
 
+SLEEP_EN_FALL = 50e-9
+
 def sleep_record(toggling=True):
     t = grid(2004e-9, spread=0)
     clk = pulse_train(t, 0.0, 200, high=5e-9) if toggling else np.full_like(t, RAILS.vdd)
@@ -109,8 +111,14 @@ def sleep_record(toggling=True):
         "i_vddd": np.full_like(t, 0.3e-6),
         "i_vrefp": np.full_like(t, 0.5e-6),
         "i_vrefn": np.full_like(t, -0.2e-6),
+        "i_clkgen": 0.4e-6 + 0.1 * pulses,
     }
     return t, clk, currents
+
+
+def sleep_enable(t):
+    """EN falling at SLEEP_EN_FALL."""
+    return RAILS.vdd * np.clip((SLEEP_EN_FALL - t) / RISE + 0.5, 0, 1)
 
 
 # KICKBACK

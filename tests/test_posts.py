@@ -22,6 +22,7 @@ from synthetic import (
     kick_record,
     pulse_train,
     ramp_record,
+    sleep_enable,
     sleep_record,
     wake_record,
     write_table,
@@ -217,7 +218,7 @@ def sleep_table(swap=False, toggling=True):
     t, clk, currents = sleep_record(toggling)
     if swap:
         currents["i_vdda"], currents["i_vrefp"] = currents["i_vrefp"], currents["i_vdda"]
-    return {"time": t, "clk": clk} | currents
+    return {"time": t, "clk": clk, "en": sleep_enable(t)} | currents
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -229,6 +230,46 @@ def test_sleep(run, swap):
     assert figures["i_vrefp_ua"] == pytest.approx(2.0 if swap else 0.5, rel=1e-5)
     assert figures["i_vddd_ua"] == pytest.approx(0.3, rel=1e-5)
     assert figures["i_vrefn_ua"] == pytest.approx(0.2, rel=1e-5)
+    assert figures["i_off_clkgen_ua"] == pytest.approx(0.5, rel=1e-5)
+    assert figures["i_vrefp_drift_ua"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sleep_vrefp_drift(run):
+    # VREFP steps from 2.0 uA down to 0.5 uA a quarter of the way into the window, which
+    # runs from the CLK edge at 500 ns to the one at 1000 ns.
+    table = sleep_table()
+    table["i_vrefp"] = np.where(table["time"] < 625e-9, 2.0e-6, 0.5e-6)
+    code, figures, _ = run("sleep_post", {"sleep.txt": table}, "--from-ns", 495, "--to-ns", 1005,
+                           "--settle-ns", 400)
+    assert code == 0
+    assert figures["i_vrefp_drift_ua"] == pytest.approx(0.75, abs=1e-3)
+    assert figures["i_vrefp_ua"] == pytest.approx(0.875, abs=1e-3)
+
+
+def test_sleep_waits_after_en(run):
+    # EN falls at 50 ns, so a window asked from 100 ns opens after 750 ns, past the step.
+    table = sleep_table()
+    table["i_vrefp"] = np.where(table["time"] < 625e-9, 2.0e-6, 0.5e-6)
+    code, figures, _ = run("sleep_post", {"sleep.txt": table}, "--from-ns", 100, "--to-ns", 1005)
+    assert code == 0
+    assert figures["i_vrefp_ua"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["i_vrefp_drift_ua"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sleep_needs_en_fall(run):
+    table = sleep_table()
+    table["en"] = np.full_like(table["time"], RAILS.vdd)
+    code, _, err = run("sleep_post", {"sleep.txt": table}, "--from-ns", 500)
+    assert code == 1
+    assert "en never falls" in err
+
+
+def test_sleep_needs_clkgen_share(run):
+    table = sleep_table()
+    del table["i_clkgen"]
+    code, _, err = run("sleep_post", {"sleep.txt": table}, "--from-ns", 500)
+    assert code == 1
+    assert "i_clkgen" in err
 
 
 def test_sleep_held_window(run):
@@ -237,12 +278,14 @@ def test_sleep_held_window(run):
     late = table["time"] > 1200e-9
     table["clk"][late] = held["clk"][late]
     table["i_vrefp"][late] = 4.5e-6
+    table["i_clkgen"][late] = 0.4e-6
     code, figures, _ = run("sleep_post", {"sleep.txt": table}, "--from-ns", 500, "--to-ns", 1000,
                            "--held-from-ns", 1300)
     assert code == 0
     assert figures["i_off_core_ua"] == pytest.approx(3.0, rel=1e-5)
     assert figures["i_vrefp_held_ua"] == pytest.approx(4.5, rel=1e-9)
     assert figures["i_vrefp_ua"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["i_off_clkgen_held_ua"] == pytest.approx(0.4, rel=1e-9)
 
 
 def test_sleep_needs_rails(run, monkeypatch):
