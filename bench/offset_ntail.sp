@@ -5,13 +5,11 @@ offset of the NMOS-tail comparator
 .param dvin=0
 
 * SUPPLY AND CLOCK
+* One evaluation a run: CK rises near 0.6 ns and falls again 5 ns later.
 VDD vdda 0 {vdd}
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+VCLK clk 0 pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)
 XCK1 clk 0 0 vdda vdda clkb sky130_fd_sc_hd__inv_2
 XCK2 clkb 0 0 vdda vdda ck sky130_fd_sc_hd__inv_4
-VCLKN clkn 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
-XCK3 clkn 0 0 vdda vdda clknb sky130_fd_sc_hd__inv_2
-XCK4 clknb 0 0 vdda vdda ckb sky130_fd_sc_hd__inv_4
 
 * INPUT AND TAP
 VIN vins 0 {vtap+dvin}
@@ -25,36 +23,20 @@ XDUT vin tap ck q qb vdda 0 pentac_cmp_ntail
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 
-.tran 10p 30n
+.tran 20p 7n
 .control
 set num_threads=1
 save vdda q qb
 
-* SEARCH LIMITS
-* Q must be low at the lower limit and high at the upper one, else there is nothing to bisect.
-* The search state is kept in shell variables because every run opens a new plot.
-set lo = -0.1
-set hi = 0.1
-set toggles = 1
-alterparam dvin = $lo
-reset
-run
-let vh = v(vdda)[0]/2
-meas tran qlo find v(q) at=29.5n
-if qlo > vh
-  set toggles = 0
-end
-alterparam dvin = $hi
-reset
-run
-let vh = v(vdda)[0]/2
-meas tran qhi find v(q) at=29.5n
-if qhi < vh
-  set toggles = 0
-end
-
 * BISECTION
-* 11 steps over 200 mV leave an interval of 0.098 mV
+* 11 runs over +-102.4 mV leave an interval of 0.1 mV. Q and QB are read 6.3 ns after the edge,
+* with the SR latch holding. A 20 ps step keeps the trip point within 0.1 mV of a 5 ps run.
+* The search state is kept in shell variables because every run opens a new plot.
+set lo = -0.1024
+set hi = 0.1024
+set seen_low = 0
+set seen_high = 0
+set complementary = 1
 repeat 11
   let mid = (($lo)+($hi))/2
   set mid = "$&mid"
@@ -62,19 +44,22 @@ repeat 11
   reset
   run
   let vh = v(vdda)[0]/2
-  meas tran qmid find v(q) at=29.5n
-  meas tran qbmid find v(qb) at=29.5n
+  meas tran qmid find v(q) at=6.9n
+  meas tran qbmid find v(qb) at=6.9n
   if abs(qmid-qbmid) < vh
-    set toggles = 0
+    set complementary = 0
   end
   if qmid > vh
     set hi = $mid
+    set seen_high = 1
   else
     set lo = $mid
+    set seen_low = 1
   end
 end
 
-if $toggles = 1
+* A search that never saw both decisions has no toggle inside the range, and prints a word.
+if $seen_low = 1 & $seen_high = 1 & $complementary = 1
   let offset = 1000*(($lo)+($hi))/2
   echo "offset_mv = $&offset"
 else

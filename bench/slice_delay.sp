@@ -33,6 +33,7 @@ R13 t13s tap13 10
 * LEVELS READ BY THE CONTROL BLOCK
 VLEVN levn 0 {vn}
 VLEVP levp 0 {vp}
+VLEVE leve 0 {range_end}
 
 * SLICE AND LOAD
 XSLICE vin ck ckb tap11 tap12 tap13 q12 qb12 q13 qb13 vdda 0 pentac_slice
@@ -41,13 +42,40 @@ XB2 qb12 0 0 vdda vdda qb12buf sky130_fd_sc_hd__buf_2
 XB3 q13 0 0 vdda vdda q13buf sky130_fd_sc_hd__buf_2
 XB4 qb13 0 0 vdda vdda qb13buf sky130_fd_sc_hd__buf_2
 
+* TAP 1 COMPARATOR
+* The slice holds the tap-12 PMOS pair (24/0.5). Tap 1 has its own pair size (8/1.5), so the PMOS
+* figure at range_end 0 comes from this comparator, built like the slice's: a tap between two
+* ladder units with 5 pF, the core's wire shares, and a buffer on each output.
+V0 t0s 0 {vp-lsb}
+R0 t0s tap0 10
+V2 t2s 0 {vp+lsb}
+R2 t2s tap2 10
+XR1A tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
+XR1B tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
+XR2A tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
+XR2B tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
+XC1A tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XC1B tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XC1C tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XC1D tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XC1E tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCMP1 vin tap1 ckb q1 qb1 vdda 0 pentac_cmp_ptail wpair=8 lpair=1.5
+XCW1VIN vin 0 sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XCW1TAP tap1 0 sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
+XCW1CKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XCW1Q q1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCW1QB qb1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XB5 q1 0 0 vdda vdda q1buf sky130_fd_sc_hd__buf_2
+XB6 qb1 0 0 vdda vdda qb1buf sky130_fd_sc_hd__buf_2
+
 .tran 10p 30n
 .control
 set num_threads=1
-save vdda ck ckb q12 qb12 q13 qb13 levn levp
+save vdda ck ckb q1 qb1 q12 qb12 q13 qb13 levn levp leve
 
-* Phase 0 times the NMOS-tail comparator (Q13 after CK rises), phase 1 the PMOS-tail one
-* (Q12 after CKB falls). The search state is kept in shell variables because every run opens a new plot.
+* Phase 0 times the NMOS-tail comparator (Q13 after CK rises), phase 1 the PMOS-tail one after
+* CKB falls (Q12 at range_end 1, Q1 at range_end 0). The search state is kept in shell variables
+* because every run opens a new plot.
 foreach phase 0 1
   if $phase = 0
     set q = q13
@@ -62,15 +90,20 @@ foreach phase 0 1
   end
   alterparam phase = $phase
   alterparam overdrive = 0
+  alterparam vbase = 0
+  reset
+  run
+  let far = v(leve)[0]
+  if $phase = 1 & far < 0.5
+    set q = q1
+    set qb = qb1
+  end
   set ok = 1
 
   * SEARCH LIMITS
   * VIN 50 mV under the tap must give Q low, 50 mV over it Q high.
   set lo = -0.05
   set hi = 0.05
-  alterparam vbase = 0
-  reset
-  run
   if $phase = 0
     let level = v(levn)[0]
   else

@@ -36,7 +36,8 @@ def main():
     ]
     for k in range(1, TAPS + 1):
         if k <= PTAIL_TAPS:
-            lines.append(f"XCMP{k} VIN TAP{k} CKB Q{k} QB{k} VDDA VSSA pentac_cmp_ptail")
+            lines.append(f"XCMP{k} VIN TAP{k} CKB Q{k} QB{k} VDDA VSSA pentac_cmp_ptail"
+                         f" wpair={8 if k <= 4 else 12 if k <= 8 else 24} lpair={1.5 if k <= 4 else 1.0 if k <= 8 else 0.5}")
         else:
             lines.append(f"XCMP{k} VIN TAP{k} CK Q{k} QB{k} VDDA VSSA pentac_cmp_ntail")
     lines += ["", "* THERMOMETER BUFFERS"]

@@ -1,5 +1,5 @@
-.subckt pentac_cmp_ptail VIN VREF CKB Q QB VDDA VSSA
-XSA VIN VREF CKB OUTP OUTM VDDA VSSA pentac_sa_ptail
+.subckt pentac_cmp_ptail VIN VREF CKB Q QB VDDA VSSA wpair=24 lpair=0.5
+XSA VIN VREF CKB OUTP OUTM VDDA VSSA pentac_sa_ptail wpair={wpair} lpair={lpair}
 XSR OUTP OUTM Q QB VDDA VSSA pentac_sr_nor
 
 * ESTIMATED WIRE LOAD
