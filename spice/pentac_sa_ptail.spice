@@ -7,8 +7,9 @@ XM1 DM INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpa
 XM2 DP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
 
 * TAIL
-* triode switch at tap 12, saturated near tap 1
-XMT TAIL CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Triode switch at tap 12, saturated near tap 1. High Vt turns it on later in the CKB edge, after
+* M9 and M10 have mostly let go of DM and DP, so less of their mismatch is integrated.
+XMT TAIL CKB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CROSS-COUPLED PAIRS
 * M3 and M4 are lvt so that they conduct once DM and DP pass about 0.7 V, while the input pair
@@ -21,6 +22,8 @@ XM6 OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * DISCHARGE
 XM7 OUTM CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM8 OUTP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM9 DM CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM10 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* M9 and M10 still hold DM and DP while the tail turns on, so their threshold mismatch reaches the
+* input at tap 1 (about 5 mV at 0.42/0.15, where the kit puts 55 mV on each device). 1/0.5 has 7 mV.
+XM9 DM CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
