@@ -1,12 +1,12 @@
 
 * COMPARATOR CLOCKS
-* CK rises and CKB falls at 1 ns and every 10 ns after, for 5 ns. SMP falls and
-* SMPB rises 0.3 ns earlier, the lead the clock generator keeps, and both return
-* 0.2 ns after CK falls. Every phase comes through two kit inverters on vdda.
-VCLK clk_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-VCLKN clkn_src 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
-VSMP smp_src 0 pulse({vdd} 0 0.7n 50p 50p 5.45n 10n)
-VSMPB smpb_src 0 pulse(0 {vdd} 0.7n 50p 50p 5.45n 10n)
+* CK rises and CKB falls at t_edge and every 10 ns after, for 5 ns. SMP falls and
+* SMPB rises 0.3 ns earlier, near the lead that the clock generator keeps, and both
+* return 0.2 ns after CK falls. Every phase comes through two kit inverters on vdda.
+VCLK clk_src 0 pulse(0 {vdd} {t_edge} 50p 50p 4.95n 10n)
+VCLKN clkn_src 0 pulse({vdd} 0 {t_edge} 50p 50p 4.95n 10n)
+VSMP smp_src 0 pulse({vdd} 0 {t_edge - 0.3n} 50p 50p 5.45n 10n)
+VSMPB smpb_src 0 pulse(0 {vdd} {t_edge - 0.3n} 50p 50p 5.45n 10n)
 XCK1 clk_src 0 0 vdda vdda clk_b sky130_fd_sc_hd__inv_2
 XCK2 clk_b 0 0 vdda vdda ck sky130_fd_sc_hd__inv_4
 XCKB1 clkn_src 0 0 vdda vdda clkn_b sky130_fd_sc_hd__inv_2

@@ -7,7 +7,14 @@ input-pair overdrive at the crossover
 .param vtap13={vrefn+ntap*(vrefp-vrefn)/32}
 .param vtap12={vrefn+ptap*(vrefp-vrefn)/32}
 
+* PMOS PAIR OF THE TAP
+* The same grading as spice/gen_core.py types out for the core. The sampling switches
+* keep their crossover sizes over the sweep, which moves the overdrive little.
+.param wpair={ptap < 4.5 ? 8 : (ptap < 8.5 ? 12 : 24)}
+.param lpair={ptap < 4.5 ? 1.5 : (ptap < 8.5 ? 1.0 : 0.5)}
+
 * SUPPLY AND CLOCKS
+.param t_edge=1n
 VDD vdda 0 {vdd}
 .include $ROOT/bench/comparator_clocks.inc
 
@@ -27,7 +34,7 @@ RIN12 vins12 vin12 100
 VTAP12 taps12 0 {vtap12}
 XRTAP12 taps12 tap12 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP12 tap12 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XP vin12 tap12 ckb smp smpb qp qbp vdda 0 pentac_cmp_ptail
+XP vin12 tap12 ckb smp smpb qp qbp vdda 0 pentac_cmp_ptail wpair={wpair} lpair={lpair}
 XBP1 qp 0 0 vdda vdda qpbuf sky130_fd_sc_hd__buf_2
 XBP2 qbp 0 0 vdda vdda qbpbuf sky130_fd_sc_hd__buf_2
 

@@ -4,12 +4,16 @@ offset of the NMOS-tail comparator
 .param vtap={vrefn+tap*(vrefp-vrefn)/32}
 .param dvin=0
 
-* SUPPLY AND CLOCK
+* SWITCHES OF THE TAP
+* The sizes that spice/gen_core.py types out at taps 13 and 31
+.param wsn={range_end > 0.5 ? 0.42 : 5.2}
+.param wsp={range_end > 0.5 ? 2.3 : 2}
+
+* SUPPLY AND CLOCKS
 * One evaluation a run: CK rises near 0.6 ns and falls again 5 ns later.
+.param t_edge=0.5n
 VDD vdda 0 {vdd}
-VCLK clk 0 pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)
-XCK1 clk 0 0 vdda vdda clkb sky130_fd_sc_hd__inv_2
-XCK2 clkb 0 0 vdda vdda ck sky130_fd_sc_hd__inv_4
+.include $ROOT/bench/comparator_clocks.inc
 
 * INPUT AND TAP
 VIN vins 0 {vtap+dvin}
@@ -19,7 +23,7 @@ XRTAP taps tap 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * COMPARATOR AND LOAD
-XDUT vin tap ck q qb vdda 0 pentac_cmp_ntail
+XDUT vin tap ck smp smpb q qb vdda 0 pentac_cmp_ntail wsn={wsn} wsp={wsp}
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 

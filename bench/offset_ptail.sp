@@ -9,12 +9,16 @@ offset of the PMOS-tail comparator
 .param wpair={tap < 4.5 ? 8 : (tap < 8.5 ? 12 : 24)}
 .param lpair={tap < 4.5 ? 1.5 : (tap < 8.5 ? 1.0 : 0.5)}
 
-* SUPPLY AND CLOCK
+* SWITCHES OF THE TAP
+* The sizes that spice/gen_core.py types out at taps 1 and 12
+.param wsn={range_end > 0.5 ? 2.8 : 0.44}
+.param wsp=0.42
+
+* SUPPLY AND CLOCKS
 * One evaluation a run: CKB falls near 0.6 ns and rises again 5 ns later.
+.param t_edge=0.5n
 VDD vdda 0 {vdd}
-VCLK clk 0 pulse({vdd} 0 0.5n 50p 50p 4.95n 10n)
-XCK1 clk 0 0 vdda vdda clkn sky130_fd_sc_hd__inv_2
-XCK2 clkn 0 0 vdda vdda ckb sky130_fd_sc_hd__inv_4
+.include $ROOT/bench/comparator_clocks.inc
 
 * INPUT AND TAP
 VIN vins 0 {vtap+dvin}
@@ -24,7 +28,7 @@ XRTAP taps tap 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * COMPARATOR AND LOAD
-XDUT vin tap ckb q qb vdda 0 pentac_cmp_ptail wpair={wpair} lpair={lpair}
+XDUT vin tap ckb smp smpb q qb vdda 0 pentac_cmp_ptail wsn={wsn} wsp={wsp} wpair={wpair} lpair={lpair}
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 

@@ -12,14 +12,10 @@ clock to SR output of the slice at 2 mV overdrive
 .param t13={phase > 0.5 ? vp+lsb : vn}
 .param t11={phase > 0.5 ? vp-lsb : vn-2*lsb}
 
-* SUPPLY AND CLOCK
+* SUPPLY AND CLOCKS
+.param t_edge=1n
 VDD vdda 0 {vdd}
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-VCLKN clkn 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
-XCK1 clk 0 0 vdda vdda clkb sky130_fd_sc_hd__inv_2
-XCK2 clkb 0 0 vdda vdda ck sky130_fd_sc_hd__inv_4
-XCK3 clkn 0 0 vdda vdda clknb sky130_fd_sc_hd__inv_2
-XCK4 clknb 0 0 vdda vdda ckb sky130_fd_sc_hd__inv_4
+.include $ROOT/bench/comparator_clocks.inc
 
 * INPUT AND REFERENCES
 * VIN sits below the trip point in the first and third cycles and above it in the second.
@@ -36,7 +32,7 @@ VLEVP levp 0 {vp}
 VLEVE leve 0 {range_end}
 
 * SLICE AND LOAD
-XSLICE vin ck ckb tap11 tap12 tap13 q12 qb12 q13 qb13 vdda 0 pentac_slice
+XSLICE vin ck ckb smp smpb tap11 tap12 tap13 q12 qb12 q13 qb13 vdda 0 pentac_slice
 XB1 q12 0 0 vdda vdda q12buf sky130_fd_sc_hd__buf_2
 XB2 qb12 0 0 vdda vdda qb12buf sky130_fd_sc_hd__buf_2
 XB3 q13 0 0 vdda vdda q13buf sky130_fd_sc_hd__buf_2
@@ -45,21 +41,17 @@ XB4 qb13 0 0 vdda vdda qb13buf sky130_fd_sc_hd__buf_2
 * TAP 1 COMPARATOR
 * The slice holds the tap-12 PMOS pair (24/0.5). Tap 1 has its own pair size (8/1.5), so the PMOS
 * figure at range_end 0 comes from this comparator, built like the slice's: a tap between two
-* ladder units with 5 pF, the core's wire shares, and a buffer on each output.
+* ladder units with its 1 pF, the core's wire shares, and a buffer on each output.
 V0 t0s 0 {vp-lsb}
 R0 t0s tap0 10
 V2 t2s 0 {vp+lsb}
 R2 t2s tap2 10
-XR1A tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
-XR1B tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
-XR2A tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
-XR2B tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
-XC1A tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XC1B tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XC1C tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XC1D tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XC1E tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XCMP1 vin tap1 ckb q1 qb1 vdda 0 pentac_cmp_ptail wpair=8 lpair=1.5
+XR1A tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+XR1B tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+XR2A tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+XR2B tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+XC1 tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCMP1 vin tap1 ckb smp smpb q1 qb1 vdda 0 pentac_cmp_ptail wsn=0.44 wsp=0.42 wpair=8 lpair=1.5
 XCW1VIN vin 0 sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XCW1TAP tap1 0 sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
 XCW1CKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
