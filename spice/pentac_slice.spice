@@ -18,19 +18,11 @@ XC13A TAP13 VSSA sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XC13B TAP13 VSSA sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * COMPARATORS
-XCMP12 VIN TAP12 CKB Q12 QB12 VDDA VSSA pentac_cmp_ptail
-XCMP13 VIN TAP13 CK Q13 QB13 VDDA VSSA pentac_cmp_ntail
-
-* WIRE ESTIMATES
-* Same per-comparator shares as the core, as MIM squares at 2 fF/um2, removed
-* once the slice is drawn
-XCWVIN VIN VSSA sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
-XCWTAP12 TAP12 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
-XCWTAP13 TAP13 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
-XCWCK CK VSSA sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
-XCWCKB CKB VSSA sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
-XCWQ12 Q12 VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCWQB12 QB12 VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCWQ13 Q13 VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCWQB13 QB13 VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* The latches and SR latches are placed here directly, not through pentac_cmp_ptail and
+* pentac_cmp_ntail, because those wrappers carry estimated wire loads that the drawn
+* slice replaces with its extracted wiring.
+XSA12 VIN TAP12 CKB OUTP12 OUTM12 VDDA VSSA pentac_sa_ptail
+XSR12 OUTP12 OUTM12 Q12 QB12 VDDA VSSA pentac_sr_nor
+XSA13 VIN TAP13 CK OUTP13 OUTM13 VDDA VSSA pentac_sa_ntail
+XSR13 OUTM13 OUTP13 Q13 QB13 VDDA VSSA pentac_sr_nand
 .ends pentac_slice

@@ -1,0 +1,540 @@
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# SIZES
+# Devices as (model, total W, L, fingers). Every pair is split into two-finger units.
+SIZES = {
+    "ptail.pair": ("pfet_01v8_lvt", 24, 0.5, 4),
+    "ptail.tail": ("pfet_01v8", 4, 0.15, 2),
+    "ptail.cross_p": ("pfet_01v8", 4, 0.25, 4),
+    "ptail.cross_n": ("nfet_01v8", 2, 0.15, 4),
+    "ptail.reset": ("nfet_01v8", 0.42, 0.15, 1),
+    "ntail.pair": ("nfet_01v8_lvt", 8.5, 0.85, 4),
+    "ntail.tail": ("nfet_01v8", 3, 0.15, 2),
+    "ntail.cross_n": ("nfet_01v8", 16, 0.15, 4),
+    "ntail.cross_p": ("pfet_01v8", 2, 0.15, 4),
+    "ntail.reset_out": ("pfet_01v8", 0.5, 0.15, 1),
+    "ntail.reset_int": ("pfet_01v8", 0.42, 0.15, 1),
+    "nor.pull_up": ("pfet_01v8", 1, 0.15, 1),
+    "nor.input": ("nfet_01v8", 0.42, 0.3, 1),
+    "nor.feedback": ("nfet_01v8", 1, 0.15, 1),
+    "nand.pull_down": ("nfet_01v8", 1, 0.15, 1),
+    "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
+    "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
+}
+LADDER_UNIT = (5.73, 1.0, 2)  # res_high_po W, L, units in parallel
+TAP_CAPS = {"TAP12": 5, "TAP13": 2}  # 1 pF MIM squares on each tap
+CAP_SIDE = 22.36
+CAP_COLUMNS = 2
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "boundary": (235, 4),
+}
+LABELS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# RULES USED
+GRID = 0.005
+SD_CONTACT = 0.28  # source or drain strip between two gates, one licon column
+SD_END = 0.34
+SD_BARE = 0.28  # series node between two gates, no contact
+ISLAND_GAP = 0.6
+STRIPE = 0.29  # met1 over a contacted strip or gate stub
+TRACK = 0.30
+TRACK_PITCH = 0.46
+COLUMN = 0.40
+COLUMN_PITCH = 0.80
+GATE_LEVELS = (-0.50, -1.05)  # gate contact centres below the diffusion
+ITEM_GAP = 0.40
+
+
+def snap(value):
+    return round(math.floor(value / GRID + 0.5) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in (LAYERS | {f"{k}.label": v for k, v in LABELS.items()}).items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, side):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def via_array(drawing, layer, x1, y1, x2, y2, side, space):
+    """Fill a box with cuts, centred."""
+    pitch = side + space
+    columns = max(1, int((x2 - x1 - side) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - side) / pitch + 1e-6) + 1)
+    x0 = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2)
+    y0 = snap((y1 + y2) / 2 - (rows - 1) * pitch / 2)
+    for i in range(columns):
+        for j in range(rows):
+            drawing.square(layer, x0 + i * pitch, y0 + j * pitch, side)
+
+
+def via_stack(drawing, x, y, lowest, highest, size=0.6):
+    """Vias from metal `lowest` up to metal `highest` (1 to 4), with landing pads."""
+    cuts = {1: ("via1", 0.15, 0.17), 2: ("via2", 0.20, 0.20), 3: ("via3", 0.20, 0.20)}
+    pads = {1: "met1", 2: "met2", 3: "met3", 4: "met4"}
+    for level in range(lowest, highest + 1):
+        drawing.square(pads[level], x, y, size)
+    for level in range(lowest, highest):
+        name, side, space = cuts[level]
+        via_array(drawing, name, x - size / 2 + 0.1, y - size / 2 + 0.1, x + size / 2 - 0.1, y + size / 2 - 0.1, side, space)
+
+
+# TRANSISTOR ROW
+
+class Row:
+    """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets."""
+
+    def __init__(self, size, islands):
+        model, width, length, fingers = SIZES[size]
+        self.model, self.length = model, length
+        self.finger = round(width / fingers, 4)
+        self.islands = islands
+        self.kind = "p" if model.startswith("pfet") else "n"
+        self.lvt = model.endswith("_lvt")
+        self.strips, self.gates, self.width = [], [], 0.0
+        x = 0.0
+        for number, island in enumerate(islands):
+            if number:
+                x += ISLAND_GAP
+            for k, net in enumerate(island):
+                if k % 2 == 0:
+                    end = k in (0, len(island) - 1)
+                    width_here = SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
+                    self.strips.append((net, x, x + width_here))
+                    x += width_here
+                else:
+                    self.gates.append([net, x, x + length, number])
+                    x += length
+        self.width = x
+        self._contacts()
+        low = min((level for *_, level in self.contacts), default=GATE_LEVELS[0])
+        self.below = -low + 0.45  # room under the diffusion down to the gate bank
+        self.above = self.finger + 0.45
+
+    def _contacts(self):
+        """Gate contacts: two gates of one net around a drain share a bar, lone gates alternate levels."""
+        self.contacts = []  # (net, x centre, x1, x2, level)
+        k, last_single_level = 0, None
+        while k < len(self.gates):
+            net, x1, x2, island = self.gates[k]
+            pair = k + 1 < len(self.gates) and self.gates[k + 1][0] == net and self.gates[k + 1][3] == island
+            if pair:
+                far = self.gates[k + 1][2]
+                self.contacts.append((net, (x1 + far) / 2, x1, far, GATE_LEVELS[0]))
+                last_single_level, k = None, k + 2
+                continue
+            neighbour = k > 0 and self.gates[k - 1][3] == island and self.gates[k - 1][2] + SD_CONTACT + 1e-6 >= x1
+            level = GATE_LEVELS[1] if neighbour and last_single_level == GATE_LEVELS[0] else GATE_LEVELS[0]
+            self.contacts.append((net, (x1 + x2) / 2, x1, x2, level))
+            last_single_level, k = level, k + 1
+
+    def pins_top(self):
+        return [(net, (a + b) / 2) for net, a, b in self.strips if not net.startswith("~")]
+
+    def pins_bottom(self):
+        return [(net, x) for net, x, *_ in self.contacts]
+
+    def draw(self, drawing, x0, y0, top_bank, bottom_bank):
+        w, length = self.finger, self.length
+        # diffusion by island
+        start = 0
+        for island in self.islands:
+            count = (len(island) + 1) // 2
+            strips = self.strips[start:start + count]
+            start += count
+            drawing.box("diff", x0 + strips[0][1], y0, x0 + strips[-1][2], y0 + w)
+        implant = "psdm" if self.kind == "p" else "nsdm"
+        drawing.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.width + 0.125, y0 + w + 0.125)
+        if self.lvt:
+            drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
+
+        # source and drain strips
+        licons = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        for net, a, b in self.strips:
+            if net.startswith("~"):
+                continue
+            centre = x0 + (a + b) / 2
+            first = snap(y0 + w / 2 - (licons - 1) * 0.17)
+            ys = [first + i * 0.34 for i in range(licons)]
+            for y in ys:
+                drawing.square("licon", centre, y, 0.17)
+            li_low, li_high = ys[0] - 0.085 - 0.08, ys[-1] + 0.085 + 0.08
+            drawing.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
+            mcons = max(1, int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1)
+            first = snap((li_low + li_high) / 2 - (mcons - 1) * 0.18)
+            for i in range(mcons):
+                drawing.square("mcon", centre, first + i * 0.36, 0.17)
+            drawing.box("met1", centre - STRIPE / 2, first - 0.085 - 0.06, centre + STRIPE / 2, top_bank[0][net] + 0.16)
+            drawing.square("via1", centre, top_bank[0][net], 0.15)
+
+        # gates
+        for net, x1, x2, _ in self.gates:
+            drawing.box("poly", x0 + x1, y0 + w + 0.13, x0 + x2, y0 + self._level(x1) + 0.0)
+        npc_low, npc_high = None, None
+        for net, centre, x1, x2, level in self.contacts:
+            yc = y0 + level
+            cx = x0 + centre
+            drawing.box("poly", min(cx - 0.135, x0 + x1), yc - 0.165, max(cx + 0.135, x0 + x2), yc + 0.165)
+            drawing.square("licon", cx, yc, 0.17)
+            drawing.box("li", cx - 0.085, yc - 0.2, cx + 0.085, yc + 0.2)
+            drawing.square("mcon", cx, yc, 0.17)
+            drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, bottom_bank[0][net] - 0.16)
+            drawing.square("via1", cx, bottom_bank[0][net], 0.15)
+            npc_low = min(npc_low if npc_low is not None else yc, yc - 0.185)
+            npc_high = max(npc_high if npc_high is not None else yc, yc + 0.185)
+        if self.contacts:
+            drawing.box("npc", x0 + min(c[2] for c in self.contacts) - 0.1, npc_low,
+                        x0 + max(c[3] for c in self.contacts) + 0.1, npc_high)
+
+    def _level(self, x1):
+        for net, centre, a, b, level in self.contacts:
+            if a - 1e-6 <= x1 <= b + 1e-6:
+                return level
+        raise ValueError("gate without contact")
+
+
+class TapStrip:
+    """Well or substrate tie across the block, with its own met2 rail."""
+
+    def __init__(self, net, kind, width):
+        self.net, self.kind, self.width = net, kind, width
+        self.below, self.above = 0.5, 0.5
+
+    def pins_top(self):
+        return []
+
+    def pins_bottom(self):
+        return []
+
+    def draw(self, drawing, x0, y0):
+        x1, x2 = x0, x0 + self.width
+        drawing.box("tap", x1, y0 - 0.205, x2, y0 + 0.205)
+        drawing.box("nsdm" if self.kind == "n" else "psdm", x1 - 0.125, y0 - 0.33, x2 + 0.125, y0 + 0.33)
+        via_array(drawing, "licon", x1 + 0.12, y0 - 0.085, x2 - 0.12, y0 + 0.085, 0.17, 0.17)
+        drawing.box("li", x1 + 0.04, y0 - 0.085, x2 - 0.04, y0 + 0.085)
+        via_array(drawing, "mcon", x1 + 0.1, y0 - 0.085, x2 - 0.1, y0 + 0.085, 0.17, 0.19)
+        drawing.box("met1", x1, y0 - 0.145, x2, y0 + 0.145)
+        via_array(drawing, "via1", x1 + 0.1, y0 - 0.075, x2 - 0.1, y0 + 0.075, 0.15, 0.85)
+
+
+# PAIR PATTERNS
+
+def units(size):
+    fingers = SIZES[size][3]
+    if fingers % 4:
+        raise ValueError(f"{size}: a matched pair needs a multiple of 4 fingers")
+    return "ABBA" * (fingers // 4)
+
+
+def shared_source(size, source, a, b, dummy):
+    """Common-centroid pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
+    island = [source, dummy, source]
+    for unit in units(size):
+        gate, drain = a if unit == "A" else b
+        island += [gate, drain, gate, source]
+    return [island + [dummy, source]]
+
+
+def split_source(size, a, b, dummy):
+    """Interdigitated pair whose sources differ. a and b are (source, gate, drain); end dummies are shorted."""
+    islands = [[dummy, dummy, dummy]]
+    for unit in units(size):
+        source, gate, drain = a if unit == "A" else b
+        islands.append([source, gate, drain, gate, source])
+    return islands + [[dummy, dummy, dummy]]
+
+
+# COMPARATORS
+# Nets by role. The two nets of a pair take mirrored columns over the rows and tracks of equal
+# length, and sit in mirrored places in every bank. Single nets have a column on each side.
+
+PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN")]
+SINGLES = ["CLK", "TAIL", "VDD", "VSS"]
+PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+
+
+def bank_order(roles):
+    """Pairs from the outside in, alternating which member goes below, singles in the middle."""
+    below, above = [], []
+    for i, (a, b) in enumerate(pair for pair in PAIRS if pair[0] in roles or pair[1] in roles):
+        first, second = (a, b) if i % 2 == 0 else (b, a)
+        below.append(first)
+        above.insert(0, second)
+    middle = [role for role in SINGLES if role in roles] or [None]
+    return [role for role in below + middle + above if role is None or role in roles]
+
+
+def ptail_items(width):
+    return [
+        TapStrip("VSS", "p", width),
+        Row("ptail.reset", [["DM", "CLK", "VSS", "CLK", "OUTM"], ["OUTP", "CLK", "VSS", "CLK", "DP"]]),
+        Row("ptail.cross_n", shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")),
+        TapStrip("VSS", "p", width),
+        "nwell",
+        TapStrip("VDD", "n", width),
+        Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")),
+        Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("INP", "DM"), ("INN", "DP"), "TAIL")),
+        TapStrip("VDD", "n", width),
+        Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
+        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
+        TapStrip("VDD", "n", width),
+        "end",
+        Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
+        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
+        TapStrip("VSS", "p", width),
+    ]
+
+
+def ntail_items(width):
+    return [
+        TapStrip("VSS", "p", width),
+        Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
+        Row("ntail.pair", shared_source("ntail.pair", "TAIL", ("INP", "DM"), ("INN", "DP"), "TAIL")),
+        Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")),
+        TapStrip("VSS", "p", width),
+        "nwell",
+        TapStrip("VDD", "n", width),
+        Row("ntail.cross_p", shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")),
+        Row("ntail.reset_out", [["OUTM", "CLK", "VDD", "CLK", "OUTP"]]),
+        Row("ntail.reset_int", [["DM", "CLK", "VDD", "CLK", "DP"]]),
+        Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
+        Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]]),
+        TapStrip("VDD", "n", width),
+        "end",
+        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
+        TapStrip("VSS", "p", width),
+    ]
+
+
+class Comparator:
+    """One latch and its SR latch, stacked as rows and ties, with tracks to the side columns."""
+
+    def __init__(self, items, nets):
+        self.items, self.nets = items, nets
+        self.rows = [item for item in items if isinstance(item, Row)]
+
+    def net(self, role):
+        if role.startswith("~"):
+            return role
+        return self.nets.get(role, f"{self.nets['prefix']}_{role}")
+
+    def place(self, y):
+        """Give every item its height and every bank its tracks, from y upwards."""
+        self.placed, self.tracks, self.wells = [], [], []
+        self.bottom = y
+        well_start = None
+        for item in self.items:
+            if item == "nwell":
+                well_start = y
+                continue
+            if item == "end":
+                self.wells.append((well_start, y - ITEM_GAP / 2))
+                continue
+            if isinstance(item, TapStrip):
+                centre = snap(y + item.below)
+                self.placed.append((item, centre, None, None))
+                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], item.width / 2])
+                y = centre + item.above + ITEM_GAP
+                continue
+            low_nets = bank_order({net for net, _ in item.pins_bottom()})
+            high_nets = bank_order({net for net, _ in item.pins_top()})
+            x0 = snap(-item.width / 2)
+            y = snap(y)
+            low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
+            origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
+            base = origin + item.above
+            high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
+            top = base + len(high_nets) * TRACK_PITCH
+            self.placed.append((item, origin, (low, y), (high, top)))
+            for bank, pins in ((low, item.pins_bottom()), (high, item.pins_top())):
+                for net, track_y in bank.items():
+                    reach = max(abs(x0 + x) for n, x in pins if n in (net, PARTNER.get(net)))
+                    self.tracks.append([net, track_y, [x0 + x for n, x in pins if n == net], reach])
+            y = top + ITEM_GAP
+        self.top = y - ITEM_GAP
+        # tracks carry roles until here; name them now
+        for track in self.tracks:
+            track[0] = (track[0], self.net(track[0]))
+
+    def draw(self, drawing):
+        for item, origin, low, high in self.placed:
+            if isinstance(item, TapStrip):
+                item.draw(drawing, -item.width / 2, origin)
+                continue
+            item.draw(drawing, snap(-item.width / 2), origin, high, low)
+        for start, end in self.wells:
+            rows = [item for item, origin, *_ in self.placed if start <= origin <= end]
+            half = max(item.width for item in rows) / 2
+            drawing.box("nwell", -half - 0.6, start - 0.2, half + 0.6, end)
+
+    def first_tie(self):
+        return next(y for item, y, *_ in self.placed if isinstance(item, TapStrip))
+
+
+# LADDER AND CAPACITORS
+
+def resistor(drawing, x, y, width, length):
+    """res_high_po with slotted end contacts. (x, y) is the bottom left of the poly; returns head centres."""
+    head = 2.08
+    total = length + 2 * head
+    drawing.box("poly", x, y, x + width, y + total)
+    drawing.box("polyres", x, y + head, x + width, y + head + length)
+    drawing.box("npc", x - 0.095, y - 0.095, x + width + 0.095, y + total + 0.095)
+    slots = int((width - 0.57 - 0.19) / 0.71 + 1e-6) + 1
+    first = x + width / 2 - (slots - 1) * 0.71 / 2
+    heads = []
+    for bottom in (y + 0.08, y + head + length):
+        for i in range(slots):
+            drawing.box("licon", first + i * 0.71 - 0.095, bottom, first + i * 0.71 + 0.095, bottom + 2.0)
+        drawing.box("li", x, bottom - 0.08, x + width, bottom + 2.08)
+        via_array(drawing, "mcon", x + 0.1, bottom, x + width - 0.1, bottom + 2.0, 0.17, 0.19)
+        drawing.box("met1", x + 0.02, bottom - 0.03, x + width - 0.02, bottom + 2.03)
+        heads.append((x + width / 2, bottom + 1.0))
+    return heads
+
+
+def capacitor(drawing, x, y, side):
+    """MIM square, top plate on met4. The met3 bottom plate is drawn by the caller."""
+    drawing.box("capm", x, y, x + side, y + side)
+    drawing.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    via_array(drawing, "via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
+
+
+# ASSEMBLY
+
+def build():
+    drawing = Drawing("pentac_slice")
+    width = 0.0
+    for items in (ptail_items(0), ntail_items(0)):
+        width = max([width] + [item.width for item in items if isinstance(item, Row)])
+    width = snap(width + 1.0)
+    low = Comparator(ptail_items(width), {"prefix": "X12", "INP": "VIN", "INN": "TAP12", "CLK": "CKB",
+                                          "Q": "Q12", "QB": "QB12", "VDD": "VDDA", "VSS": "VSSA"})
+    high = Comparator(ntail_items(width), {"prefix": "X13", "INP": "VIN", "INN": "TAP13", "CLK": "CK",
+                                           "Q": "Q13", "QB": "QB13", "VDD": "VDDA", "VSS": "VSSA"})
+
+    # columns beside the rows
+    edge = width / 2 + 1.2
+    column_x = {}
+    for i, (a, b) in enumerate(PAIRS):
+        column_x[a] = -(i + 1) * COLUMN_PITCH
+        column_x[b] = (i + 1) * COLUMN_PITCH
+    column_x["VSS", "centre"] = 0.0  # shield between the two columns of each pair
+    for i, role in enumerate(SINGLES):
+        column_x[role, "left"] = -(edge + i * COLUMN_PITCH)
+        column_x[role, "right"] = edge + i * COLUMN_PITCH
+
+    # Each tap's caps sit beside its comparator, from the strap at the comparator's first tie.
+    pitch = CAP_SIDE + 2.0
+    cap_x = column_x["VSS", "right"] + 1.6
+    rows_of = {tap: -(-count // CAP_COLUMNS) for tap, count in TAP_CAPS.items()}
+    low.place(0.0)
+    strap_low = low.first_tie()
+    base_low = strap_low - 2.0
+    high.place(max(low.top + 1.0, base_low + rows_of["TAP12"] * pitch + 1.5))
+    strap_high = high.first_tie()
+    groups = {"TAP12": (strap_low - 2.0, strap_low), "TAP13": (strap_high - 2.0, strap_high)}
+
+    low.draw(drawing)
+    high.draw(drawing)
+
+    # tracks and columns
+    spans = {}
+    for comparator in (low, high):
+        for (role, net), y, xs, reach in comparator.tracks:
+            if role in SINGLES:
+                columns = [column_x[role, "left"], column_x[role, "right"]] + ([0.0] if role == "VSS" else [])
+                ends = columns
+            else:
+                columns = [column_x[role]]
+                ends = columns + [-reach, reach]
+            drawing.box("met2", min(ends) - 0.2, y - TRACK / 2, max(ends) + 0.2, y + TRACK / 2)
+            for x_col in columns:
+                drawing.square("via2", x_col, y, 0.2)
+                spans.setdefault((x_col, net), []).append(y)
+    for tap, (_, strap_y) in groups.items():
+        spans[(column_x["INN"], tap)].append(strap_y)
+    column_of = {}
+    for (x_col, net), ys in spans.items():
+        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.3, x_col + COLUMN / 2, max(ys) + 0.3)
+        column_of.setdefault(net, (x_col, min(ys), max(ys)))
+
+    # ladder left of the columns
+    res_width, res_length, parallel = LADDER_UNIT
+    ladder_x = column_x["VSS", "left"] - 2.0 - parallel * (res_width + 1.0)
+    heads = {}
+    for name, top_y in {"R12": strap_low, "R13": strap_high}.items():
+        bottom = top_y - 1.0 - 0.08 - 2.08 - res_length
+        units = [resistor(drawing, ladder_x + i * (res_width + 1.0), bottom, res_width, res_length) for i in range(parallel)]
+        (x_low, y_low), (x_high, y_high) = units[0]
+        span = (ladder_x, ladder_x + parallel * (res_width + 1.0) - 1.0)
+        for layer in ("rpm", "psdm"):
+            drawing.box(layer, span[0] - 0.2, bottom - 0.2, span[1] + 0.2, bottom + res_length + 2 * 2.08 + 0.2)
+        for y in (y_low, y_high):
+            drawing.box("met1", span[0] + 0.02, y - 1.03, span[1] - 0.02, y + 1.03)
+        heads[name] = ((sum(span) / 2, y_low), (sum(span) / 2, y_high))
+    (r12_bottom, r12_top), (r13_bottom, r13_top) = heads["R12"], heads["R13"]
+    drawing.box("met1", r12_top[0] - 1.5, r12_top[1], r12_top[0] + 1.5, r13_bottom[1])
+
+    # straps on met4 from the ladder over the block to the caps
+    cap_right = cap_x + CAP_COLUMNS * pitch
+    for tap, (base, strap_y) in groups.items():
+        head = r12_top if tap == "TAP12" else r13_top
+        via_stack(drawing, head[0], head[1], 1, 4, size=1.6)
+        drawing.box("met4", head[0] - 0.8, strap_y - 0.5, cap_x + 0.5, strap_y + 0.5)
+        drawing.square("via3", column_x["INN"], strap_y, 0.2)
+        count = TAP_CAPS[tap]
+        for k in range(count):
+            x = cap_x + (k % CAP_COLUMNS) * pitch
+            y = base + (k // CAP_COLUMNS) * pitch
+            capacitor(drawing, x, y, CAP_SIDE)
+        # join the top plates of the group
+        rows = -(-count // CAP_COLUMNS)
+        drawing.box("met4", cap_x + 0.2, base + 0.2, cap_x + 2.2, base + (rows - 1) * pitch + CAP_SIDE - 0.2)
+        for r in range(rows):
+            in_row = min(CAP_COLUMNS, count - r * CAP_COLUMNS)
+            y = base + r * pitch + CAP_SIDE / 2
+            drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (in_row - 1) * pitch + CAP_SIDE - 0.2, y + 1.0)
+        drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, base - 1.0, cap_right - 1.0,
+                    base + (rows - 1) * pitch + CAP_SIDE + 1.0)
+
+    # ports
+    for net in ("VIN", "CK", "CKB", "Q12", "QB12", "Q13", "QB13", "VDDA", "VSSA"):
+        x_col, y1, y2 = column_of[net]
+        drawing.label("met3", net, x_col, (y1 + y2) / 2)
+    for tap, (_, strap_y) in groups.items():
+        drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, strap_y)
+    drawing.label("met1", "TAP11", r12_bottom[0], r12_bottom[1])
+    return drawing
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pentac_slice.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing = build()
+    drawing.layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main()
