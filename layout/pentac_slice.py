@@ -28,7 +28,7 @@ SIZES = {
 LADDER_UNIT = (5.73, 1.0, 2)  # res_high_po W, L, units in parallel
 TAP_CAPS = {"TAP12": 5, "TAP13": 2}  # 1 pF MIM squares on each tap
 CAP_SIDE = 22.36
-CAP_COLUMNS = 2
+CAP_COLUMNS = 3
 
 # LAYERS
 LAYERS = {
@@ -49,7 +49,7 @@ ISLAND_GAP = 0.6
 STRIPE = 0.29  # met1 over a contacted strip or gate stub
 TRACK = 0.30
 TRACK_PITCH = 0.46
-COLUMN = 0.40
+COLUMN = 0.34
 COLUMN_PITCH = 0.80
 GATE_LEVELS = (-0.50, -1.05)  # gate contact centres below the diffusion
 ITEM_GAP = 0.40
@@ -103,25 +103,33 @@ def via_stack(drawing, x, y, lowest, highest, size=0.6):
 # TRANSISTOR ROW
 
 class Row:
-    """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets."""
+    """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets. An island
+    given as (size, nets) takes another device of the same model and L."""
 
     def __init__(self, size, islands):
         model, width, length, fingers = SIZES[size]
         self.model, self.length = model, length
-        self.finger = round(width / fingers, 4)
-        self.islands = islands
+        self.islands, self.heights = [], []
+        for island in islands:
+            key, nets = island if isinstance(island, tuple) else (size, island)
+            other, width, other_length, fingers = SIZES[key]
+            if (other, other_length) != (model, length):
+                raise ValueError(f"{key} cannot share a row with {size}")
+            self.islands.append(nets)
+            self.heights.append(round(width / fingers, 4))
+        self.finger = max(self.heights)
         self.kind = "p" if model.startswith("pfet") else "n"
         self.lvt = model.endswith("_lvt")
         self.strips, self.gates, self.width = [], [], 0.0
         x = 0.0
-        for number, island in enumerate(islands):
+        for number, island in enumerate(self.islands):
             if number:
                 x += ISLAND_GAP
             for k, net in enumerate(island):
                 if k % 2 == 0:
                     end = k in (0, len(island) - 1)
                     width_here = SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
-                    self.strips.append((net, x, x + width_here))
+                    self.strips.append((net, x, x + width_here, self.heights[number]))
                     x += width_here
                 else:
                     self.gates.append([net, x, x + length, number])
@@ -150,7 +158,7 @@ class Row:
             last_single_level, k = level, k + 1
 
     def pins_top(self):
-        return [(net, (a + b) / 2) for net, a, b in self.strips if not net.startswith("~")]
+        return [(net, (a + b) / 2) for net, a, b, _ in self.strips if not net.startswith("~")]
 
     def pins_bottom(self):
         return [(net, x) for net, x, *_ in self.contacts]
@@ -159,23 +167,23 @@ class Row:
         w, length = self.finger, self.length
         # diffusion by island
         start = 0
-        for island in self.islands:
+        for island, height in zip(self.islands, self.heights):
             count = (len(island) + 1) // 2
             strips = self.strips[start:start + count]
             start += count
-            drawing.box("diff", x0 + strips[0][1], y0, x0 + strips[-1][2], y0 + w)
+            drawing.box("diff", x0 + strips[0][1], y0, x0 + strips[-1][2], y0 + height)
         implant = "psdm" if self.kind == "p" else "nsdm"
         drawing.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.width + 0.125, y0 + w + 0.125)
         if self.lvt:
             drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
 
         # source and drain strips
-        licons = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-        for net, a, b in self.strips:
+        for net, a, b, height in self.strips:
             if net.startswith("~"):
                 continue
             centre = x0 + (a + b) / 2
-            first = snap(y0 + w / 2 - (licons - 1) * 0.17)
+            licons = max(1, int((height - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+            first = snap(y0 + height / 2 - (licons - 1) * 0.17)
             ys = [first + i * 0.34 for i in range(licons)]
             for y in ys:
                 drawing.square("licon", centre, y, 0.17)
@@ -189,8 +197,8 @@ class Row:
             drawing.square("via1", centre, top_bank[0][net], 0.15)
 
         # gates
-        for net, x1, x2, _ in self.gates:
-            drawing.box("poly", x0 + x1, y0 + w + 0.13, x0 + x2, y0 + self._level(x1) + 0.0)
+        for net, x1, x2, island in self.gates:
+            drawing.box("poly", x0 + x1, y0 + self.heights[island] + 0.13, x0 + x2, y0 + self._level(x1))
         npc_low, npc_high = None, None
         for net, centre, x1, x2, level in self.contacts:
             yc = y0 + level
@@ -288,42 +296,41 @@ def bank_order(roles):
 def ptail_items(width):
     return [
         TapStrip("VSS", "p", width),
-        Row("ptail.reset", [["DM", "CLK", "VSS", "CLK", "OUTM"], ["OUTP", "CLK", "VSS", "CLK", "DP"]]),
+        Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
+        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
         Row("ptail.cross_n", shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")),
+        Row("ptail.reset", [["DM", "CLK", "VSS", "CLK", "OUTM"], ["OUTP", "CLK", "VSS", "CLK", "DP"]]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
+        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
         Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")),
         Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("INP", "DM"), ("INN", "DP"), "TAIL")),
         TapStrip("VDD", "n", width),
         Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
-        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
         TapStrip("VDD", "n", width),
         "end",
-        Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
-        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
-        TapStrip("VSS", "p", width),
     ]
 
 
 def ntail_items(width):
+    # M7 and M8 share the cross-coupled PMOS row, one at each end.
+    cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
     return [
         TapStrip("VSS", "p", width),
         Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
         Row("ntail.pair", shared_source("ntail.pair", "TAIL", ("INP", "DM"), ("INN", "DP"), "TAIL")),
         Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")),
+        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row("ntail.cross_p", shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")),
-        Row("ntail.reset_out", [["OUTM", "CLK", "VDD", "CLK", "OUTP"]]),
         Row("ntail.reset_int", [["DM", "CLK", "VDD", "CLK", "DP"]]),
-        Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
+        Row("ntail.cross_p", [("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p + [("ntail.reset_out", ["VDD", "CLK", "OUTP"])]),
         Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]]),
+        Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
         TapStrip("VDD", "n", width),
         "end",
-        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
-        TapStrip("VSS", "p", width),
     ]
 
 
