@@ -24,8 +24,15 @@ SIZES = {
     "nand.pull_down": ("nfet_01v8", 1, 0.15, 1),
     "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
     "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
+    "tg.n": ("nfet_01v8_lvt", 1, 0.15, 1),
+    "tg.p": ("pfet_01v8_lvt", 2, 0.35, 1),
 }
 LADDER_UNIT = (5.73, 1.0, 2)  # res_high_po W, L, units in parallel
+# Network in front of both latch inputs: None, ("rc", resistor W, resistor L, MIM side) with
+# res_high_po from the input to the gate and a MIM from the gate to VSSA, or ("tg", MIM side)
+# with an lvt transmission gate of the sizes "tg.n" and "tg.p" and a MIM hold capacitor.
+INPUT_NETWORK = None
+SAMPLE_CLOCKS = {"X12": ("CK", "CKB"), "X13": ("CKB", "CK")}  # transmission gate NMOS and PMOS gates
 TAP_CAPS = {"TAP12": 5, "TAP13": 2}  # 1 pF MIM squares on each tap
 CAP_SIDE = 22.36
 CAP_COLUMNS = 3
@@ -222,6 +229,36 @@ class Row:
         raise ValueError("gate without contact")
 
 
+class ResistorPair:
+    """Two res_high_po, input at the bottom head and latch gate at the top, mirrored."""
+
+    def __init__(self, width, length):
+        self.res_width, self.length = width, length
+        self.width = 2 * width + 1.4
+        self.nets = [("INP", "GP"), ("INN", "GN")]
+        self.below, self.above = 0.45, length + 2 * 2.08 + 0.45
+
+    def _centres(self):
+        return [self.res_width / 2, self.width - self.res_width / 2]
+
+    def pins_top(self):
+        return [(top, x) for (_, top), x in zip(self.nets, self._centres())]
+
+    def pins_bottom(self):
+        return [(bottom, x) for (bottom, _), x in zip(self.nets, self._centres())]
+
+    def draw(self, drawing, x0, y0, top_bank, bottom_bank):
+        for (bottom, top), centre in zip(self.nets, self._centres()):
+            x = x0 + centre - self.res_width / 2
+            (xb, yb), (xt, yt) = resistor(drawing, x, y0, self.res_width, self.length)
+            for layer in ("rpm", "psdm"):
+                drawing.box(layer, x - 0.2, y0 - 0.2, x + self.res_width + 0.2, y0 + self.length + 2 * 2.08 + 0.2)
+            drawing.box("met1", xb - STRIPE / 2, bottom_bank[0][bottom] - 0.16, xb + STRIPE / 2, yb)
+            drawing.square("via1", xb, bottom_bank[0][bottom], 0.15)
+            drawing.box("met1", xt - STRIPE / 2, yt, xt + STRIPE / 2, top_bank[0][top] + 0.16)
+            drawing.square("via1", xt, top_bank[0][top], 0.15)
+
+
 class TapStrip:
     """Well or substrate tie across the block, with its own met2 rail."""
 
@@ -277,8 +314,8 @@ def split_source(size, a, b, dummy):
 # Nets by role. The two nets of a pair take mirrored columns over the rows and tracks of equal
 # length, and sit in mirrored places in every bank. Single nets have a column on each side.
 
-PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN")]
-SINGLES = ["CLK", "TAIL", "VDD", "VSS"]
+PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("GP", "GN")]
+SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
 
@@ -293,9 +330,27 @@ def bank_order(roles):
     return [role for role in below + middle + above if role is None or role in roles]
 
 
+def gates():
+    """The latch gates: the inputs themselves, or the far side of the input network."""
+    return ("GP", "GN") if INPUT_NETWORK else ("INP", "INN")
+
+
+def network_items(kind, width=0):
+    """Rows of the input network for a region of the given well type, mirrored about the centre."""
+    if not INPUT_NETWORK:
+        return []
+    if INPUT_NETWORK[0] == "rc":
+        return [ResistorPair(INPUT_NETWORK[1], INPUT_NETWORK[2]), TapStrip("VSS", "p", width)] if kind == "n" else []
+    if kind == "n":
+        return [Row("tg.n", [["INP", "SAMPLE", "GP"], ["GN", "SAMPLE", "INN"]]), TapStrip("VSS", "p", width)]
+    return [Row("tg.p", [["INP", "SAMPLEB", "GP"], ["GN", "SAMPLEB", "INN"]])]
+
+
 def ptail_items(width):
+    inp, inn = gates()
     return [
         TapStrip("VSS", "p", width),
+        *network_items("n", width),
         Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
         Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
         Row("ptail.cross_n", shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")),
@@ -305,9 +360,10 @@ def ptail_items(width):
         TapStrip("VDD", "n", width),
         Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
         Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")),
-        Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("INP", "DM"), ("INN", "DP"), "TAIL")),
+        Row("ptail.pair", shared_source("ptail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
         TapStrip("VDD", "n", width),
         Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
+        *network_items("p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
@@ -316,10 +372,12 @@ def ptail_items(width):
 def ntail_items(width):
     # M7 and M8 share the cross-coupled PMOS row, one at each end.
     cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
+    inp, inn = gates()
     return [
         TapStrip("VSS", "p", width),
+        *network_items("n", width),
         Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
-        Row("ntail.pair", shared_source("ntail.pair", "TAIL", ("INP", "DM"), ("INN", "DP"), "TAIL")),
+        Row("ntail.pair", shared_source("ntail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
         Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")),
         Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
         TapStrip("VSS", "p", width),
@@ -329,6 +387,7 @@ def ntail_items(width):
         Row("ntail.cross_p", [("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p + [("ntail.reset_out", ["VDD", "CLK", "OUTP"])]),
         Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]]),
         Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
+        *network_items("p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
@@ -395,9 +454,6 @@ class Comparator:
             half = max(item.width for item in rows) / 2
             drawing.box("nwell", -half - 0.6, start - 0.2, half + 0.6, end)
 
-    def first_tie(self):
-        return next(y for item, y, *_ in self.placed if isinstance(item, TapStrip))
-
 
 # LADDER AND CAPACITORS
 
@@ -430,48 +486,74 @@ def capacitor(drawing, x, y, side):
 
 # ASSEMBLY
 
+def cap_rows(comparator, tap):
+    """Rows of the cap grid beside one comparator, each one net: the tap's squares, then the
+    input network's capacitors."""
+    count, rows = TAP_CAPS[tap], []
+    while count > 0:
+        rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
+        count -= CAP_COLUMNS
+    if INPUT_NETWORK:
+        side = INPUT_NETWORK[-1]
+        rows += [(comparator.net("GP"), 1, side), (comparator.net("GN"), 1, side)]
+    return rows
+
+
 def build():
     drawing = Drawing("pentac_slice")
     width = 0.0
     for items in (ptail_items(0), ntail_items(0)):
-        width = max([width] + [item.width for item in items if isinstance(item, Row)])
+        width = max([width] + [item.width for item in items if not isinstance(item, (str, TapStrip))])
     width = snap(width + 1.0)
-    low = Comparator(ptail_items(width), {"prefix": "X12", "INP": "VIN", "INN": "TAP12", "CLK": "CKB",
-                                          "Q": "Q12", "QB": "QB12", "VDD": "VDDA", "VSS": "VSSA"})
-    high = Comparator(ntail_items(width), {"prefix": "X13", "INP": "VIN", "INN": "TAP13", "CLK": "CK",
-                                           "Q": "Q13", "QB": "QB13", "VDD": "VDDA", "VSS": "VSSA"})
+    comparators = []
+    for prefix, items, tail_clock in (("X12", ptail_items(width), "CKB"), ("X13", ntail_items(width), "CK")):
+        sample, sample_bar = SAMPLE_CLOCKS[prefix]
+        comparators.append(Comparator(items, {
+            "prefix": prefix, "INP": "VIN", "INN": "TAP" + prefix[1:], "CLK": tail_clock, "Q": "Q" + prefix[1:],
+            "QB": "QB" + prefix[1:], "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": sample, "SAMPLEB": sample_bar}))
+    low, high = comparators
 
-    # columns beside the rows
+    # columns over and beside the rows
     edge = width / 2 + 1.2
     column_x = {}
     for i, (a, b) in enumerate(PAIRS):
         column_x[a] = -(i + 1) * COLUMN_PITCH
         column_x[b] = (i + 1) * COLUMN_PITCH
-    column_x["VSS", "centre"] = 0.0  # shield between the two columns of each pair
     for i, role in enumerate(SINGLES):
         column_x[role, "left"] = -(edge + i * COLUMN_PITCH)
         column_x[role, "right"] = edge + i * COLUMN_PITCH
 
-    # Each tap's caps sit beside its comparator, from the strap at the comparator's first tie.
+    # Each comparator has its own rows of caps beside it, one net a row.
     pitch = CAP_SIDE + 2.0
     cap_x = column_x["VSS", "right"] + 1.6
-    rows_of = {tap: -(-count // CAP_COLUMNS) for tap, count in TAP_CAPS.items()}
-    low.place(0.0)
-    strap_low = low.first_tie()
-    base_low = strap_low - 2.0
-    high.place(max(low.top + 1.0, base_low + rows_of["TAP12"] * pitch + 1.5))
-    strap_high = high.first_tie()
-    groups = {"TAP12": (strap_low - 2.0, strap_low), "TAP13": (strap_high - 2.0, strap_high)}
+    grid, y = [], 0.0
+    for comparator, tap in ((low, "TAP12"), (high, "TAP13")):
+        comparator.place(y)
+        rows, base = cap_rows(comparator, tap), comparator.bottom
+        placed = []
+        for net, count, side in rows:
+            placed.append((net, count, side, base))
+            base += side + 2.0
+        grid.append((comparator, tap, placed))
+        y = max(comparator.top, base) + 1.0
 
-    low.draw(drawing)
-    high.draw(drawing)
+    for comparator in comparators:
+        comparator.draw(drawing)
+
+    # straps on met4, one a row of caps, at the row's centre
+    straps = {}
+    for comparator, tap, placed in grid:
+        for net, count, side, base in placed:
+            straps.setdefault(net, base + side / 2)
 
     # tracks and columns
-    spans = {}
-    for comparator in (low, high):
+    spans, single_owner = {}, {}
+    for comparator in comparators:
         for (role, net), y, xs, reach in comparator.tracks:
             if role in SINGLES:
-                columns = [column_x[role, "left"], column_x[role, "right"]] + ([0.0] if role == "VSS" else [])
+                # A net that two roles share, such as a clock, keeps the columns of the first.
+                owner = single_owner.setdefault(net, role)
+                columns = [column_x[owner, "left"], column_x[owner, "right"]] + ([0.0] if role == "VSS" else [])
                 ends = columns
             else:
                 columns = [column_x[role]]
@@ -480,59 +562,63 @@ def build():
             for x_col in columns:
                 drawing.square("via2", x_col, y, 0.2)
                 spans.setdefault((x_col, net), []).append(y)
-    for tap, (_, strap_y) in groups.items():
-        spans[(column_x["INN"], tap)].append(strap_y)
+    strap_column = {}
+    for comparator, tap, placed in grid:
+        for role in ("INN", "GP", "GN"):
+            net = comparator.net(role)
+            if net in straps:
+                strap_column[net] = column_x[role]
+                spans.setdefault((column_x[role], net), []).append(straps[net])
     column_of = {}
     for (x_col, net), ys in spans.items():
-        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.3, x_col + COLUMN / 2, max(ys) + 0.3)
+        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4)
         column_of.setdefault(net, (x_col, min(ys), max(ys)))
 
-    # ladder left of the columns
+    # ladder left of the columns, each unit's top head at its tap's strap
     res_width, res_length, parallel = LADDER_UNIT
     ladder_x = column_x["VSS", "left"] - 2.0 - parallel * (res_width + 1.0)
     heads = {}
-    for name, top_y in {"R12": strap_low, "R13": strap_high}.items():
-        bottom = top_y - 1.0 - 0.08 - 2.08 - res_length
+    for tap in ("TAP12", "TAP13"):
+        bottom = straps[tap] - 1.0 - 0.08 - 2.08 - res_length
         units = [resistor(drawing, ladder_x + i * (res_width + 1.0), bottom, res_width, res_length) for i in range(parallel)]
-        (x_low, y_low), (x_high, y_high) = units[0]
+        (_, y_low), (_, y_high) = units[0]
         span = (ladder_x, ladder_x + parallel * (res_width + 1.0) - 1.0)
         for layer in ("rpm", "psdm"):
             drawing.box(layer, span[0] - 0.2, bottom - 0.2, span[1] + 0.2, bottom + res_length + 2 * 2.08 + 0.2)
         for y in (y_low, y_high):
             drawing.box("met1", span[0] + 0.02, y - 1.03, span[1] - 0.02, y + 1.03)
-        heads[name] = ((sum(span) / 2, y_low), (sum(span) / 2, y_high))
-    (r12_bottom, r12_top), (r13_bottom, r13_top) = heads["R12"], heads["R13"]
-    drawing.box("met1", r12_top[0] - 1.5, r12_top[1], r12_top[0] + 1.5, r13_bottom[1])
+        heads[tap] = ((sum(span) / 2, y_low), (sum(span) / 2, y_high))
+        via_stack(drawing, sum(span) / 2, y_high, 1, 4, size=1.6)
+    drawing.box("met1", heads["TAP12"][1][0] - 1.5, heads["TAP12"][1][1], heads["TAP12"][1][0] + 1.5, heads["TAP13"][0][1])
 
-    # straps on met4 from the ladder over the block to the caps
-    cap_right = cap_x + CAP_COLUMNS * pitch
-    for tap, (base, strap_y) in groups.items():
-        head = r12_top if tap == "TAP12" else r13_top
-        via_stack(drawing, head[0], head[1], 1, 4, size=1.6)
-        drawing.box("met4", head[0] - 0.8, strap_y - 0.5, cap_x + 0.5, strap_y + 0.5)
-        drawing.square("via3", column_x["INN"], strap_y, 0.2)
-        count = TAP_CAPS[tap]
-        for k in range(count):
-            x = cap_x + (k % CAP_COLUMNS) * pitch
-            y = base + (k // CAP_COLUMNS) * pitch
-            capacitor(drawing, x, y, CAP_SIDE)
-        # join the top plates of the group
-        rows = -(-count // CAP_COLUMNS)
-        drawing.box("met4", cap_x + 0.2, base + 0.2, cap_x + 2.2, base + (rows - 1) * pitch + CAP_SIDE - 0.2)
-        for r in range(rows):
-            in_row = min(CAP_COLUMNS, count - r * CAP_COLUMNS)
-            y = base + r * pitch + CAP_SIDE / 2
-            drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (in_row - 1) * pitch + CAP_SIDE - 0.2, y + 1.0)
-        drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, base - 1.0, cap_right - 1.0,
-                    base + (rows - 1) * pitch + CAP_SIDE + 1.0)
+    # caps, their plates and straps
+    for comparator, tap, placed in grid:
+        for net, count, side, base in placed:
+            for k in range(count):
+                capacitor(drawing, cap_x + k * pitch, base, side)
+            y = base + side / 2
+            drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (count - 1) * pitch + side - 0.2, y + 1.0)
+            if y != straps[net]:
+                continue
+            start = heads[tap][1][0] - 0.8 if net == tap else strap_column[net] - 0.5
+            drawing.box("met4", start, y - 0.5, cap_x + 0.5, y + 0.5)
+            drawing.square("via3", strap_column[net], y, 0.2)
+            if net == tap:
+                drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, y)
+        # join the rows of the tap's squares at their left edge
+        tap_rows = [base for net, _, _, base in placed if net == tap]
+        drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
 
-    # ports
-    for net in ("VIN", "CK", "CKB", "Q12", "QB12", "Q13", "QB13", "VDDA", "VSSA"):
-        x_col, y1, y2 = column_of[net]
-        drawing.label("met3", net, x_col, (y1 + y2) / 2)
-    for tap, (_, strap_y) in groups.items():
-        drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, strap_y)
-    drawing.label("met1", "TAP11", r12_bottom[0], r12_bottom[1])
+    # one bottom plate under the whole grid, joined to the VSSA column
+    first, last = grid[0][2][0], grid[-1][2][-1]
+    drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0,
+                cap_x + CAP_COLUMNS * pitch - 1.0, last[3] + last[2] + 1.0)
+
+    # ports: every net that leaves a comparator, on its column
+    drawing.label("met1", "TAP11", *heads["TAP12"][0])
+    for net, (x_col, y1, y2) in column_of.items():
+        if not net.startswith(("X12", "X13", "TAP")):
+            drawing.label("met3", net, x_col, (y1 + y2) / 2)
     return drawing
 
 
