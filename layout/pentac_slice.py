@@ -57,7 +57,7 @@ STRIPE = 0.29  # met1 over a contacted strip or gate stub
 TRACK = 0.30
 TRACK_PITCH = 0.46
 COLUMN = 0.34
-COLUMN_PITCH = 0.80
+COLUMN_PITCH = 1.20  # wider than the rules need, to cut the coupling between the latch nets
 GATE_LEVELS = (-0.50, -1.05)  # gate contact centres below the diffusion
 ITEM_GAP = 0.40
 
@@ -514,7 +514,8 @@ def build():
     low, high = comparators
 
     # columns over and beside the rows
-    edge = width / 2 + 1.2
+    pairs_used = len(PAIRS) if INPUT_NETWORK else len(PAIRS) - 1
+    edge = max(width / 2, pairs_used * COLUMN_PITCH) + 1.2
     column_x = {}
     for i, (a, b) in enumerate(PAIRS):
         column_x[a] = -(i + 1) * COLUMN_PITCH
