@@ -43,7 +43,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13), "boundary": (235, 4),
+    "polyres": (66, 13),
 }
 LABELS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -171,7 +171,7 @@ class Row:
         return [(net, x) for net, x, *_ in self.contacts]
 
     def draw(self, drawing, x0, y0, top_bank, bottom_bank):
-        w, length = self.finger, self.length
+        w = self.finger
         # diffusion by island
         start = 0
         for island, height in zip(self.islands, self.heights):
@@ -398,7 +398,6 @@ class Comparator:
 
     def __init__(self, items, nets):
         self.items, self.nets = items, nets
-        self.rows = [item for item in items if isinstance(item, Row)]
 
     def net(self, role):
         if role.startswith("~"):
