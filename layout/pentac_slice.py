@@ -196,8 +196,14 @@ class Row:
                 drawing.square("licon", centre, y, 0.17)
             li_low, li_high = ys[0] - 0.085 - 0.08, ys[-1] + 0.085 + 0.08
             drawing.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
+            # The latch nets are strapped in met1 only at the top of the strip, which keeps the
+            # coupling across wide fingers low; li1 carries their current down the finger.
             mcons = max(1, int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1)
-            first = snap((li_low + li_high) / 2 - (mcons - 1) * 0.18)
+            if net in PARTNER:
+                mcons = min(2, mcons)
+                first = snap(li_high - 0.085 - (mcons - 1) * 0.36)
+            else:
+                first = snap((li_low + li_high) / 2 - (mcons - 1) * 0.18)
             for i in range(mcons):
                 drawing.square("mcon", centre, first + i * 0.36, 0.17)
             drawing.box("met1", centre - STRIPE / 2, first - 0.085 - 0.06, centre + STRIPE / 2, top_bank[0][net] + 0.16)
