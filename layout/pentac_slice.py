@@ -1,0 +1,639 @@
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# SIZES
+# Devices as (model, total W, L, fingers). Every pair is split into two-finger units.
+SIZES = {
+    "ptail.pair": ("pfet_01v8_lvt", 24, 0.5, 4),
+    "ptail.tail": ("pfet_01v8", 4, 0.15, 2),
+    "ptail.cross_p": ("pfet_01v8", 4, 0.25, 4),
+    "ptail.cross_n": ("nfet_01v8", 2, 0.15, 4),
+    "ptail.reset": ("nfet_01v8", 0.42, 0.15, 1),
+    "ntail.pair": ("nfet_01v8_lvt", 8.5, 0.85, 4),
+    "ntail.tail": ("nfet_01v8", 3, 0.15, 2),
+    "ntail.cross_n": ("nfet_01v8", 16, 0.15, 4),
+    "ntail.cross_p": ("pfet_01v8", 2, 0.15, 4),
+    "ntail.reset_out": ("pfet_01v8", 0.5, 0.15, 1),
+    "ntail.reset_int": ("pfet_01v8", 0.42, 0.15, 1),
+    "nor.pull_up": ("pfet_01v8", 1, 0.15, 1),
+    "nor.input": ("nfet_01v8", 0.42, 0.3, 1),
+    "nor.feedback": ("nfet_01v8", 1, 0.15, 1),
+    "nand.pull_down": ("nfet_01v8", 1, 0.15, 1),
+    "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
+    "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
+    "tg.n": ("nfet_01v8_lvt", 1, 0.15, 1),
+    "tg.p": ("pfet_01v8_lvt", 2, 0.35, 1),
+}
+LADDER_UNIT = (5.73, 1.0, 2)  # res_high_po W, L, units in parallel
+# Network in front of both latch inputs: None, ("rc", resistor W, resistor L, MIM side) with
+# res_high_po from the input to the gate and a MIM from the gate to VSSA, or ("tg", MIM side)
+# with an lvt transmission gate of the sizes "tg.n" and "tg.p" and a MIM hold capacitor.
+INPUT_NETWORK = None
+SAMPLE_CLOCKS = {"X12": ("CK", "CKB"), "X13": ("CKB", "CK")}  # transmission gate NMOS and PMOS gates
+TAP_CAPS = {"TAP12": 5, "TAP13": 2}  # 1 pF MIM squares on each tap
+CAP_SIDE = 22.36
+CAP_COLUMNS = 3
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+LABELS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# RULES USED
+GRID = 0.005
+SD_CONTACT = 0.28  # source or drain strip between two gates, one licon column
+SD_END = 0.34
+SD_BARE = 0.28  # series node between two gates, no contact
+ISLAND_GAP = 0.6
+STRIPE = 0.29  # met1 over a contacted strip or gate stub
+TRACK = 0.30
+TRACK_PITCH = 0.46
+COLUMN = 0.34
+COLUMN_PITCH = 1.20  # wider than the rules need, to cut the coupling between the latch nets
+GATE_LEVELS = (-0.50, -1.05)  # gate contact centres below the diffusion
+ITEM_GAP = 0.40
+
+
+def snap(value):
+    return round(math.floor(value / GRID + 0.5) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in (LAYERS | {f"{k}.label": v for k, v in LABELS.items()}).items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, side):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def via_array(drawing, layer, x1, y1, x2, y2, side, space):
+    """Fill a box with cuts, centred."""
+    pitch = side + space
+    columns = max(1, int((x2 - x1 - side) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - side) / pitch + 1e-6) + 1)
+    x0 = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2)
+    y0 = snap((y1 + y2) / 2 - (rows - 1) * pitch / 2)
+    for i in range(columns):
+        for j in range(rows):
+            drawing.square(layer, x0 + i * pitch, y0 + j * pitch, side)
+
+
+def via_stack(drawing, x, y, lowest, highest, size=0.6):
+    """Vias from metal `lowest` up to metal `highest` (1 to 4), with landing pads."""
+    cuts = {1: ("via1", 0.15, 0.17), 2: ("via2", 0.20, 0.20), 3: ("via3", 0.20, 0.20)}
+    pads = {1: "met1", 2: "met2", 3: "met3", 4: "met4"}
+    for level in range(lowest, highest + 1):
+        drawing.square(pads[level], x, y, size)
+    for level in range(lowest, highest):
+        name, side, space = cuts[level]
+        via_array(drawing, name, x - size / 2 + 0.1, y - size / 2 + 0.1, x + size / 2 - 0.1, y + size / 2 - 0.1, side, space)
+
+
+# TRANSISTOR ROW
+
+class Row:
+    """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets. An island
+    given as (size, nets) takes another device of the same model and L."""
+
+    def __init__(self, size, islands):
+        model, width, length, fingers = SIZES[size]
+        self.model, self.length = model, length
+        self.islands, self.heights = [], []
+        for island in islands:
+            key, nets = island if isinstance(island, tuple) else (size, island)
+            other, width, other_length, fingers = SIZES[key]
+            if (other, other_length) != (model, length):
+                raise ValueError(f"{key} cannot share a row with {size}")
+            self.islands.append(nets)
+            self.heights.append(round(width / fingers, 4))
+        self.finger = max(self.heights)
+        self.kind = "p" if model.startswith("pfet") else "n"
+        self.lvt = model.endswith("_lvt")
+        self.strips, self.gates, self.width = [], [], 0.0
+        x = 0.0
+        for number, island in enumerate(self.islands):
+            if number:
+                x += ISLAND_GAP
+            for k, net in enumerate(island):
+                if k % 2 == 0:
+                    end = k in (0, len(island) - 1)
+                    width_here = SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
+                    self.strips.append((net, x, x + width_here, self.heights[number]))
+                    x += width_here
+                else:
+                    self.gates.append([net, x, x + length, number])
+                    x += length
+        self.width = x
+        self._contacts()
+        low = min((level for *_, level in self.contacts), default=GATE_LEVELS[0])
+        self.below = -low + 0.45  # room under the diffusion down to the gate bank
+        self.above = self.finger + 0.45
+
+    def _contacts(self):
+        """Gate contacts: two gates of one net around a drain share a bar, lone gates alternate levels."""
+        self.contacts = []  # (net, x centre, x1, x2, level)
+        k, last_single_level = 0, None
+        while k < len(self.gates):
+            net, x1, x2, island = self.gates[k]
+            pair = k + 1 < len(self.gates) and self.gates[k + 1][0] == net and self.gates[k + 1][3] == island
+            if pair:
+                far = self.gates[k + 1][2]
+                self.contacts.append((net, (x1 + far) / 2, x1, far, GATE_LEVELS[0]))
+                last_single_level, k = None, k + 2
+                continue
+            neighbour = k > 0 and self.gates[k - 1][3] == island and self.gates[k - 1][2] + SD_CONTACT + 1e-6 >= x1
+            level = GATE_LEVELS[1] if neighbour and last_single_level == GATE_LEVELS[0] else GATE_LEVELS[0]
+            self.contacts.append((net, (x1 + x2) / 2, x1, x2, level))
+            last_single_level, k = level, k + 1
+
+    def pins_top(self):
+        return [(net, (a + b) / 2) for net, a, b, _ in self.strips if not net.startswith("~")]
+
+    def pins_bottom(self):
+        return [(net, x) for net, x, *_ in self.contacts]
+
+    def draw(self, drawing, x0, y0, top_bank, bottom_bank):
+        w = self.finger
+        # diffusion by island
+        start = 0
+        for island, height in zip(self.islands, self.heights):
+            count = (len(island) + 1) // 2
+            strips = self.strips[start:start + count]
+            start += count
+            drawing.box("diff", x0 + strips[0][1], y0, x0 + strips[-1][2], y0 + height)
+        implant = "psdm" if self.kind == "p" else "nsdm"
+        drawing.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.width + 0.125, y0 + w + 0.125)
+        if self.lvt:
+            drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
+
+        # source and drain strips
+        for net, a, b, height in self.strips:
+            if net.startswith("~"):
+                continue
+            centre = x0 + (a + b) / 2
+            licons = max(1, int((height - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+            first = snap(y0 + height / 2 - (licons - 1) * 0.17)
+            ys = [first + i * 0.34 for i in range(licons)]
+            for y in ys:
+                drawing.square("licon", centre, y, 0.17)
+            li_low, li_high = ys[0] - 0.085 - 0.08, ys[-1] + 0.085 + 0.08
+            drawing.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
+            # The latch nets are strapped in met1 only at the top of the strip, which keeps the
+            # coupling across wide fingers low; li1 carries their current down the finger.
+            mcons = max(1, int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1)
+            if net in PARTNER:
+                mcons = min(2, mcons)
+                first = snap(li_high - 0.085 - (mcons - 1) * 0.36)
+            else:
+                first = snap((li_low + li_high) / 2 - (mcons - 1) * 0.18)
+            for i in range(mcons):
+                drawing.square("mcon", centre, first + i * 0.36, 0.17)
+            drawing.box("met1", centre - STRIPE / 2, first - 0.085 - 0.06, centre + STRIPE / 2, top_bank[0][net] + 0.16)
+            drawing.square("via1", centre, top_bank[0][net], 0.15)
+
+        # gates
+        for net, x1, x2, island in self.gates:
+            drawing.box("poly", x0 + x1, y0 + self.heights[island] + 0.13, x0 + x2, y0 + self._level(x1))
+        npc_low, npc_high = None, None
+        for net, centre, x1, x2, level in self.contacts:
+            yc = y0 + level
+            cx = x0 + centre
+            drawing.box("poly", min(cx - 0.135, x0 + x1), yc - 0.165, max(cx + 0.135, x0 + x2), yc + 0.165)
+            drawing.square("licon", cx, yc, 0.17)
+            drawing.box("li", cx - 0.085, yc - 0.2, cx + 0.085, yc + 0.2)
+            drawing.square("mcon", cx, yc, 0.17)
+            drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, bottom_bank[0][net] - 0.16)
+            drawing.square("via1", cx, bottom_bank[0][net], 0.15)
+            npc_low = min(npc_low if npc_low is not None else yc, yc - 0.185)
+            npc_high = max(npc_high if npc_high is not None else yc, yc + 0.185)
+        if self.contacts:
+            drawing.box("npc", x0 + min(c[2] for c in self.contacts) - 0.1, npc_low,
+                        x0 + max(c[3] for c in self.contacts) + 0.1, npc_high)
+
+    def _level(self, x1):
+        for net, centre, a, b, level in self.contacts:
+            if a - 1e-6 <= x1 <= b + 1e-6:
+                return level
+        raise ValueError("gate without contact")
+
+
+class ResistorPair:
+    """Two res_high_po, input at the bottom head and latch gate at the top, mirrored."""
+
+    def __init__(self, width, length):
+        self.res_width, self.length = width, length
+        self.width = 2 * width + 1.4
+        self.nets = [("INP", "GP"), ("INN", "GN")]
+        self.below, self.above = 0.45, length + 2 * 2.08 + 0.45
+
+    def _centres(self):
+        return [self.res_width / 2, self.width - self.res_width / 2]
+
+    def pins_top(self):
+        return [(top, x) for (_, top), x in zip(self.nets, self._centres())]
+
+    def pins_bottom(self):
+        return [(bottom, x) for (bottom, _), x in zip(self.nets, self._centres())]
+
+    def draw(self, drawing, x0, y0, top_bank, bottom_bank):
+        for (bottom, top), centre in zip(self.nets, self._centres()):
+            x = x0 + centre - self.res_width / 2
+            (xb, yb), (xt, yt) = resistor(drawing, x, y0, self.res_width, self.length)
+            for layer in ("rpm", "psdm"):
+                drawing.box(layer, x - 0.2, y0 - 0.2, x + self.res_width + 0.2, y0 + self.length + 2 * 2.08 + 0.2)
+            drawing.box("met1", xb - STRIPE / 2, bottom_bank[0][bottom] - 0.16, xb + STRIPE / 2, yb)
+            drawing.square("via1", xb, bottom_bank[0][bottom], 0.15)
+            drawing.box("met1", xt - STRIPE / 2, yt, xt + STRIPE / 2, top_bank[0][top] + 0.16)
+            drawing.square("via1", xt, top_bank[0][top], 0.15)
+
+
+class TapStrip:
+    """Well or substrate tie across the block, with its own met2 rail."""
+
+    def __init__(self, net, kind, width):
+        self.net, self.kind, self.width = net, kind, width
+        self.below, self.above = 0.5, 0.5
+
+    def pins_top(self):
+        return []
+
+    def pins_bottom(self):
+        return []
+
+    def draw(self, drawing, x0, y0):
+        x1, x2 = x0, x0 + self.width
+        drawing.box("tap", x1, y0 - 0.205, x2, y0 + 0.205)
+        drawing.box("nsdm" if self.kind == "n" else "psdm", x1 - 0.125, y0 - 0.33, x2 + 0.125, y0 + 0.33)
+        via_array(drawing, "licon", x1 + 0.12, y0 - 0.085, x2 - 0.12, y0 + 0.085, 0.17, 0.17)
+        drawing.box("li", x1 + 0.04, y0 - 0.085, x2 - 0.04, y0 + 0.085)
+        via_array(drawing, "mcon", x1 + 0.1, y0 - 0.085, x2 - 0.1, y0 + 0.085, 0.17, 0.19)
+        drawing.box("met1", x1, y0 - 0.145, x2, y0 + 0.145)
+        via_array(drawing, "via1", x1 + 0.1, y0 - 0.075, x2 - 0.1, y0 + 0.075, 0.15, 0.85)
+
+
+# PAIR PATTERNS
+
+def units(size):
+    fingers = SIZES[size][3]
+    if fingers % 4:
+        raise ValueError(f"{size}: a matched pair needs a multiple of 4 fingers")
+    return "ABBA" * (fingers // 4)
+
+
+def shared_source(size, source, a, b, dummy):
+    """Common-centroid pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
+    island = [source, dummy, source]
+    for unit in units(size):
+        gate, drain = a if unit == "A" else b
+        island += [gate, drain, gate, source]
+    return [island + [dummy, source]]
+
+
+def split_source(size, a, b, dummy):
+    """Interdigitated pair whose sources differ. a and b are (source, gate, drain); end dummies are shorted."""
+    islands = [[dummy, dummy, dummy]]
+    for unit in units(size):
+        source, gate, drain = a if unit == "A" else b
+        islands.append([source, gate, drain, gate, source])
+    return islands + [[dummy, dummy, dummy]]
+
+
+# COMPARATORS
+# Nets by role. The two nets of a pair take mirrored columns over the rows and tracks of equal
+# length, and sit in mirrored places in every bank. Single nets have a column on each side.
+
+PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("GP", "GN")]
+SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
+PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+
+
+def bank_order(roles):
+    """Pairs from the outside in, alternating which member goes below, singles in the middle."""
+    below, above = [], []
+    for i, (a, b) in enumerate(pair for pair in PAIRS if pair[0] in roles or pair[1] in roles):
+        first, second = (a, b) if i % 2 == 0 else (b, a)
+        below.append(first)
+        above.insert(0, second)
+    middle = [role for role in SINGLES if role in roles] or [None]
+    return [role for role in below + middle + above if role is None or role in roles]
+
+
+def gates():
+    """The latch gates: the inputs themselves, or the far side of the input network."""
+    return ("GP", "GN") if INPUT_NETWORK else ("INP", "INN")
+
+
+def network_items(kind, width=0):
+    """Rows of the input network for a region of the given well type, mirrored about the centre."""
+    if not INPUT_NETWORK:
+        return []
+    if INPUT_NETWORK[0] == "rc":
+        return [ResistorPair(INPUT_NETWORK[1], INPUT_NETWORK[2]), TapStrip("VSS", "p", width)] if kind == "n" else []
+    if kind == "n":
+        return [Row("tg.n", [["INP", "SAMPLE", "GP"], ["GN", "SAMPLE", "INN"]]), TapStrip("VSS", "p", width)]
+    return [Row("tg.p", [["INP", "SAMPLEB", "GP"], ["GN", "SAMPLEB", "INN"]])]
+
+
+def ptail_items(width):
+    inp, inn = gates()
+    return [
+        TapStrip("VSS", "p", width),
+        *network_items("n", width),
+        Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
+        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
+        Row("ptail.cross_n", shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")),
+        Row("ptail.reset", [["DM", "CLK", "VSS", "CLK", "OUTM"], ["OUTP", "CLK", "VSS", "CLK", "DP"]]),
+        TapStrip("VSS", "p", width),
+        "nwell",
+        TapStrip("VDD", "n", width),
+        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
+        Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")),
+        Row("ptail.pair", shared_source("ptail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
+        TapStrip("VDD", "n", width),
+        Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
+        *network_items("p"),
+        TapStrip("VDD", "n", width),
+        "end",
+    ]
+
+
+def ntail_items(width):
+    # M7 and M8 share the cross-coupled PMOS row, one at each end.
+    cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
+    inp, inn = gates()
+    return [
+        TapStrip("VSS", "p", width),
+        *network_items("n", width),
+        Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
+        Row("ntail.pair", shared_source("ntail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
+        Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")),
+        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
+        TapStrip("VSS", "p", width),
+        "nwell",
+        TapStrip("VDD", "n", width),
+        Row("ntail.reset_int", [["DM", "CLK", "VDD", "CLK", "DP"]]),
+        Row("ntail.cross_p", [("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p + [("ntail.reset_out", ["VDD", "CLK", "OUTP"])]),
+        Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]]),
+        Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
+        *network_items("p"),
+        TapStrip("VDD", "n", width),
+        "end",
+    ]
+
+
+class Comparator:
+    """One latch and its SR latch, stacked as rows and ties, with tracks to the side columns."""
+
+    def __init__(self, items, nets):
+        self.items, self.nets = items, nets
+
+    def net(self, role):
+        if role.startswith("~"):
+            return role
+        return self.nets.get(role, f"{self.nets['prefix']}_{role}")
+
+    def place(self, y):
+        """Give every item its height and every bank its tracks, from y upwards."""
+        self.placed, self.tracks, self.wells = [], [], []
+        self.bottom = y
+        well_start = None
+        for item in self.items:
+            if item == "nwell":
+                well_start = y
+                continue
+            if item == "end":
+                self.wells.append((well_start, y - ITEM_GAP / 2))
+                continue
+            if isinstance(item, TapStrip):
+                centre = snap(y + item.below)
+                self.placed.append((item, centre, None, None))
+                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], item.width / 2])
+                y = centre + item.above + ITEM_GAP
+                continue
+            low_nets = bank_order({net for net, _ in item.pins_bottom()})
+            high_nets = bank_order({net for net, _ in item.pins_top()})
+            x0 = snap(-item.width / 2)
+            y = snap(y)
+            low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
+            origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
+            base = origin + item.above
+            high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
+            top = base + len(high_nets) * TRACK_PITCH
+            self.placed.append((item, origin, (low, y), (high, top)))
+            for bank, pins in ((low, item.pins_bottom()), (high, item.pins_top())):
+                for net, track_y in bank.items():
+                    reach = max(abs(x0 + x) for n, x in pins if n in (net, PARTNER.get(net)))
+                    self.tracks.append([net, track_y, [x0 + x for n, x in pins if n == net], reach])
+            y = top + ITEM_GAP
+        self.top = y - ITEM_GAP
+        # tracks carry roles until here; name them now
+        for track in self.tracks:
+            track[0] = (track[0], self.net(track[0]))
+
+    def draw(self, drawing):
+        for item, origin, low, high in self.placed:
+            if isinstance(item, TapStrip):
+                item.draw(drawing, -item.width / 2, origin)
+                continue
+            item.draw(drawing, snap(-item.width / 2), origin, high, low)
+        for start, end in self.wells:
+            rows = [item for item, origin, *_ in self.placed if start <= origin <= end]
+            half = max(item.width for item in rows) / 2
+            drawing.box("nwell", -half - 0.6, start - 0.2, half + 0.6, end)
+
+
+# LADDER AND CAPACITORS
+
+def resistor(drawing, x, y, width, length):
+    """res_high_po with slotted end contacts. (x, y) is the bottom left of the poly; returns head centres."""
+    head = 2.08
+    total = length + 2 * head
+    drawing.box("poly", x, y, x + width, y + total)
+    drawing.box("polyres", x, y + head, x + width, y + head + length)
+    drawing.box("npc", x - 0.095, y - 0.095, x + width + 0.095, y + total + 0.095)
+    slots = int((width - 0.57 - 0.19) / 0.71 + 1e-6) + 1
+    first = x + width / 2 - (slots - 1) * 0.71 / 2
+    heads = []
+    for bottom in (y + 0.08, y + head + length):
+        for i in range(slots):
+            drawing.box("licon", first + i * 0.71 - 0.095, bottom, first + i * 0.71 + 0.095, bottom + 2.0)
+        drawing.box("li", x, bottom - 0.08, x + width, bottom + 2.08)
+        via_array(drawing, "mcon", x + 0.1, bottom, x + width - 0.1, bottom + 2.0, 0.17, 0.19)
+        drawing.box("met1", x + 0.02, bottom - 0.03, x + width - 0.02, bottom + 2.03)
+        heads.append((x + width / 2, bottom + 1.0))
+    return heads
+
+
+def capacitor(drawing, x, y, side):
+    """MIM square, top plate on met4. The met3 bottom plate is drawn by the caller."""
+    drawing.box("capm", x, y, x + side, y + side)
+    drawing.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    via_array(drawing, "via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
+
+
+# ASSEMBLY
+
+def cap_rows(comparator, tap):
+    """Rows of the cap grid beside one comparator, each one net: the tap's squares, then the
+    input network's capacitors."""
+    count, rows = TAP_CAPS[tap], []
+    while count > 0:
+        rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
+        count -= CAP_COLUMNS
+    if INPUT_NETWORK:
+        side = INPUT_NETWORK[-1]
+        rows += [(comparator.net("GP"), 1, side), (comparator.net("GN"), 1, side)]
+    return rows
+
+
+def build():
+    drawing = Drawing("pentac_slice")
+    width = 0.0
+    for items in (ptail_items(0), ntail_items(0)):
+        width = max([width] + [item.width for item in items if not isinstance(item, (str, TapStrip))])
+    width = snap(width + 1.0)
+    comparators = []
+    for prefix, items, tail_clock in (("X12", ptail_items(width), "CKB"), ("X13", ntail_items(width), "CK")):
+        sample, sample_bar = SAMPLE_CLOCKS[prefix]
+        comparators.append(Comparator(items, {
+            "prefix": prefix, "INP": "VIN", "INN": "TAP" + prefix[1:], "CLK": tail_clock, "Q": "Q" + prefix[1:],
+            "QB": "QB" + prefix[1:], "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": sample, "SAMPLEB": sample_bar}))
+    low, high = comparators
+
+    # columns over and beside the rows
+    pairs_used = len(PAIRS) if INPUT_NETWORK else len(PAIRS) - 1
+    edge = max(width / 2, pairs_used * COLUMN_PITCH) + 1.2
+    column_x = {}
+    for i, (a, b) in enumerate(PAIRS):
+        column_x[a] = -(i + 1) * COLUMN_PITCH
+        column_x[b] = (i + 1) * COLUMN_PITCH
+    for i, role in enumerate(SINGLES):
+        column_x[role, "left"] = -(edge + i * COLUMN_PITCH)
+        column_x[role, "right"] = edge + i * COLUMN_PITCH
+
+    # Each comparator has its own rows of caps beside it, one net a row.
+    pitch = CAP_SIDE + 2.0
+    cap_x = column_x["VSS", "right"] + 1.6
+    grid, y = [], 0.0
+    for comparator, tap in ((low, "TAP12"), (high, "TAP13")):
+        comparator.place(y)
+        rows, base = cap_rows(comparator, tap), comparator.bottom
+        placed = []
+        for net, count, side in rows:
+            placed.append((net, count, side, base))
+            base += side + 2.0
+        grid.append((comparator, tap, placed))
+        y = max(comparator.top, base) + 1.0
+
+    for comparator in comparators:
+        comparator.draw(drawing)
+
+    # straps on met4, one a row of caps, at the row's centre
+    straps = {}
+    for comparator, tap, placed in grid:
+        for net, count, side, base in placed:
+            straps.setdefault(net, base + side / 2)
+
+    # tracks and columns
+    spans, single_owner = {}, {}
+    for comparator in comparators:
+        for (role, net), y, xs, reach in comparator.tracks:
+            if role in SINGLES:
+                # A net that two roles share, such as a clock, keeps the columns of the first.
+                owner = single_owner.setdefault(net, role)
+                columns = [column_x[owner, "left"], column_x[owner, "right"]] + ([0.0] if role == "VSS" else [])
+                ends = columns
+            else:
+                columns = [column_x[role]]
+                ends = columns + [-reach, reach]
+            drawing.box("met2", min(ends) - 0.2, y - TRACK / 2, max(ends) + 0.2, y + TRACK / 2)
+            for x_col in columns:
+                drawing.square("via2", x_col, y, 0.2)
+                spans.setdefault((x_col, net), []).append(y)
+    strap_column = {}
+    for comparator, tap, placed in grid:
+        for role in ("INN", "GP", "GN"):
+            net = comparator.net(role)
+            if net in straps:
+                strap_column[net] = column_x[role]
+                spans.setdefault((column_x[role], net), []).append(straps[net])
+    column_of = {}
+    for (x_col, net), ys in spans.items():
+        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4)
+        column_of.setdefault(net, (x_col, min(ys), max(ys)))
+
+    # ladder left of the columns, each unit's top head at its tap's strap
+    res_width, res_length, parallel = LADDER_UNIT
+    ladder_x = column_x["VSS", "left"] - 2.0 - parallel * (res_width + 1.0)
+    heads = {}
+    for tap in ("TAP12", "TAP13"):
+        bottom = straps[tap] - 1.0 - 0.08 - 2.08 - res_length
+        units = [resistor(drawing, ladder_x + i * (res_width + 1.0), bottom, res_width, res_length) for i in range(parallel)]
+        (_, y_low), (_, y_high) = units[0]
+        span = (ladder_x, ladder_x + parallel * (res_width + 1.0) - 1.0)
+        for layer in ("rpm", "psdm"):
+            drawing.box(layer, span[0] - 0.2, bottom - 0.2, span[1] + 0.2, bottom + res_length + 2 * 2.08 + 0.2)
+        for y in (y_low, y_high):
+            drawing.box("met1", span[0] + 0.02, y - 1.03, span[1] - 0.02, y + 1.03)
+        heads[tap] = ((sum(span) / 2, y_low), (sum(span) / 2, y_high))
+        via_stack(drawing, sum(span) / 2, y_high, 1, 4, size=1.6)
+    drawing.box("met1", heads["TAP12"][1][0] - 1.5, heads["TAP12"][1][1], heads["TAP12"][1][0] + 1.5, heads["TAP13"][0][1])
+
+    # caps, their plates and straps
+    for comparator, tap, placed in grid:
+        for net, count, side, base in placed:
+            for k in range(count):
+                capacitor(drawing, cap_x + k * pitch, base, side)
+            y = base + side / 2
+            drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (count - 1) * pitch + side - 0.2, y + 1.0)
+            if y != straps[net]:
+                continue
+            start = heads[tap][1][0] - 0.8 if net == tap else strap_column[net] - 0.5
+            drawing.box("met4", start, y - 0.5, cap_x + 0.5, y + 0.5)
+            drawing.square("via3", strap_column[net], y, 0.2)
+            if net == tap:
+                drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, y)
+        # join the rows of the tap's squares at their left edge
+        tap_rows = [base for net, _, _, base in placed if net == tap]
+        drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
+
+    # one bottom plate under the whole grid, joined to the VSSA column
+    first, last = grid[0][2][0], grid[-1][2][-1]
+    drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0,
+                cap_x + CAP_COLUMNS * pitch - 1.0, last[3] + last[2] + 1.0)
+
+    # ports: every net that leaves a comparator, on its column
+    drawing.label("met1", "TAP11", *heads["TAP12"][0])
+    for net, (x_col, y1, y2) in column_of.items():
+        if not net.startswith(("X12", "X13", "TAP")):
+            drawing.label("met3", net, x_col, (y1 + y2) / 2)
+    return drawing
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pentac_slice.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing = build()
+    drawing.layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main()
