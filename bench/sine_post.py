@@ -14,7 +14,7 @@ from pentac.table import read_table
 
 def measure(options, setup):
     rails = setup.rails
-    holds = [f"hin{k}" for k in range(1, 32)]
+    holds = [f"{name}{k}" for k in range(1, 32) for name in ("hin", "href", "tap")]
     table = read_table(setup.directory / "sine.txt", ["vsrc", "ck", *holds, *OUTPUTS])
     t = table["time"]
 
@@ -24,7 +24,7 @@ def measure(options, setup):
 
     # The delays come from the held inputs themselves, never from the codes, so
     # they cannot absorb a gain, offset or code error.
-    delays = tap_delays(t, table["vsrc"], {k: table[f"hin{k}"] for k in range(1, 32)}, edges[samples], rails,
+    delays = tap_delays(t, table["vsrc"], {k: (table[f"hin{k}"], table[f"href{k}"], table[f"tap{k}"]) for k in range(1, 32)}, edges[samples], rails,
                         options.hold_offset_ns * 1e-9, options.longest_ns * 1e-9, options.band_lsb)
     delay = float(np.median(list(delays.values())))
     error, ideal = sine_code_error(codes, np.interp(edges[samples] - delay, t, table["vsrc"]), rails)

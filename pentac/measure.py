@@ -329,11 +329,15 @@ def aperture_delay(t, vsrc, hold, edges, offset, longest, steepness=0.5):
 def tap_delays(t, vsrc, holds, edges, rails, offset, longest, band):
     """Aperture delay of each comparator, from the samples at which vsrc lies
     within band LSB of its tap and is at least a fifth as steep as at its
-    steepest. holds maps the tap number to its VIN-side held input. Taps with
-    no such sample (at the peaks of a sine) are left out."""
+    steepest. holds maps the tap number to its VIN-side held input, its
+    tap-side held input and its tap. The comparator sees VIN-side less
+    tap-side, so the input it holds is that difference plus the tap, and what
+    the opening switches put on both holds alike drops out. Taps with no such
+    sample (at the peaks of a sine) are left out."""
     delays = {}
     held = np.interp(edges, t, vsrc)
-    for k, hold in holds.items():
+    for k, (vin_side, tap_side, tap) in holds.items():
+        hold = vin_side - tap_side + tap
         near = edges[np.abs(held - rails.tap(k)) < band * rails.lsb]
         if near.size == 0:
             continue

@@ -162,9 +162,13 @@ def sine_record(errors=(), gain=1.0, offset=0.0, delay=SINE_DELAY, lags=None):
     for index, step in errors:
         codes[index] += step
     # The held input tracks the source and is read 50 ps before each edge.
+    # The opening switches put 20 mV on both holds of every comparator alike.
     record = {"time": t, "vsrc": source(t), "ck": pulse_train(t, first, count)}
     for k in range(1, 32):
-        record[f"hin{k}"] = source(t - delay - (lags or {}).get(k, 0.0) + 0.05e-9)
+        tap = RAILS.tap(k) + 0.1 * LSB
+        record[f"tap{k}"] = np.full_like(t, tap)
+        record[f"href{k}"] = np.full_like(t, tap + 0.02)
+        record[f"hin{k}"] = source(t - delay - (lags or {}).get(k, 0.0) + 0.05e-9) + 0.02
     return record | code_bits(t, edges, codes)
 
 
@@ -192,6 +196,19 @@ def test_sine_delay_is_taken_from_the_hold(run):
     assert figures["code_error_max_lsb"] >= 1
 
 
+def test_sine_hold_offset_on_one_side_is_not_a_delay(run):
+    # 10 mV more on the VIN-side holds alone is a held error, not a common offset, so
+    # it must show: as a delay off the true one, or as no delay that fits at all.
+    record = sine_record()
+    for k in range(1, 32):
+        record[f"hin{k}"] = record[f"hin{k}"] + 0.01
+    code, figures, err = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
+    if code == 0:
+        assert abs(figures["aperture_delay_ns"] - SINE_DELAY * 1e9) > 0.1 or figures["aperture_spread_ns"] > 0.3
+    else:
+        assert "matches no source value" in err
+
+
 @pytest.mark.parametrize("gain, offset", [(1.08, 0.0), (0.92, 0.0), (1.0, 1.0), (1.0, -1.0)])
 def test_sine_gain_and_offset_are_not_absorbed(run, gain, offset):
     code, figures, _ = run("sine_post", {"sine.txt": sine_record(gain=gain, offset=offset)}, *SINE_OPTIONS)
@@ -211,10 +228,10 @@ def test_sine_aperture_spread(run, lags):
 
 def test_sine_missing_hold(run):
     record = sine_record()
-    del record["hin17"]
+    del record["href17"]
     code, _, err = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
     assert code == 1
-    assert "hin17" in err
+    assert "href17" in err
 
 
 def test_sine_missing_file(run):
