@@ -190,6 +190,12 @@ let sleep_ua = -1
 meas tran sleep_ua avg i(VDDA) from=10n to=40n > /dev/null
 let sleep_ua = -sleep_ua*1e6
 
+* RUNNING POWER
+* Four whole periods with EN high, the loads' gate charge included
+let run_ua = -1
+meas tran run_ua avg i(VDDA) from=60n to=100n > /dev/null
+let power_uw = -run_ua*2*vh*1e6
+
 * PARKING
 let ck_park = -1
 let ckb_park = -1
@@ -222,6 +228,7 @@ echo "first_pulse_ns = $&first_ns"
 echo "ck_parked_v = $&ck_park"
 echo "ckb_parked_v = $&ckb_park"
 echo "sleep_vdda_ua = $&sleep_ua"
+echo "power_uw = $&power_uw"
 echo "smp_lead_ps = $&smp_lead_ps"
 echo "smpb_lead_ps = $&smpb_lead_ps"
 echo "smp_return_ps = $&smp_return_ps"
