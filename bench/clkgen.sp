@@ -1,4 +1,4 @@
-clock generator: skew, CKD lead, parking and first pulse
+clock generator: skew, CKD lead, sampling switch drive, parking and first pulse
 
 VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}

@@ -25,8 +25,8 @@ XMN0 gate gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMP0 gate gate_n VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SAMPLING DELAY
-* Four long inverters hold CK back behind gate, so the sampling switches open at least
-* 150 ps before the tails fire at ff_hot. An even count keeps the duty cycle.
+* Three long inverters and a driver hold CK back behind gate, so the sampling switches
+* open at least 150 ps before the tails fire at ff_hot. An even count keeps the duty cycle.
 XMND1 late1 gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD1 late1 gate VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2 late2 late1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
