@@ -47,11 +47,11 @@ CROSSING_BENCHES := ladder clkgen headroom slice_delay offset_ntail offset_ptail
 
 crossings: all
 	$(PYTHON) bench/crossings.py
-	signoff sim build/crossings/pentac.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 \
+	signoff sim build/crossings/pentac.toml $(CROSSING_BENCHES) -j 4 --corner $(CROSSING_CORNERS) --samples 1 \
 		--out build/signoff/crossings
 
 headroom-sweep: all
-	signoff sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot --at sweep=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19 \
+	signoff sim $(CONFIG) headroom -j 2 --corner tt,ss_cold,ff_hot --at sweep=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19 \
 		--out build/signoff/headroom_sweep
 
 # TESTS AND SIGN-OFF

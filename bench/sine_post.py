@@ -24,7 +24,7 @@ def measure(options, setup):
 
     # The delays come from the held inputs themselves, never from the codes, so
     # they cannot absorb a gain, offset or code error.
-    delays = tap_delays(t, table["vsrc"], {k: (table[f"hin{k}"], table[f"href{k}"], table[f"tap{k}"]) for k in range(1, 32)}, edges[samples], rails,
+    delays, missed = tap_delays(t, table["vsrc"], {k: (table[f"hin{k}"], table[f"href{k}"], table[f"tap{k}"]) for k in range(1, 32)}, edges[samples], rails,
                         options.hold_offset_ns * 1e-9, options.longest_ns * 1e-9, options.band_lsb)
     delay = float(np.median(list(delays.values())))
     error, ideal = sine_code_error(codes, np.interp(edges[samples] - delay, t, table["vsrc"]), rails)
@@ -33,7 +33,10 @@ def measure(options, setup):
     early = min(delays, key=delays.get)
     post.note(f"aperture delay from {len(delays)} taps, {delays[early] * 1e9:.3f} ns at tap {early} "
               f"to {delays[late] * 1e9:.3f} ns at tap {late}")
+    if missed:
+        post.note(f"taps {missed} left out: no held input of theirs matches the source within the search")
     post.emit("aperture_delay_ns", delay * 1e9)
+    post.emit("aperture_taps", len(delays))
     post.emit("aperture_spread_ns", (delays[late] - delays[early]) * 1e9)
     post.emit("code_error_max_lsb", error)
     post.emit("code_errors", int(np.count_nonzero(codes != ideal)))

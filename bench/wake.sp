@@ -10,7 +10,8 @@ Pentac wake-up from dark with a DC input at three-quarter scale
 * with VIN on tap 24. EN rises 2.5 ns into a CLK high phase (en_phase 0) or
 * a low phase (en_phase 1). The run ends 430 ns after EN.
 .param en_phase = 0
-.param t_wake = {312.5n + 5n*en_phase}
+.param phase = {en_phase}
+.param t_wake = {312.5n + 5n*phase}
 .param v_wake = {vrefn + 0.75*(vrefp - vrefn)}
 
 * SOURCES

@@ -129,3 +129,149 @@ the schematic.
      - own row clock_parked_stopped_high (clkgen bench, every corner); sleep
        bench with CLK stopped high
      - met: CK stays below 0.1 mV at every corner
+
+
+Review of the first cut
+=======================
+
+After the first cut landed, one reader who had no part in it was given the
+specification, the plan and the design as built and asked to break it. Its
+findings S1 to S5 and where they stand are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The clocked dummies switch in 200 ps at every corner while the pair's
+       charge forms over 0.3 ns (ff_hot) to 3 ns (ss_cold), so VIN is pulled
+       down and pushed up inside the integration; 31 codes at ss_cold and
+       ff_hot, 2 LSB sine error at ff_hot.
+     - serious
+     - Dummies removed. Sampling switches with 0.2 pF hold capacitors on
+       both latch inputs, chosen over RC isolation by an array transient at
+       three corners, and reviewed (F1 to F7 below).
+     - kickback bench (peak and mean over the first 0.3 ns, every corner,
+       own rows kickback_taps, kickback_vin, kickback_hold); ramp and sine
+       rows at every corner
+     - STATUS_S1
+   * - S2
+     - At tap 1 the PMOS latch decides on its own mismatch (25.7 to
+       29.2 mV sigma, 2.86 ns at ss_cold); tap 31 NMOS reads 6.37 mV.
+     - serious
+     - PMOS pair graded with tap at 12 um2, cross-coupled PMOS on lvt,
+       1/0.5 discharge devices, high-Vt tail. The NMOS cross-coupled pair
+       was not changed: every size tried missed (design notes).
+     - offset rows at both range ends, tt and ss_cold; latch-only mismatch
+       runs at taps 1 and 31 (design notes)
+     - STATUS_S2
+   * - S3
+     - Row 5 cannot be met with the dummies: 3.01 mW for the core at tt.
+     - serious
+     - No dummies, 3.3 kohm ladder, clock drivers sized to the tails alone.
+     - ramp bench power at tt with its parts printed
+     - STATUS_S3
+   * - S4
+     - Sleep is standard-Vt PMOS leakage, and the average window caught the
+       tap capacitors still charging: 9.5 uA at ff_hot for the core.
+     - serious
+     - Every pull-up that is off while dark on pfet_01v8_hvt, a hand-built
+       enable latch that does not toggle with CLK, and an average that
+       starts 700 ns after EN falls, once VREFP's current is flat.
+     - sleep bench at ff_hot with the clock generator's share
+     - STATUS_S4
+   * - S5
+     - CI took 79 minutes on a clean clone, set by a chain of two 1100 s
+       wake runs; the offset searches took 96 of about 198 CPU-minutes.
+     - moderate
+     - One wake event a run (``at`` over the EN phase, own row
+       wake_both_phases), 430 ns after EN; the ladder-switch fault aimed at
+       the 9 s ladder bench through its own row ladder_tap_error; offset
+       searches of 11 runs of 7 ns.
+     - clean-clone CI wall time, recorded in the README
+     - STATUS_S5
+
+Review of the sampling front end
+================================
+
+The sampling front end was reviewed before it was built on the whole array,
+by one reader who had no part in it and was given only the specification
+and the plan with the change. The reader used short ngspice runs of its own
+on the kit and hand working; it simulated no StrongARM latch and no project
+bench. Its findings and where they stand are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - The tracking lag depends on the tap: 1.24 ns at tap 1 to 3.5 ns at
+       tap 16 at ss_cold with equal switches, so each comparator samples a
+       different instant. With that spread and 5 mV offsets an idealised
+       converter gives 4.51 bits at ss_cold against 4.76 with none.
+     - serious
+     - Each switch sized by the core script for about 2.5 kohm at its own
+       tap's voltage at ss_cold. The sine bench reads the aperture delay at
+       every comparator's held difference and prints the spread.
+     - sine bench, aperture_delay_ns and aperture_spread_ns at every corner;
+       the model's per-tap lag waits for the model
+     - STATUS_F1
+   * - F2
+     - At mid-rail at ss_cold the proposed switch has 31 to 57 mV of
+       overdrive and 2.5 to 6.1 kohm, so the hold settles in 1.8 time
+       constants.
+     - moderate
+     - As F1: sizing against 2.5 kohm at the tap's voltage, 0.2 pF holds.
+     - kickback bench, held-input error (own row kickback_hold)
+     - STATUS_F2
+   * - F3
+     - All 31 VIN-side switches open onto a node held only by 100 ohm, while
+       each tap-side switch opens onto a stiff tap, so the VIN-side hold
+       takes 0.09 to 0.35 LSB more injection than the tap side.
+     - moderate
+     - 4 pF MIM on VIN to stiffen it. Bottom-plate sampling was not built.
+     - kickback bench, kickback_hold and kickback_vin at every corner
+     - STATUS_F3
+   * - F4
+     - The power budget does not close: the switch gates cost 0.12 to
+       0.20 mW, so row 5 reaches 2.34 mW by hand.
+     - moderate
+     - The half of each switch that cannot conduct near its tap is kept at
+       minimum width; the clock generator prints its own power with all its
+       loads.
+     - ramp bench power at tt; clkgen power_uw
+     - STATUS_F4
+   * - F5
+     - The SMP and SMPB drivers' standard PMOS pull-ups leak about 1.6 uA at
+       ff_hot while dark.
+     - moderate
+     - Every pull-up that is off while dark is pfet_01v8_hvt.
+     - sleep bench at ff_hot with the clock generator's share
+     - STATUS_F5
+   * - F6
+     - The wake estimate left out the hold capacitors; about 120 ns against
+       200 ns, and the 100 ns stretch goal missed.
+     - minor
+     - Wake measured instead of estimated.
+     - wake bench at ss_cold, both EN phases
+     - STATUS_F6
+   * - F7
+     - The closing edge was left open: switches that close before the tails
+       turn off dump the whole evaluation shift onto VIN.
+     - minor
+     - The switches close only once CK has fallen (169 to 356 ps after it,
+       own rows sample_return_smp and sample_return_smpb).
+     - clkgen bench at every corner
+     - STATUS_F7

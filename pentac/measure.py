@@ -302,11 +302,13 @@ def kickback(t, ck, vin, vsrc, taps, rails, window, band, holds=None, hold_offse
 
 # APERTURE
 
-def aperture_delay(t, vsrc, hold, edges, offset, longest, steepness=0.5):
+def aperture_delay(t, vsrc, hold, edges, offset, longest, steepness=0.5, unmatched=None):
     """Median delay d at which vsrc(edge - d) equals the held input at
     edge + offset, over the edges where vsrc is steep (at least steepness
     times its steepest slope over the record) and so the delay is well
-    defined. longest bounds the search."""
+    defined. longest bounds the search. A held input that matches no source
+    value in that time fails, unless unmatched is a list, which then
+    collects the instants of such samples and leaves them out."""
     slope = np.abs(np.gradient(vsrc, t))
     at_edges = np.interp(edges, t, slope)
     steep = edges[(at_edges >= steepness * slope.max()) & (edges - longest >= t[0])]
@@ -319,33 +321,43 @@ def aperture_delay(t, vsrc, hold, edges, offset, longest, steepness=0.5):
         gap = np.interp(edge - lags, t, vsrc) - target
         crossing = np.flatnonzero(np.sign(gap[:-1]) != np.sign(gap[1:]))
         if crossing.size == 0:
-            raise MeasureError(f"the held input at {edge * 1e9:.3f} ns matches no source value "
-                               f"in the {longest * 1e9:g} ns before")
+            if unmatched is None:
+                raise MeasureError(f"the held input at {edge * 1e9:.3f} ns matches no source value "
+                                   f"in the {longest * 1e9:g} ns before")
+            unmatched.append(edge)
+            continue
         i = crossing[0]
         delays.append(lags[i] + gap[i] * (lags[i + 1] - lags[i]) / (gap[i] - gap[i + 1]))
+    if not delays:
+        raise MeasureError(f"no held input matches a source value in the {longest * 1e9:g} ns before it")
     return float(np.median(delays))
 
 
 def tap_delays(t, vsrc, holds, edges, rails, offset, longest, band):
     """Aperture delay of each comparator, from the samples at which vsrc lies
-    within band LSB of its tap and is at least a fifth as steep as at its
+    within band LSB of its tap and is at least half as steep as at its
     steepest. holds maps the tap number to its VIN-side held input, its
     tap-side held input and its tap. The comparator sees VIN-side less
     tap-side, so the input it holds is that difference plus the tap, and what
-    the opening switches put on both holds alike drops out. Taps with no such
-    sample (at the peaks of a sine) are left out."""
-    delays = {}
+    the opening switches put on both holds alike drops out.
+
+    Returns the delays of the taps that have such samples (taps at the peaks
+    of a sine have none) and the taps left out because no held input of
+    theirs matched the source within longest. If that leaves no tap, it fails."""
+    delays, missed = {}, []
     held = np.interp(edges, t, vsrc)
     for k, (vin_side, tap_side, tap) in holds.items():
         hold = vin_side - tap_side + tap
         near = edges[np.abs(held - rails.tap(k)) < band * rails.lsb]
         if near.size == 0:
             continue
+        unmatched = []
         try:
-            delays[k] = aperture_delay(t, vsrc, hold, near, offset, longest, steepness=0.2)
+            delays[k] = aperture_delay(t, vsrc, hold, near, offset, longest, 0.5, unmatched)
         except MeasureError as error:
-            if "steep" not in str(error):
-                raise MeasureError(f"tap {k}: {error}") from None
+            if "steep" in str(error):
+                continue
+            missed.append(k)
     if not delays:
-        raise MeasureError("no tap has a steep sample near it")
-    return delays
+        raise MeasureError(f"no tap has a held input that matches the source (left out: {missed})")
+    return delays, missed

@@ -226,6 +226,24 @@ def test_sine_aperture_spread(run, lags):
     assert figures["code_error_max_lsb"] == 0
 
 
+def test_sine_tap_without_a_match_is_left_out(run):
+    record = sine_record()
+    record["hin16"] = record["hin16"] + 0.5
+    code, figures, out = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
+    assert code == 0
+    assert figures["aperture_taps"] < 31
+    assert figures["aperture_delay_ns"] == pytest.approx(SINE_DELAY * 1e9, abs=0.01)
+
+
+def test_sine_no_tap_with_a_match_fails(run):
+    record = sine_record()
+    for k in range(1, 32):
+        record[f"hin{k}"] = record[f"hin{k}"] + 0.5
+    code, _, err = run("sine_post", {"sine.txt": record}, *SINE_OPTIONS)
+    assert code == 1
+    assert "no tap" in err
+
+
 def test_sine_missing_hold(run):
     record = sine_record()
     del record["href17"]

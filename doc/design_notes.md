@@ -1,9 +1,125 @@
 # Design notes
 
-Failures met while building the first cut, with their cause and the fix. Figures are
-from the schematic at the corner named, from the bench named.
+Failures met while building the converter, with their cause and the fix. Figures are
+from the schematic at the corner named, from the bench named, unless they say they
+are from the extracted slice. The second cut (sampling front end, graded comparators,
+3.3 kohm ladder, new clock generator, drawn slice) comes first, the first cut after it.
 
-## Converter
+## Front end of the second cut
+
+- **Kick without the dummies.** With the clocked dummies removed and nothing in their
+  place, the kickback bench put VIN 7.1 LSB (tt), 5.6 LSB (ss_cold) and 8.2 LSB (ff_hot)
+  off its source at tap 31, peak over the first 0.3 ns of evaluation. This is the
+  starting point the two candidate front ends were judged against, on the whole array
+  with the first-cut ladder and clocks.
+- **RC isolation kicked VIN through every resistor.** A res_high_po of 2 kohm and a
+  1 pF MIM on each latch input gave a VIN peak of 1.09, 1.31 and 0.91 LSB (tt, ss_cold,
+  ff_hot), and 0.1 to 0.2 LSB of the precharge kick was left at the next decision,
+  because the VIN side recovers through the shared 100 ohm source more slowly than the
+  tap side through its own capacitor. A lower peak needs a lower bandwidth in
+  proportion, so the scheme was dropped for sampling switches.
+- **Sampling switches opened too late.** With the switches opened one gate delay ahead
+  of CK (40 to 130 ps), their charge injection still overlapped the first 50 ps of
+  evaluation, and VIN read 0.33 to 0.60 LSB. A lead near 190 ps at ss_cold brought
+  taps 1, 12 and 13 to 0.003 LSB. The clock generator now delays CK and CKB behind a
+  chain of long inverters and keeps a lead of 310 ps or more at every corner.
+- **Holds settled slowly at mid-rail.** With 0.4 pF holds and lvt switches of 1/0.15 and
+  2/0.35, the held input after an 11 LSB step took four cycles to settle at taps 12 and
+  13 at ss_cold (about 3 ns time constant), because at 0.73 V to 0.85 V neither half of
+  a lvt transmission gate conducts well on 1.62 V (DC runs: 13 kohm and 65 kohm for 1 um
+  devices at 0.77 V). Fix: 0.2 pF holds, and each switch sized by the core script for
+  about 2.5 kohm at its own tap's voltage at ss_cold, so every comparator tracks VIN with
+  about the same lag. The half that cannot conduct near the tap is kept at minimum width.
+- **VIN bounced as the switches opened.** All 62 switches open onto VIN at once, and VIN
+  is held only by its 100 ohm source, so the VIN-side holds took 0.1 to 0.25 LSB more
+  than the tap-side holds at tap 31 (held-input error at the sampling instant). A 4 pF
+  MIM on VIN cut that to 0.05 to 0.07 LSB, but then the pin decays more slowly and
+  still sits 0.24 LSB off its source at the next edge at tap 31 (tt), where the PMOS
+  halves of all switches inject together. Without the capacitor VIN reads 0.004 LSB and
+  the held error 0.18 LSB at tap 31 (tt). Not fixed; both rows are listed.
+
+## Comparators of the second cut
+
+- **Far-end PMOS latch decided on its own mismatch.** At tap 1 the pair is saturated only
+  briefly at ss_cold and the standard-Vt cross-coupled PMOS turned on too late, so the
+  latch's own devices set 25.7 to 29.2 mV of offset sigma. Fix: the pair graded with tap
+  at about 12 um2 (8/1.5 at taps 1 to 4, 12/1.0 at 5 to 8, 24/0.5 at 9 to 12), the
+  cross-coupled PMOS on pfet_01v8_lvt 8/0.5, a high-Vt tail. Offset_ptail then read 4.94
+  and 4.23 mV (tt, taps 1 and 12) and 4.21 and 4.61 mV (ss_cold), 30 samples, before the
+  sampling front end was added.
+- **Discharge devices set the tap-1 offset.** M9 and M10 at 0.42/0.15 still hold DM and
+  DP while the tail turns on, and the kit gives such small devices about 55 mV of
+  threshold mismatch each. They alone gave 4.97 mV at tap 1 (tt). Fix: 1/0.5 devices.
+- **Latch share measured with the pair matched.** The kit multiplies only the mismatch
+  term by the instance's `mult`, so analysis copies of the latch cells with `mult=1e8`
+  on the pair alone (outside the product files) left the latch devices' share: 3.13 mV
+  (tt) and 1.89 mV (ss_cold) at tap 1, 3.36 mV (tt) and 5.01 mV (ss_cold) at tap 31.
+  The 2.5 mV target is missed at tap 1 at tt and at tap 31 at ss_cold.
+- **Tap-31 NMOS offset.** 5.83 mV (tt) and 7.25 mV (ss_cold) with the first-cut
+  cross-coupled NMOS 16/0.15. Tried: 16/0.25 (5.64 / 6.77 mV, but tap 13 slows to
+  2.53 ns and a 2 mV decision after an opposite one fails at tap 31), 32/0.15 (5.34 /
+  6.25 mV, tap 13 at 3.86 ns), pair 17/0.42 (5.3 / 9.14 mV), pair 4.25/1.7 (6.53 /
+  7.47 mV), tail 1.5/0.15 (5.15 / 7.25 mV), tail 1/0.5 (4.42 / 7.94 mV), M5/M6 4/0.15
+  (5.77 / 7.08 mV). A standard-Vt nfet_01v8 pair gave 4.15 / 4.97 mV and 1.53 ns at
+  tap 31, but it needs a latch cell of its own for the upper taps.
+- **Offset searches were the CPU bill.** 13 runs of 30 ns took about 16 s a search.
+  Fix: 11 runs of 7 ns, one evaluation each, over +-102.4 mV (0.1 mV resolution) at a
+  20 ps step, which stays within 0.1 mV of a 5 ps run (a 100 ps step moved one trip
+  point by 1.8 mV). About 2.2 s a search.
+- **Sampling front end slowed tap 13.** The floating gates droop as the pair's channel
+  forms, so at ss_cold the NMOS-tail decision at tap 13 went from 2.29 ns to 2.78 ns
+  (slice_delay, schematic).
+
+## Ladder and clocks of the second cut
+
+- **Enable latch never set at ss_cold.** The hvt set path of the hand-built enable latch
+  lost to a pull-down keeper, the enable node stopped at 0.42 V and CK never rose. Fix:
+  only the high state has a keeper; the low state floats for at most one high phase.
+- **Kit latch toggled while dark.** The kit's latch has clock inverters that switch with
+  CLK, 0.80 uA at ff_hot with CLK running. Fix: the hand-built latch above.
+- **Rising-edge skew of 29 ps at ss_cold.** The hvt CK pull-up lagged CKB falling. Fix:
+  the transmission gate's PMOS on hvt too, so both rising paths race the same device
+  type (13 ps). The falling-edge skew then swung from -17 ps (ss_cold) to +21 ps
+  (ff_hot), because the CKB pull-up carried three times the load per width of the
+  CK-phase PMOS. Fix: CKB pull-up 9 um, CK pull-down 7 um, split PMOS 4.5 um (9 ps).
+- **SMP too slow at first.** A NOR with a 2 um pull-down on the whole switch load let
+  SMPB lead CK by only 116 ps and closed the switches 0.58 to 0.89 ns after CK fell.
+  Fix: a small NOR with buffered drivers and 10 um series PMOS (lead 310 ps or more,
+  closing within 356 ps).
+- **CKD lagged CK by 9.8 ps at ff_hot.** Fix: CKD's hvt pull-up from 3 um to 6 um.
+- **Leakage of standard PMOS pull-ups.** pfet_01v8 leaks about 44 nA/um at ff_hot and
+  pfet_01v8_hvt 0.006 nA/um. Every pull-up that is off while dark is hvt; the clock
+  generator's dark current fell from 2.34 uA to 0.028 uA (clkgen, ff_hot).
+- **Planted fault voided the ladder run.** With the switch drawn as a PMOS the settle
+  measure found no crossing, and a void is no catch. Fix: the ladder row reads the tap
+  error, and settling is read as the last instant out of band over the whole record.
+- **Tap error does not follow the ladder resistance.** It rises with tap number (0.127
+  LSB at tap 28, ff_hot) and was the same at 3.0 and 3.3 kohm. Not explained yet; the
+  kit's voltage-dependent res_high_po is a suspect.
+
+## Drawn slice
+
+- **Wiring slowed the decisions.** The first drawing put about 17 fF on each latch
+  output and 13 fF on DM and DP (estimates were 2 fF). Clock to SR output at ss_cold
+  read 3.35 ns (tap 13) and 4.16 ns (tap 12) on the extraction against 1.95 and 1.74 ns
+  on the schematic; with the parasitic capacitors removed from the extracted netlist it
+  read 1.75 ns, so the drawn devices are right. Clustering rows and strapping the latch
+  nets in metal 1 only at the top of each finger took OUTM from 24 fF to 17 fF.
+- **Offset from one-sided routing.** A single side column per net gave DM 19.1 fF and DP
+  16.0 fF, which moved the tap 13 trip point from -8.25 mV (schematic) to +17.7 mV
+  (extracted, tt). Fix: mirrored columns and equal-length tracks (under 0.1 fF apart,
+  -5.4 mV).
+- **Unequal source diffusion.** Merging the two middle units of the separate-source
+  cross pair gave DM more diffusion than DP. Fix: separate islands.
+- **Rules met on the way.** Latch-up (LU.2, LU.3): ties at both edges of every well and
+  one in the middle of the PMOS well. Via cuts 5 nm short from rounding each edge: the
+  cut centre is snapped to the 5 nm grid. m1.5: 0.29 um metal 1 stripes. rpm.2 between
+  parallel units: one rpm shape over both. met3.3c at the notch between bottom plates:
+  one bottom plate under the whole capacitor grid.
+- **A 5 mV decision check fails on the schematic too.** The systematic trip offsets
+  exceed 5 mV (-8.25 mV at tap 13, tt), so the slice's own row decides at 20 mV.
+
+## Converter, first cut
 
 - **Array kick through VIN.** The first whole-converter ramp at tt (ramp bench) showed
   only 27 codes, from code 2 at 0.206 V to code 28, each about 5 samples wide. The
@@ -38,7 +154,7 @@ from the schematic at the corner named, from the bench named.
   where the PMOS pairs kick harder and the low codes read up to 2 high. A stronger
   pull-down mends ff_hot and breaks tt. Not fixed; the convert row is pending at ff_hot.
 
-## Comparators
+## Comparators, first cut
 
 - **SR latch memory.** With the first SR latch sizing, the PMOS-tail latch at tap 1
   decided wrongly at -50 mV input, because the SR latch input load depended on the
@@ -63,7 +179,7 @@ from the schematic at the corner named, from the bench named.
   to 1.5 for small and short devices, so sizing the cross-coupled devices from
   3.356 mV um alone underestimates their share.
 
-## Ladder and clocks
+## Ladder and clocks, first cut
 
 - **Ladder switch too weak at ff_hot.** Eight 8 um fingers gave 14 ohm at ff_hot (ladder
   bench). Fix: sixteen fingers, 7.1 ohm at ff_hot and 7.9 ohm at ss_cold.
