@@ -5,14 +5,10 @@ decisions of the drawn slice at 20 mV from each tap
 .param t13={vrefn+13*lsb}
 .param overdrive=0.02
 
-* SUPPLY AND CLOCK
+* SUPPLY AND CLOCKS
 VDD vdda 0 {vdd}
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-VCLKN clkn 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
-XCK1 clk 0 0 vdda vdda clkb sky130_fd_sc_hd__inv_2
-XCK2 clkb 0 0 vdda vdda ck sky130_fd_sc_hd__inv_4
-XCK3 clkn 0 0 vdda vdda clknb sky130_fd_sc_hd__inv_2
-XCK4 clknb 0 0 vdda vdda ckb sky130_fd_sc_hd__inv_4
+.param t_edge=1n
+.include $ROOT/bench/comparator_clocks.inc
 
 * INPUT AND LADDER ENDS
 * One decision a cycle: TAP12 from above and below, then TAP13 from above and below.
@@ -25,7 +21,7 @@ V13 t13s 0 {t13}
 R13 t13s tap13 10
 
 * SLICE AND LOAD
-XSLICE vin ck ckb tap11 tap12 tap13 q12 qb12 q13 qb13 vdda 0 pentac_slice
+XSLICE vin ck ckb smp smpb tap11 tap12 tap13 q12 qb12 q13 qb13 vdda 0 pentac_slice
 XB1 q12 0 0 vdda vdda q12buf sky130_fd_sc_hd__buf_2
 XB2 qb12 0 0 vdda vdda qb12buf sky130_fd_sc_hd__buf_2
 XB3 q13 0 0 vdda vdda q13buf sky130_fd_sc_hd__buf_2

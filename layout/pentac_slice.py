@@ -8,32 +8,31 @@ import klayout.db as db
 # Devices as (model, total W, L, fingers). Every pair is split into two-finger units.
 SIZES = {
     "ptail.pair": ("pfet_01v8_lvt", 24, 0.5, 4),
-    "ptail.tail": ("pfet_01v8", 4, 0.15, 2),
-    "ptail.cross_p": ("pfet_01v8", 4, 0.25, 4),
+    "ptail.tail": ("pfet_01v8_hvt", 4, 0.15, 2),
+    "ptail.cross_p": ("pfet_01v8_lvt", 8, 0.5, 4),
     "ptail.cross_n": ("nfet_01v8", 2, 0.15, 4),
-    "ptail.reset": ("nfet_01v8", 0.42, 0.15, 1),
+    "ptail.reset_out": ("nfet_01v8", 0.42, 0.15, 1),
+    "ptail.reset_int": ("nfet_01v8", 1, 0.5, 1),
+    "ptail.switch_n": ("nfet_01v8_lvt", 2.8, 0.15, 2),
+    "ptail.switch_p": ("pfet_01v8_lvt", 0.42, 0.35, 1),
     "ntail.pair": ("nfet_01v8_lvt", 8.5, 0.85, 4),
     "ntail.tail": ("nfet_01v8", 3, 0.15, 2),
     "ntail.cross_n": ("nfet_01v8", 16, 0.15, 4),
     "ntail.cross_p": ("pfet_01v8", 2, 0.15, 4),
     "ntail.reset_out": ("pfet_01v8", 0.5, 0.15, 1),
     "ntail.reset_int": ("pfet_01v8", 0.42, 0.15, 1),
+    "ntail.switch_n": ("nfet_01v8_lvt", 5.2, 0.15, 2),
+    "ntail.switch_p": ("pfet_01v8_lvt", 2, 0.35, 2),
     "nor.pull_up": ("pfet_01v8", 1, 0.15, 1),
     "nor.input": ("nfet_01v8", 0.42, 0.3, 1),
     "nor.feedback": ("nfet_01v8", 1, 0.15, 1),
     "nand.pull_down": ("nfet_01v8", 1, 0.15, 1),
     "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
     "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
-    "tg.n": ("nfet_01v8_lvt", 1, 0.15, 1),
-    "tg.p": ("pfet_01v8_lvt", 2, 0.35, 1),
 }
-LADDER_UNIT = (5.73, 1.0, 2)  # res_high_po W, L, units in parallel
-# Network in front of both latch inputs: None, ("rc", resistor W, resistor L, MIM side) with
-# res_high_po from the input to the gate and a MIM from the gate to VSSA, or ("tg", MIM side)
-# with an lvt transmission gate of the sizes "tg.n" and "tg.p" and a MIM hold capacitor.
-INPUT_NETWORK = None
-SAMPLE_CLOCKS = {"X12": ("CK", "CKB"), "X13": ("CKB", "CK")}  # transmission gate NMOS and PMOS gates
-TAP_CAPS = {"TAP12": 5, "TAP13": 2}  # 1 pF MIM squares on each tap
+LADDER_UNIT = (5.73, 2.0, 2)  # res_high_po W, L, units in parallel
+HOLD_SIDE = 10.0  # MIM hold capacitor on each latch input, behind its transmission gate
+TAP_CAPS = {"TAP12": 1, "TAP13": 1}  # 1 pF MIM squares on each tap
 CAP_SIDE = 22.36
 CAP_COLUMNS = 3
 
@@ -42,7 +41,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
     "polyres": (66, 13),
 }
 LABELS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -126,7 +125,7 @@ class Row:
             self.heights.append(round(width / fingers, 4))
         self.finger = max(self.heights)
         self.kind = "p" if model.startswith("pfet") else "n"
-        self.lvt = model.endswith("_lvt")
+        self.vt = {"_lvt": "lvtn", "_hvt": "hvtp"}.get(model[-4:])
         self.strips, self.gates, self.width = [], [], 0.0
         x = 0.0
         for number, island in enumerate(self.islands):
@@ -181,8 +180,8 @@ class Row:
             drawing.box("diff", x0 + strips[0][1], y0, x0 + strips[-1][2], y0 + height)
         implant = "psdm" if self.kind == "p" else "nsdm"
         drawing.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.width + 0.125, y0 + w + 0.125)
-        if self.lvt:
-            drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
+        if self.vt:
+            drawing.box(self.vt, x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
 
         # source and drain strips
         for net, a, b, height in self.strips:
@@ -233,36 +232,6 @@ class Row:
             if a - 1e-6 <= x1 <= b + 1e-6:
                 return level
         raise ValueError("gate without contact")
-
-
-class ResistorPair:
-    """Two res_high_po, input at the bottom head and latch gate at the top, mirrored."""
-
-    def __init__(self, width, length):
-        self.res_width, self.length = width, length
-        self.width = 2 * width + 1.4
-        self.nets = [("INP", "GP"), ("INN", "GN")]
-        self.below, self.above = 0.45, length + 2 * 2.08 + 0.45
-
-    def _centres(self):
-        return [self.res_width / 2, self.width - self.res_width / 2]
-
-    def pins_top(self):
-        return [(top, x) for (_, top), x in zip(self.nets, self._centres())]
-
-    def pins_bottom(self):
-        return [(bottom, x) for (bottom, _), x in zip(self.nets, self._centres())]
-
-    def draw(self, drawing, x0, y0, top_bank, bottom_bank):
-        for (bottom, top), centre in zip(self.nets, self._centres()):
-            x = x0 + centre - self.res_width / 2
-            (xb, yb), (xt, yt) = resistor(drawing, x, y0, self.res_width, self.length)
-            for layer in ("rpm", "psdm"):
-                drawing.box(layer, x - 0.2, y0 - 0.2, x + self.res_width + 0.2, y0 + self.length + 2 * 2.08 + 0.2)
-            drawing.box("met1", xb - STRIPE / 2, bottom_bank[0][bottom] - 0.16, xb + STRIPE / 2, yb)
-            drawing.square("via1", xb, bottom_bank[0][bottom], 0.15)
-            drawing.box("met1", xt - STRIPE / 2, yt, xt + STRIPE / 2, top_bank[0][top] + 0.16)
-            drawing.square("via1", xt, top_bank[0][top], 0.15)
 
 
 class TapStrip:
@@ -320,7 +289,7 @@ def split_source(size, a, b, dummy):
 # Nets by role. The two nets of a pair take mirrored columns over the rows and tracks of equal
 # length, and sit in mirrored places in every bank. Single nets have a column on each side.
 
-PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("GP", "GN")]
+PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("HIN", "HREF")]
 SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
@@ -336,40 +305,34 @@ def bank_order(roles):
     return [role for role in below + middle + above if role is None or role in roles]
 
 
-def gates():
-    """The latch gates: the inputs themselves, or the far side of the input network."""
-    return ("GP", "GN") if INPUT_NETWORK else ("INP", "INN")
-
-
-def network_items(kind, width=0):
-    """Rows of the input network for a region of the given well type, mirrored about the centre."""
-    if not INPUT_NETWORK:
-        return []
-    if INPUT_NETWORK[0] == "rc":
-        return [ResistorPair(INPUT_NETWORK[1], INPUT_NETWORK[2]), TapStrip("VSS", "p", width)] if kind == "n" else []
-    if kind == "n":
-        return [Row("tg.n", [["INP", "SAMPLE", "GP"], ["GN", "SAMPLE", "INN"]]), TapStrip("VSS", "p", width)]
-    return [Row("tg.p", [["INP", "SAMPLEB", "GP"], ["GN", "SAMPLEB", "INN"]])]
+def switches(tail, kind):
+    """Transmission gate halves for both latch inputs, the hold nodes in the middle of two fingers."""
+    size, gate = (f"{tail}.switch_n", "SAMPLE") if kind == "n" else (f"{tail}.switch_p", "SAMPLEB")
+    if SIZES[size][3] == 1:
+        return Row(size, [["INP", gate, "HIN"], ["HREF", gate, "INN"]])
+    return Row(size, [["INP", gate, "HIN", gate, "INP"], ["INN", gate, "HREF", gate, "INN"]])
 
 
 def ptail_items(width):
-    inp, inn = gates()
+    # M7 and M8 share the cross-coupled NMOS row, one at each end.
+    cross_n = shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")
     return [
         TapStrip("VSS", "p", width),
-        *network_items("n", width),
+        switches("ptail", "n"),
+        TapStrip("VSS", "p", width),
         Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
         Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
-        Row("ptail.cross_n", shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")),
-        Row("ptail.reset", [["DM", "CLK", "VSS", "CLK", "OUTM"], ["OUTP", "CLK", "VSS", "CLK", "DP"]]),
+        Row("ptail.cross_n", [("ptail.reset_out", ["OUTM", "CLK", "VSS"])] + cross_n + [("ptail.reset_out", ["VSS", "CLK", "OUTP"])]),
+        Row("ptail.reset_int", [["DM", "CLK", "VSS", "CLK", "DP"]]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
         Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
         Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")),
-        Row("ptail.pair", shared_source("ptail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
+        Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
         TapStrip("VDD", "n", width),
         Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
-        *network_items("p"),
+        switches("ptail", "p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
@@ -378,12 +341,12 @@ def ptail_items(width):
 def ntail_items(width):
     # M7 and M8 share the cross-coupled PMOS row, one at each end.
     cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
-    inp, inn = gates()
     return [
         TapStrip("VSS", "p", width),
-        *network_items("n", width),
+        switches("ntail", "n"),
+        TapStrip("VSS", "p", width),
         Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
-        Row("ntail.pair", shared_source("ntail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
+        Row("ntail.pair", shared_source("ntail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
         Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")),
         Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
         TapStrip("VSS", "p", width),
@@ -393,7 +356,7 @@ def ntail_items(width):
         Row("ntail.cross_p", [("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p + [("ntail.reset_out", ["VDD", "CLK", "OUTP"])]),
         Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]]),
         Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
-        *network_items("p"),
+        switches("ntail", "p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
@@ -498,9 +461,7 @@ def cap_rows(comparator, tap):
     while count > 0:
         rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
         count -= CAP_COLUMNS
-    if INPUT_NETWORK:
-        side = INPUT_NETWORK[-1]
-        rows += [(comparator.net("GP"), 1, side), (comparator.net("GN"), 1, side)]
+    rows += [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)]
     return rows
 
 
@@ -512,15 +473,13 @@ def build():
     width = snap(width + 1.0)
     comparators = []
     for prefix, items, tail_clock in (("X12", ptail_items(width), "CKB"), ("X13", ntail_items(width), "CK")):
-        sample, sample_bar = SAMPLE_CLOCKS[prefix]
         comparators.append(Comparator(items, {
             "prefix": prefix, "INP": "VIN", "INN": "TAP" + prefix[1:], "CLK": tail_clock, "Q": "Q" + prefix[1:],
-            "QB": "QB" + prefix[1:], "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": sample, "SAMPLEB": sample_bar}))
+            "QB": "QB" + prefix[1:], "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": "SMP", "SAMPLEB": "SMPB"}))
     low, high = comparators
 
     # columns over and beside the rows
-    pairs_used = len(PAIRS) if INPUT_NETWORK else len(PAIRS) - 1
-    edge = max(width / 2, pairs_used * COLUMN_PITCH) + 1.2
+    edge = max(width / 2, len(PAIRS) * COLUMN_PITCH) + 1.2
     column_x = {}
     for i, (a, b) in enumerate(PAIRS):
         column_x[a] = -(i + 1) * COLUMN_PITCH
@@ -570,7 +529,7 @@ def build():
                 spans.setdefault((x_col, net), []).append(y)
     strap_column = {}
     for comparator, tap, placed in grid:
-        for role in ("INN", "GP", "GN"):
+        for role in ("INN", "HIN", "HREF"):
             net = comparator.net(role)
             if net in straps:
                 strap_column[net] = column_x[role]
@@ -618,7 +577,7 @@ def build():
     # one bottom plate under the whole grid, joined to the VSSA column
     first, last = grid[0][2][0], grid[-1][2][-1]
     drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0,
-                cap_x + CAP_COLUMNS * pitch - 1.0, last[3] + last[2] + 1.0)
+                cap_x + max(count for *_, placed in grid for _, count, _, _ in placed) * pitch - 1.0, last[3] + last[2] + 1.0)
 
     # ports: every net that leaves a comparator, on its column
     drawing.label("met1", "TAP11", *heads["TAP12"][0])
