@@ -1,3 +1,4 @@
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -70,9 +71,12 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.mirror = None  # y of the axis a flipped row is drawn about, doubled
         self.index = {key: self.layout.layer(*spec) for key, spec in (LAYERS | {f"{k}.label": v for k, v in LABELS.items()}).items()}
 
     def box(self, layer, x1, y1, x2, y2):
+        if self.mirror is not None:
+            y1, y2 = self.mirror - y1, self.mirror - y2
         self.top.shapes(self.index[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
     def square(self, layer, x, y, side):
@@ -112,17 +116,18 @@ class Row:
     """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets. An island
     given as (size, nets) takes another device of the same model and L."""
 
-    def __init__(self, size, islands):
+    def __init__(self, size, islands, flipped=False, symmetric=False):
         model, width, length, fingers = SIZES[size]
-        self.model, self.length = model, length
-        self.islands, self.heights = [], []
+        self.model, self.flipped, self.symmetric = model, flipped, symmetric
+        self.islands, self.heights, self.lengths = [], [], []
         for island in islands:
             key, nets = island if isinstance(island, tuple) else (size, island)
             other, width, other_length, fingers = SIZES[key]
-            if (other, other_length) != (model, length):
+            if other != model:
                 raise ValueError(f"{key} cannot share a row with {size}")
             self.islands.append(nets)
             self.heights.append(round(width / fingers, 4))
+            self.lengths.append(other_length)
         self.finger = max(self.heights)
         self.kind = "p" if model.startswith("pfet") else "n"
         self.vt = {"_lvt": "lvtn", "_hvt": "hvtp"}.get(model[-4:])
@@ -133,13 +138,15 @@ class Row:
                 x += ISLAND_GAP
             for k, net in enumerate(island):
                 if k % 2 == 0:
-                    end = k in (0, len(island) - 1)
+                    # The middle strip of a symmetric row is widened so that the two gates beside it
+                    # can take contacts at the same level.
+                    end = k in (0, len(island) - 1) or (symmetric and k == len(island) // 2)
                     width_here = SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
                     self.strips.append((net, x, x + width_here, self.heights[number]))
                     x += width_here
                 else:
-                    self.gates.append([net, x, x + length, number])
-                    x += length
+                    self.gates.append([net, x, x + self.lengths[number], number])
+                    x += self.lengths[number]
         self.width = x
         self._contacts()
         low = min((level for *_, level in self.contacts), default=GATE_LEVELS[0])
@@ -160,11 +167,23 @@ class Row:
                 continue
             neighbour = k > 0 and self.gates[k - 1][3] == island and self.gates[k - 1][2] + SD_CONTACT + 1e-6 >= x1
             level = GATE_LEVELS[1] if neighbour and last_single_level == GATE_LEVELS[0] else GATE_LEVELS[0]
+            if self.symmetric:
+                level = GATE_LEVELS[min(k, len(self.gates) - 1 - k) % 2]
             self.contacts.append((net, (x1 + x2) / 2, x1, x2, level))
             last_single_level, k = level, k + 1
 
     def pins_top(self):
         return [(net, (a + b) / 2) for net, a, b, _ in self.strips if not net.startswith("~")]
+
+    def stripes(self, origin, low, high):
+        """Length of met1 each net takes from its gate contacts and strips to its tracks."""
+        lengths = {}
+        for net, centre, x1, x2, level in self.contacts:
+            lengths[net] = lengths.get(net, 0.0) + origin + level - low[net]
+        for net, a, b, height in self.strips:
+            if not net.startswith("~"):
+                lengths[net] = lengths.get(net, 0.0) + high[net] - origin - height
+        return lengths
 
     def pins_bottom(self):
         return [(net, x) for net, x, *_ in self.contacts]
@@ -260,26 +279,28 @@ class TapStrip:
 
 # PAIR PATTERNS
 
-def units(size):
+def units(size, centroid):
+    """ABBA puts both devices on one centroid. ABAB maps one device onto the other when mirrored,
+    so the two nets see the same wiring; the cross-coupled pairs use it."""
     fingers = SIZES[size][3]
     if fingers % 4:
         raise ValueError(f"{size}: a matched pair needs a multiple of 4 fingers")
-    return "ABBA" * (fingers // 4)
+    return ("ABBA" if centroid else "ABAB") * (fingers // 4)
 
 
-def shared_source(size, source, a, b, dummy):
+def shared_source(size, source, a, b, dummy, centroid=True):
     """Common-centroid pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
     island = [source, dummy, source]
-    for unit in units(size):
+    for unit in units(size, centroid):
         gate, drain = a if unit == "A" else b
         island += [gate, drain, gate, source]
     return [island + [dummy, source]]
 
 
-def split_source(size, a, b, dummy):
+def split_source(size, a, b, dummy, centroid=True):
     """Interdigitated pair whose sources differ. a and b are (source, gate, drain); end dummies are shorted."""
     islands = [[dummy, dummy, dummy]]
-    for unit in units(size):
+    for unit in units(size, centroid):
         source, gate, drain = a if unit == "A" else b
         islands.append([source, gate, drain, gate, source])
     return islands + [[dummy, dummy, dummy]]
@@ -291,14 +312,15 @@ def split_source(size, a, b, dummy):
 
 PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("HIN", "HREF")]
 SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
+INNER_PAIRS = [("OUTM", "OUTP"), ("DM", "DP")]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
 
-def bank_order(roles):
+def bank_order(roles, swap=0):
     """Pairs from the outside in, alternating which member goes below, singles in the middle."""
     below, above = [], []
     for i, (a, b) in enumerate(pair for pair in PAIRS if pair[0] in roles or pair[1] in roles):
-        first, second = (a, b) if i % 2 == 0 else (b, a)
+        first, second = (a, b) if (i + swap) % 2 == 0 else (b, a)
         below.append(first)
         above.insert(0, second)
     middle = [role for role in SINGLES if role in roles] or [None]
@@ -314,22 +336,22 @@ def switches(tail, kind):
 
 
 def ptail_items(width):
-    # M7 and M8 share the cross-coupled NMOS row, one at each end.
-    cross_n = shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")
+    # M7 to M10 share the cross-coupled NMOS row, two at each end.
+    cross_n = shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS", centroid=False)
     return [
         TapStrip("VSS", "p", width),
         switches("ptail", "n"),
         TapStrip("VSS", "p", width),
         Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
-        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
-        Row("ptail.cross_n", [("ptail.reset_out", ["OUTM", "CLK", "VSS"])] + cross_n + [("ptail.reset_out", ["VSS", "CLK", "OUTP"])]),
-        Row("ptail.reset_int", [["DM", "CLK", "VSS", "CLK", "DP"]]),
+        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]], flipped=True, symmetric=True),
+        Row("ptail.cross_n", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])] + cross_n
+            + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
-        Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")),
-        Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
+        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]], symmetric=True),
+        Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD", centroid=False)),
+        Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL"), flipped=True),
         TapStrip("VDD", "n", width),
         Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
         switches("ptail", "p"),
@@ -339,22 +361,22 @@ def ptail_items(width):
 
 
 def ntail_items(width):
-    # M7 and M8 share the cross-coupled PMOS row, one at each end.
-    cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
+    # M7 to M10 share the cross-coupled PMOS row, two at each end.
+    cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD", centroid=False)
     return [
         TapStrip("VSS", "p", width),
         switches("ntail", "n"),
         TapStrip("VSS", "p", width),
         Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
         Row("ntail.pair", shared_source("ntail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
-        Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")),
-        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
+        Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS", centroid=False)),
+        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]], symmetric=True),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row("ntail.reset_int", [["DM", "CLK", "VDD", "CLK", "DP"]]),
-        Row("ntail.cross_p", [("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p + [("ntail.reset_out", ["VDD", "CLK", "OUTP"])]),
-        Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]]),
+        Row("ntail.cross_p", [("ntail.reset_int", ["DM", "CLK", "VDD"]), ("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p
+            + [("ntail.reset_out", ["VDD", "CLK", "OUTP"]), ("ntail.reset_int", ["VDD", "CLK", "DP"])], flipped=True),
+        Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]], symmetric=True),
         Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
         switches("ntail", "p"),
         TapStrip("VDD", "n", width),
@@ -377,7 +399,7 @@ class Comparator:
         """Give every item its height and every bank its tracks, from y upwards."""
         self.placed, self.tracks, self.wells = [], [], []
         self.bottom = y
-        well_start = None
+        well_start, rows = None, []
         for item in self.items:
             if item == "nwell":
                 well_start = y
@@ -387,36 +409,60 @@ class Comparator:
                 continue
             if isinstance(item, TapStrip):
                 centre = snap(y + item.below)
-                self.placed.append((item, centre, None, None))
-                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], item.width / 2])
+                self.placed.append((item, centre, None, None, None))
+                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], []])
                 y = centre + item.above + ITEM_GAP
                 continue
-            low_nets = bank_order({net for net, _ in item.pins_bottom()})
-            high_nets = bank_order({net for net, _ in item.pins_top()})
+            # Each bank can put either member of every pair outside; the banks' heights do not change.
+            y, choices = snap(y), []
+            for swap_low in (0, 1):
+                for swap_high in (0, 1):
+                    low_nets = bank_order({net for net, _ in item.pins_bottom()}, swap_low)
+                    high_nets = bank_order({net for net, _ in item.pins_top()}, swap_high)
+                    low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
+                    origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
+                    base = origin + item.above
+                    high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
+                    lengths = item.stripes(origin, low, high)
+                    excess = [lengths.get(a, 0.0) - lengths.get(b, 0.0) for a, b in PAIRS]
+                    choices.append((excess, low, high, origin, y, base + len(high_nets) * TRACK_PITCH))
+            rows.append((item, choices))
+            self.placed.append(None)
+            y = choices[0][-1] + ITEM_GAP
+        self.top = y - ITEM_GAP
+
+        # The choices that leave the latch pairs' stripe lengths most nearly equal, then the rest.
+        best, best_cost = None, None
+        for picks in itertools.product(range(4), repeat=len(rows)):
+            totals = [sum(rows[r][1][pick][0][p] for r, pick in enumerate(picks)) for p in range(len(PAIRS))]
+            cost = sum(abs(total) * (1.0 if PAIRS[p] in INNER_PAIRS else 0.01) for p, total in enumerate(totals))
+            if best_cost is None or cost < best_cost - 1e-9:
+                best, best_cost = picks, cost
+        slots = iter(index for index, entry in enumerate(self.placed) if entry is None)
+        for (item, choices), pick in zip(rows, best):
+            _, low, high, origin, bottom, top = choices[pick]
             x0 = snap(-item.width / 2)
-            y = snap(y)
-            low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
-            origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
-            base = origin + item.above
-            high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
-            top = base + len(high_nets) * TRACK_PITCH
-            self.placed.append((item, origin, (low, y), (high, top)))
+            # A flipped row is drawn upright and mirrored about its own middle.
+            mirror = snap(bottom + top) if item.flipped else None
+            self.placed[next(slots)] = (item, origin, (low, bottom), (high, top), mirror)
             for bank, pins in ((low, item.pins_bottom()), (high, item.pins_top())):
                 for net, track_y in bank.items():
-                    reach = max(abs(x0 + x) for n, x in pins if n in (net, PARTNER.get(net)))
-                    self.tracks.append([net, track_y, [x0 + x for n, x in pins if n == net], reach])
-            y = top + ITEM_GAP
-        self.top = y - ITEM_GAP
+                    # A pair's tracks also span the mirror of the partner's pins, so both come out equal.
+                    mirrored = [-(x0 + x) for n, x in pins if n == PARTNER.get(net)]
+                    real_y = round(mirror - track_y, 3) if mirror is not None else track_y
+                    self.tracks.append([net, real_y, [x0 + x for n, x in pins if n == net], mirrored])
         # tracks carry roles until here; name them now
         for track in self.tracks:
             track[0] = (track[0], self.net(track[0]))
 
     def draw(self, drawing):
-        for item, origin, low, high in self.placed:
+        for item, origin, low, high, mirror in self.placed:
             if isinstance(item, TapStrip):
                 item.draw(drawing, -item.width / 2, origin)
                 continue
+            drawing.mirror = mirror
             item.draw(drawing, snap(-item.width / 2), origin, high, low)
+            drawing.mirror = None
         for start, end in self.wells:
             rows = [item for item, origin, *_ in self.placed if start <= origin <= end]
             half = max(item.width for item in rows) / 2
@@ -514,15 +560,15 @@ def build():
     # tracks and columns
     spans, single_owner = {}, {}
     for comparator in comparators:
-        for (role, net), y, xs, reach in comparator.tracks:
+        for (role, net), y, xs, mirrored in comparator.tracks:
             if role in SINGLES:
                 # A net that two roles share, such as a clock, keeps the columns of the first.
                 owner = single_owner.setdefault(net, role)
-                columns = [column_x[owner, "left"], column_x[owner, "right"]] + ([0.0] if role == "VSS" else [])
+                columns = [column_x[owner, "left"], column_x[owner, "right"]] 
                 ends = columns
             else:
                 columns = [column_x[role]]
-                ends = columns + [-reach, reach]
+                ends = columns + xs + mirrored
             drawing.box("met2", min(ends) - 0.2, y - TRACK / 2, max(ends) + 0.2, y + TRACK / 2)
             for x_col in columns:
                 drawing.square("via2", x_col, y, 0.2)
@@ -534,6 +580,14 @@ def build():
             if net in straps:
                 strap_column[net] = column_x[role]
                 spans.setdefault((column_x[role], net), []).append(straps[net])
+    # The columns of an inner pair cover the same heights.
+    for comparator in comparators:
+        for a, b in (("OUTM", "OUTP"), ("DM", "DP"), ("HIN", "HREF")):
+            keys = [(column_x[role], comparator.net(role)) for role in (a, b)]
+            if all(key in spans for key in keys):
+                both = spans[keys[0]] + spans[keys[1]]
+                for key in keys:
+                    spans[key] = both
     column_of = {}
     for (x_col, net), ys in spans.items():
         drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4)
