@@ -149,6 +149,13 @@ class Row:
                     x += self.lengths[number]
         self.width = x
         self._contacts()
+        # A dummy gate is tied in li1 to the strip of its own net at the end of its island, so it
+        # needs no track; the end strip is taken so that mirrored rows stay mirrored.
+        self.ties = {}
+        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
+            beside = [strip for strip in self.strips if strip[0] == net and (abs(strip[2] - x1) < 1e-6 or abs(strip[1] - x2) < 1e-6)]
+            if beside:
+                self.ties[index] = min(beside, key=lambda strip: abs(strip[1] + strip[2] - self.width) * -1)
         low = min((level for *_, level in self.contacts), default=GATE_LEVELS[0])
         self.below = -low + 0.45  # room under the diffusion down to the gate bank
         self.above = self.finger + 0.45
@@ -178,15 +185,16 @@ class Row:
     def stripes(self, origin, low, high):
         """Length of met1 each net takes from its gate contacts and strips to its tracks."""
         lengths = {}
-        for net, centre, x1, x2, level in self.contacts:
-            lengths[net] = lengths.get(net, 0.0) + origin + level - low[net]
+        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
+            if index not in self.ties:
+                lengths[net] = lengths.get(net, 0.0) + origin + level - low[net]
         for net, a, b, height in self.strips:
             if not net.startswith("~"):
                 lengths[net] = lengths.get(net, 0.0) + high[net] - origin - height
         return lengths
 
     def pins_bottom(self):
-        return [(net, x) for net, x, *_ in self.contacts]
+        return [(net, x) for index, (net, x, *_) in enumerate(self.contacts) if index not in self.ties]
 
     def draw(self, drawing, x0, y0, top_bank, bottom_bank):
         w = self.finger
@@ -231,17 +239,23 @@ class Row:
         for net, x1, x2, island in self.gates:
             drawing.box("poly", x0 + x1, y0 + self.heights[island] + 0.13, x0 + x2, y0 + self._level(x1))
         npc_low, npc_high = None, None
-        for net, centre, x1, x2, level in self.contacts:
+        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
             yc = y0 + level
             cx = x0 + centre
             drawing.box("poly", min(cx - 0.135, x0 + x1), yc - 0.165, max(cx + 0.135, x0 + x2), yc + 0.165)
             drawing.square("licon", cx, yc, 0.17)
             drawing.box("li", cx - 0.085, yc - 0.2, cx + 0.085, yc + 0.2)
+            npc_low = min(npc_low if npc_low is not None else yc, yc - 0.185)
+            npc_high = max(npc_high if npc_high is not None else yc, yc + 0.185)
+            if index in self.ties:
+                _, a, b, height = self.ties[index]
+                sx = x0 + (a + b) / 2
+                drawing.box("li", sx - 0.085, yc - 0.2, sx + 0.085, y0 + height / 2)
+                drawing.box("li", min(sx, cx) - 0.085, yc - 0.2, max(sx, cx) + 0.085, yc + 0.2)
+                continue
             drawing.square("mcon", cx, yc, 0.17)
             drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, bottom_bank[0][net] - 0.16)
             drawing.square("via1", cx, bottom_bank[0][net], 0.15)
-            npc_low = min(npc_low if npc_low is not None else yc, yc - 0.185)
-            npc_high = max(npc_high if npc_high is not None else yc, yc + 0.185)
         if self.contacts:
             drawing.box("npc", x0 + min(c[2] for c in self.contacts) - 0.1, npc_low,
                         x0 + max(c[3] for c in self.contacts) + 0.1, npc_high)
@@ -455,6 +469,11 @@ class Comparator:
         for track in self.tracks:
             track[0] = (track[0], self.net(track[0]))
 
+    def latch_span(self):
+        """Heights that the latch nets' columns cover, with room for a strap's width."""
+        ys = [y for (role, _), y, *_ in self.tracks if role in PARTNER and any(role in pair for pair in INNER_PAIRS)]
+        return min(ys) - 1.5, max(ys) + 1.5
+
     def draw(self, drawing):
         for item, origin, low, high, mirror in self.placed:
             if isinstance(item, TapStrip):
@@ -501,14 +520,13 @@ def capacitor(drawing, x, y, side):
 # ASSEMBLY
 
 def cap_rows(comparator, tap):
-    """Rows of the cap grid beside one comparator, each one net: the tap's squares, then the
-    input network's capacitors."""
+    """Rows of the cap grid beside one comparator, each one net: the hold capacitors, then the
+    tap's squares."""
     count, rows = TAP_CAPS[tap], []
     while count > 0:
         rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
         count -= CAP_COLUMNS
-    rows += [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)]
-    return rows
+    return [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)] + rows
 
 
 def build():
@@ -541,9 +559,20 @@ def build():
     for comparator, tap in ((low, "TAP12"), (high, "TAP13")):
         comparator.place(y)
         rows, base = cap_rows(comparator, tap), comparator.bottom
+        busy = comparator.latch_span()
         placed = []
         for net, count, side in rows:
-            placed.append((net, count, side, base))
+            # Each strap crosses the comparator below or above the latch nets' columns, and its
+            # cap moves up until its side reaches that height.
+            low_end, high_end = base + 1.0, base + side - 1.0
+            strap = min(max(base + side / 2, low_end), high_end)
+            if busy[0] < strap < busy[1]:
+                if low_end <= busy[0]:
+                    strap = busy[0]
+                else:
+                    base = max(base, busy[1] + 1.0 - side)
+                    strap = max(base + 1.0, busy[1])
+            placed.append((net, count, side, base, snap(strap)))
             base += side + 2.0
         grid.append((comparator, tap, placed))
         y = max(comparator.top, base) + 1.0
@@ -554,8 +583,8 @@ def build():
     # straps on met4, one a row of caps, at the row's centre
     straps = {}
     for comparator, tap, placed in grid:
-        for net, count, side, base in placed:
-            straps.setdefault(net, base + side / 2)
+        for net, count, side, base, strap in placed:
+            straps.setdefault(net, strap)
 
     # tracks and columns
     spans, single_owner = {}, {}
@@ -612,10 +641,9 @@ def build():
 
     # caps, their plates and straps
     for comparator, tap, placed in grid:
-        for net, count, side, base in placed:
+        for net, count, side, base, y in placed:
             for k in range(count):
                 capacitor(drawing, cap_x + k * pitch, base, side)
-            y = base + side / 2
             drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (count - 1) * pitch + side - 0.2, y + 1.0)
             if y != straps[net]:
                 continue
@@ -625,13 +653,13 @@ def build():
             if net == tap:
                 drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, y)
         # join the rows of the tap's squares at their left edge
-        tap_rows = [base for net, _, _, base in placed if net == tap]
+        tap_rows = [base for net, _, _, base, _ in placed if net == tap]
         drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
 
     # one bottom plate under the whole grid, joined to the VSSA column
     first, last = grid[0][2][0], grid[-1][2][-1]
     drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0,
-                cap_x + max(count for *_, placed in grid for _, count, _, _ in placed) * pitch - 1.0, last[3] + last[2] + 1.0)
+                cap_x + max(count for *_, placed in grid for _, count, *_ in placed) * pitch - 1.0, last[3] + last[2] + 1.0)
 
     # ports: every net that leaves a comparator, on its column
     drawing.label("met1", "TAP11", *heads["TAP12"][0])
