@@ -48,6 +48,10 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # RULES USED
+# In the NMOS-tail comparator the OUTM track of the cross-coupled PMOS row runs beside the n-tap
+# rail and the OUTP track does not, which left OUTM 0.43 fF heavier in the extraction. Its partner's
+# column is lengthened to even the two; trim again from the extraction after the rows change.
+COLUMN_TRIM = {"X13_OUTP": 2.5}  # um added to the top of a column
 GRID = 0.005
 SD_CONTACT = 0.28  # source or drain strip between two gates, one licon column
 SD_END = 0.34
@@ -619,7 +623,7 @@ def build():
                     spans[key] = both
     column_of = {}
     for (x_col, net), ys in spans.items():
-        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4)
+        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4 + COLUMN_TRIM.get(net, 0.0))
         column_of.setdefault(net, (x_col, min(ys), max(ys)))
 
     # ladder left of the columns, each unit's top head at its tap's strap
