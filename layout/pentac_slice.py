@@ -36,6 +36,10 @@ HOLD_SIDE = 10.0  # MIM hold capacitor on each latch input, behind its transmiss
 TAP_CAPS = {"TAP12": 1, "TAP13": 1}  # 1 pF MIM squares on each tap
 CAP_SIDE = 22.36
 CAP_COLUMNS = 3
+# In the NMOS-tail comparator the OUTM track of the cross-coupled PMOS row runs beside the n-tap
+# rail and the OUTP track does not, which left OUTM 0.43 fF heavier in the extraction. Its partner's
+# column is lengthened to even the two; trim again from the extraction after the rows change.
+COLUMN_TRIM = {"X13_OUTP": 2.5}  # um added to the top of a column
 
 # LAYERS
 LAYERS = {
@@ -48,10 +52,6 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # RULES USED
-# In the NMOS-tail comparator the OUTM track of the cross-coupled PMOS row runs beside the n-tap
-# rail and the OUTP track does not, which left OUTM 0.43 fF heavier in the extraction. Its partner's
-# column is lengthened to even the two; trim again from the extraction after the rows change.
-COLUMN_TRIM = {"X13_OUTP": 2.5}  # um added to the top of a column
 GRID = 0.005
 SD_CONTACT = 0.28  # source or drain strip between two gates, one licon column
 SD_END = 0.34
@@ -118,7 +118,8 @@ def via_stack(drawing, x, y, lowest, highest, size=0.6):
 
 class Row:
     """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets. An island
-    given as (size, nets) takes another device of the same model and L."""
+    given as (size, nets) takes another device of the same model, at its own W and L. A flipped
+    row has its gate bank above; a symmetric row gives mirrored gates contacts at equal heights."""
 
     def __init__(self, size, islands, flipped=False, symmetric=False):
         model, width, length, fingers = SIZES[size]
@@ -159,7 +160,7 @@ class Row:
         for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
             beside = [strip for strip in self.strips if strip[0] == net and (abs(strip[2] - x1) < 1e-6 or abs(strip[1] - x2) < 1e-6)]
             if beside:
-                self.ties[index] = min(beside, key=lambda strip: abs(strip[1] + strip[2] - self.width) * -1)
+                self.ties[index] = max(beside, key=lambda strip: abs(strip[1] + strip[2] - self.width))
         low = min((level for *_, level in self.contacts), default=GATE_LEVELS[0])
         self.below = -low + 0.45  # room under the diffusion down to the gate bank
         self.above = self.finger + 0.45
@@ -307,7 +308,7 @@ def units(size, centroid):
 
 
 def shared_source(size, source, a, b, dummy, centroid=True):
-    """Common-centroid pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
+    """Pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
     island = [source, dummy, source]
     for unit in units(size, centroid):
         gate, drain = a if unit == "A" else b
