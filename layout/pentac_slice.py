@@ -37,9 +37,9 @@ TAP_CAPS = {"TAP12": 1, "TAP13": 1}  # 1 pF MIM squares on each tap
 CAP_SIDE = 22.36
 CAP_COLUMNS = 3
 # In the NMOS-tail comparator the OUTM track of the cross-coupled PMOS row runs beside the n-tap
-# rail and the OUTP track does not, which left OUTM 0.43 fF heavier in the extraction. Its partner's
+# rail and the OUTP track does not, which left OUTM about 0.4 fF heavier in the extraction. Its partner's
 # column is lengthened to even the two; trim again from the extraction after the rows change.
-COLUMN_TRIM = {"X13_OUTP": 2.5}  # um added to the top of a column
+COLUMN_TRIM = {"X13_OUTP": 3.5}  # um added to the top of a column
 
 # LAYERS
 LAYERS = {
@@ -61,7 +61,7 @@ STRIPE = 0.29  # met1 over a contacted strip or gate stub
 TRACK = 0.30
 TRACK_PITCH = 0.46
 COLUMN = 0.34
-COLUMN_PITCH = 1.20  # wider than the rules need, to cut the coupling between the latch nets
+COLUMN_PITCH = 2.0  # wider than the rules need, to cut the coupling between the latch nets
 GATE_LEVELS = (-0.50, -1.05)  # gate contact centres below the diffusion
 ITEM_GAP = 0.40
 
