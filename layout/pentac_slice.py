@@ -61,7 +61,8 @@ STRIPE = 0.29  # met1 over a contacted strip or gate stub
 TRACK = 0.30
 TRACK_PITCH = 0.46
 COLUMN = 0.34
-COLUMN_PITCH = 2.0  # wider than the rules need, to cut the coupling between the latch nets
+COLUMN_PITCH = 1.20
+LATCH_COLUMN_PITCH = 2.0  # wider than the rules need, to cut the coupling between the latch nets
 GATE_LEVELS = (-0.50, -1.05)  # gate contact centres below the diffusion
 ITEM_GAP = 0.40
 
@@ -548,11 +549,11 @@ def build():
     low, high = comparators
 
     # columns over and beside the rows
-    edge = max(width / 2, len(PAIRS) * COLUMN_PITCH) + 1.2
-    column_x = {}
-    for i, (a, b) in enumerate(PAIRS):
-        column_x[a] = -(i + 1) * COLUMN_PITCH
-        column_x[b] = (i + 1) * COLUMN_PITCH
+    column_x, offset = {}, 0.0
+    for a, b in PAIRS:
+        offset += LATCH_COLUMN_PITCH if (a, b) in INNER_PAIRS else COLUMN_PITCH
+        column_x[a], column_x[b] = -offset, offset
+    edge = max(width / 2, offset) + 1.2
     for i, role in enumerate(SINGLES):
         column_x[role, "left"] = -(edge + i * COLUMN_PITCH)
         column_x[role, "right"] = edge + i * COLUMN_PITCH
