@@ -1,3 +1,4 @@
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -8,41 +9,44 @@ import klayout.db as db
 # Devices as (model, total W, L, fingers). Every pair is split into two-finger units.
 SIZES = {
     "ptail.pair": ("pfet_01v8_lvt", 24, 0.5, 4),
-    "ptail.tail": ("pfet_01v8", 4, 0.15, 2),
-    "ptail.cross_p": ("pfet_01v8", 4, 0.25, 4),
+    "ptail.tail": ("pfet_01v8_hvt", 4, 0.15, 2),
+    "ptail.cross_p": ("pfet_01v8_lvt", 8, 0.5, 4),
     "ptail.cross_n": ("nfet_01v8", 2, 0.15, 4),
-    "ptail.reset": ("nfet_01v8", 0.42, 0.15, 1),
+    "ptail.reset_out": ("nfet_01v8", 0.42, 0.15, 1),
+    "ptail.reset_int": ("nfet_01v8", 1, 0.5, 1),
+    "ptail.switch_n": ("nfet_01v8_lvt", 2.8, 0.15, 2),
+    "ptail.switch_p": ("pfet_01v8_lvt", 0.42, 0.35, 1),
     "ntail.pair": ("nfet_01v8_lvt", 8.5, 0.85, 4),
     "ntail.tail": ("nfet_01v8", 3, 0.15, 2),
     "ntail.cross_n": ("nfet_01v8", 16, 0.15, 4),
     "ntail.cross_p": ("pfet_01v8", 2, 0.15, 4),
     "ntail.reset_out": ("pfet_01v8", 0.5, 0.15, 1),
     "ntail.reset_int": ("pfet_01v8", 0.42, 0.15, 1),
+    "ntail.switch_n": ("nfet_01v8_lvt", 5.2, 0.15, 2),
+    "ntail.switch_p": ("pfet_01v8_lvt", 2, 0.35, 2),
     "nor.pull_up": ("pfet_01v8", 1, 0.15, 1),
     "nor.input": ("nfet_01v8", 0.42, 0.3, 1),
     "nor.feedback": ("nfet_01v8", 1, 0.15, 1),
     "nand.pull_down": ("nfet_01v8", 1, 0.15, 1),
     "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
     "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
-    "tg.n": ("nfet_01v8_lvt", 1, 0.15, 1),
-    "tg.p": ("pfet_01v8_lvt", 2, 0.35, 1),
 }
-LADDER_UNIT = (5.73, 1.0, 2)  # res_high_po W, L, units in parallel
-# Network in front of both latch inputs: None, ("rc", resistor W, resistor L, MIM side) with
-# res_high_po from the input to the gate and a MIM from the gate to VSSA, or ("tg", MIM side)
-# with an lvt transmission gate of the sizes "tg.n" and "tg.p" and a MIM hold capacitor.
-INPUT_NETWORK = None
-SAMPLE_CLOCKS = {"X12": ("CK", "CKB"), "X13": ("CKB", "CK")}  # transmission gate NMOS and PMOS gates
-TAP_CAPS = {"TAP12": 5, "TAP13": 2}  # 1 pF MIM squares on each tap
+LADDER_UNIT = (5.73, 2.0, 2)  # res_high_po W, L, units in parallel
+HOLD_SIDE = 10.0  # MIM hold capacitor on each latch input, behind its transmission gate
+TAP_CAPS = {"TAP12": 1, "TAP13": 1}  # 1 pF MIM squares on each tap
 CAP_SIDE = 22.36
 CAP_COLUMNS = 3
+# In the NMOS-tail comparator the OUTM track of the cross-coupled PMOS row runs beside the n-tap
+# rail and the OUTP track does not, which left OUTM about 0.4 fF heavier in the extraction. Its partner's
+# column is lengthened to even the two; trim again from the extraction after the rows change.
+COLUMN_TRIM = {"X13_OUTP": 3.5}  # um added to the top of a column
 
 # LAYERS
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
     "polyres": (66, 13),
 }
 LABELS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -57,7 +61,8 @@ STRIPE = 0.29  # met1 over a contacted strip or gate stub
 TRACK = 0.30
 TRACK_PITCH = 0.46
 COLUMN = 0.34
-COLUMN_PITCH = 1.20  # wider than the rules need, to cut the coupling between the latch nets
+COLUMN_PITCH = 1.20
+LATCH_COLUMN_PITCH = 2.0  # wider than the rules need, to cut the coupling between the latch nets
 GATE_LEVELS = (-0.50, -1.05)  # gate contact centres below the diffusion
 ITEM_GAP = 0.40
 
@@ -71,9 +76,12 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.mirror = None  # y of the axis a flipped row is drawn about, doubled
         self.index = {key: self.layout.layer(*spec) for key, spec in (LAYERS | {f"{k}.label": v for k, v in LABELS.items()}).items()}
 
     def box(self, layer, x1, y1, x2, y2):
+        if self.mirror is not None:
+            y1, y2 = self.mirror - y1, self.mirror - y2
         self.top.shapes(self.index[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
     def square(self, layer, x, y, side):
@@ -111,22 +119,24 @@ def via_stack(drawing, x, y, lowest, highest, size=0.6):
 
 class Row:
     """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets. An island
-    given as (size, nets) takes another device of the same model and L."""
+    given as (size, nets) takes another device of the same model, at its own W and L. A flipped
+    row has its gate bank above; a symmetric row gives mirrored gates contacts at equal heights."""
 
-    def __init__(self, size, islands):
+    def __init__(self, size, islands, flipped=False, symmetric=False):
         model, width, length, fingers = SIZES[size]
-        self.model, self.length = model, length
-        self.islands, self.heights = [], []
+        self.model, self.flipped, self.symmetric = model, flipped, symmetric
+        self.islands, self.heights, self.lengths = [], [], []
         for island in islands:
             key, nets = island if isinstance(island, tuple) else (size, island)
             other, width, other_length, fingers = SIZES[key]
-            if (other, other_length) != (model, length):
+            if other != model:
                 raise ValueError(f"{key} cannot share a row with {size}")
             self.islands.append(nets)
             self.heights.append(round(width / fingers, 4))
+            self.lengths.append(other_length)
         self.finger = max(self.heights)
         self.kind = "p" if model.startswith("pfet") else "n"
-        self.lvt = model.endswith("_lvt")
+        self.vt = {"_lvt": "lvtn", "_hvt": "hvtp"}.get(model[-4:])
         self.strips, self.gates, self.width = [], [], 0.0
         x = 0.0
         for number, island in enumerate(self.islands):
@@ -134,15 +144,24 @@ class Row:
                 x += ISLAND_GAP
             for k, net in enumerate(island):
                 if k % 2 == 0:
-                    end = k in (0, len(island) - 1)
+                    # The middle strip of a symmetric row is widened so that the two gates beside it
+                    # can take contacts at the same level.
+                    end = k in (0, len(island) - 1) or (symmetric and k == len(island) // 2)
                     width_here = SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
                     self.strips.append((net, x, x + width_here, self.heights[number]))
                     x += width_here
                 else:
-                    self.gates.append([net, x, x + length, number])
-                    x += length
+                    self.gates.append([net, x, x + self.lengths[number], number])
+                    x += self.lengths[number]
         self.width = x
         self._contacts()
+        # A dummy gate is tied in li1 to the strip of its own net at the end of its island, so it
+        # needs no track; the end strip is taken so that mirrored rows stay mirrored.
+        self.ties = {}
+        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
+            beside = [strip for strip in self.strips if strip[0] == net and (abs(strip[2] - x1) < 1e-6 or abs(strip[1] - x2) < 1e-6)]
+            if beside:
+                self.ties[index] = max(beside, key=lambda strip: abs(strip[1] + strip[2] - self.width))
         low = min((level for *_, level in self.contacts), default=GATE_LEVELS[0])
         self.below = -low + 0.45  # room under the diffusion down to the gate bank
         self.above = self.finger + 0.45
@@ -161,14 +180,27 @@ class Row:
                 continue
             neighbour = k > 0 and self.gates[k - 1][3] == island and self.gates[k - 1][2] + SD_CONTACT + 1e-6 >= x1
             level = GATE_LEVELS[1] if neighbour and last_single_level == GATE_LEVELS[0] else GATE_LEVELS[0]
+            if self.symmetric:
+                level = GATE_LEVELS[min(k, len(self.gates) - 1 - k) % 2]
             self.contacts.append((net, (x1 + x2) / 2, x1, x2, level))
             last_single_level, k = level, k + 1
 
     def pins_top(self):
         return [(net, (a + b) / 2) for net, a, b, _ in self.strips if not net.startswith("~")]
 
+    def stripes(self, origin, low, high):
+        """Length of met1 each net takes from its gate contacts and strips to its tracks."""
+        lengths = {}
+        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
+            if index not in self.ties:
+                lengths[net] = lengths.get(net, 0.0) + origin + level - low[net]
+        for net, a, b, height in self.strips:
+            if not net.startswith("~"):
+                lengths[net] = lengths.get(net, 0.0) + high[net] - origin - height
+        return lengths
+
     def pins_bottom(self):
-        return [(net, x) for net, x, *_ in self.contacts]
+        return [(net, x) for index, (net, x, *_) in enumerate(self.contacts) if index not in self.ties]
 
     def draw(self, drawing, x0, y0, top_bank, bottom_bank):
         w = self.finger
@@ -181,8 +213,8 @@ class Row:
             drawing.box("diff", x0 + strips[0][1], y0, x0 + strips[-1][2], y0 + height)
         implant = "psdm" if self.kind == "p" else "nsdm"
         drawing.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.width + 0.125, y0 + w + 0.125)
-        if self.lvt:
-            drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
+        if self.vt:
+            drawing.box(self.vt, x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
 
         # source and drain strips
         for net, a, b, height in self.strips:
@@ -213,17 +245,23 @@ class Row:
         for net, x1, x2, island in self.gates:
             drawing.box("poly", x0 + x1, y0 + self.heights[island] + 0.13, x0 + x2, y0 + self._level(x1))
         npc_low, npc_high = None, None
-        for net, centre, x1, x2, level in self.contacts:
+        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
             yc = y0 + level
             cx = x0 + centre
             drawing.box("poly", min(cx - 0.135, x0 + x1), yc - 0.165, max(cx + 0.135, x0 + x2), yc + 0.165)
             drawing.square("licon", cx, yc, 0.17)
             drawing.box("li", cx - 0.085, yc - 0.2, cx + 0.085, yc + 0.2)
+            npc_low = min(npc_low if npc_low is not None else yc, yc - 0.185)
+            npc_high = max(npc_high if npc_high is not None else yc, yc + 0.185)
+            if index in self.ties:
+                _, a, b, height = self.ties[index]
+                sx = x0 + (a + b) / 2
+                drawing.box("li", sx - 0.085, yc - 0.2, sx + 0.085, y0 + height / 2)
+                drawing.box("li", min(sx, cx) - 0.085, yc - 0.2, max(sx, cx) + 0.085, yc + 0.2)
+                continue
             drawing.square("mcon", cx, yc, 0.17)
             drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, bottom_bank[0][net] - 0.16)
             drawing.square("via1", cx, bottom_bank[0][net], 0.15)
-            npc_low = min(npc_low if npc_low is not None else yc, yc - 0.185)
-            npc_high = max(npc_high if npc_high is not None else yc, yc + 0.185)
         if self.contacts:
             drawing.box("npc", x0 + min(c[2] for c in self.contacts) - 0.1, npc_low,
                         x0 + max(c[3] for c in self.contacts) + 0.1, npc_high)
@@ -233,36 +271,6 @@ class Row:
             if a - 1e-6 <= x1 <= b + 1e-6:
                 return level
         raise ValueError("gate without contact")
-
-
-class ResistorPair:
-    """Two res_high_po, input at the bottom head and latch gate at the top, mirrored."""
-
-    def __init__(self, width, length):
-        self.res_width, self.length = width, length
-        self.width = 2 * width + 1.4
-        self.nets = [("INP", "GP"), ("INN", "GN")]
-        self.below, self.above = 0.45, length + 2 * 2.08 + 0.45
-
-    def _centres(self):
-        return [self.res_width / 2, self.width - self.res_width / 2]
-
-    def pins_top(self):
-        return [(top, x) for (_, top), x in zip(self.nets, self._centres())]
-
-    def pins_bottom(self):
-        return [(bottom, x) for (bottom, _), x in zip(self.nets, self._centres())]
-
-    def draw(self, drawing, x0, y0, top_bank, bottom_bank):
-        for (bottom, top), centre in zip(self.nets, self._centres()):
-            x = x0 + centre - self.res_width / 2
-            (xb, yb), (xt, yt) = resistor(drawing, x, y0, self.res_width, self.length)
-            for layer in ("rpm", "psdm"):
-                drawing.box(layer, x - 0.2, y0 - 0.2, x + self.res_width + 0.2, y0 + self.length + 2 * 2.08 + 0.2)
-            drawing.box("met1", xb - STRIPE / 2, bottom_bank[0][bottom] - 0.16, xb + STRIPE / 2, yb)
-            drawing.square("via1", xb, bottom_bank[0][bottom], 0.15)
-            drawing.box("met1", xt - STRIPE / 2, yt, xt + STRIPE / 2, top_bank[0][top] + 0.16)
-            drawing.square("via1", xt, top_bank[0][top], 0.15)
 
 
 class TapStrip:
@@ -291,26 +299,28 @@ class TapStrip:
 
 # PAIR PATTERNS
 
-def units(size):
+def units(size, centroid):
+    """ABBA puts both devices on one centroid. ABAB maps one device onto the other when mirrored,
+    so the two nets see the same wiring; the cross-coupled pairs use it."""
     fingers = SIZES[size][3]
     if fingers % 4:
         raise ValueError(f"{size}: a matched pair needs a multiple of 4 fingers")
-    return "ABBA" * (fingers // 4)
+    return ("ABBA" if centroid else "ABAB") * (fingers // 4)
 
 
-def shared_source(size, source, a, b, dummy):
-    """Common-centroid pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
+def shared_source(size, source, a, b, dummy, centroid=True):
+    """Pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
     island = [source, dummy, source]
-    for unit in units(size):
+    for unit in units(size, centroid):
         gate, drain = a if unit == "A" else b
         island += [gate, drain, gate, source]
     return [island + [dummy, source]]
 
 
-def split_source(size, a, b, dummy):
+def split_source(size, a, b, dummy, centroid=True):
     """Interdigitated pair whose sources differ. a and b are (source, gate, drain); end dummies are shorted."""
     islands = [[dummy, dummy, dummy]]
-    for unit in units(size):
+    for unit in units(size, centroid):
         source, gate, drain = a if unit == "A" else b
         islands.append([source, gate, drain, gate, source])
     return islands + [[dummy, dummy, dummy]]
@@ -320,80 +330,75 @@ def split_source(size, a, b, dummy):
 # Nets by role. The two nets of a pair take mirrored columns over the rows and tracks of equal
 # length, and sit in mirrored places in every bank. Single nets have a column on each side.
 
-PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("GP", "GN")]
+PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("HIN", "HREF")]
 SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
+INNER_PAIRS = [("OUTM", "OUTP"), ("DM", "DP")]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
 
-def bank_order(roles):
+def bank_order(roles, swap=0):
     """Pairs from the outside in, alternating which member goes below, singles in the middle."""
     below, above = [], []
     for i, (a, b) in enumerate(pair for pair in PAIRS if pair[0] in roles or pair[1] in roles):
-        first, second = (a, b) if i % 2 == 0 else (b, a)
+        first, second = (a, b) if (i + swap) % 2 == 0 else (b, a)
         below.append(first)
         above.insert(0, second)
     middle = [role for role in SINGLES if role in roles] or [None]
     return [role for role in below + middle + above if role is None or role in roles]
 
 
-def gates():
-    """The latch gates: the inputs themselves, or the far side of the input network."""
-    return ("GP", "GN") if INPUT_NETWORK else ("INP", "INN")
-
-
-def network_items(kind, width=0):
-    """Rows of the input network for a region of the given well type, mirrored about the centre."""
-    if not INPUT_NETWORK:
-        return []
-    if INPUT_NETWORK[0] == "rc":
-        return [ResistorPair(INPUT_NETWORK[1], INPUT_NETWORK[2]), TapStrip("VSS", "p", width)] if kind == "n" else []
-    if kind == "n":
-        return [Row("tg.n", [["INP", "SAMPLE", "GP"], ["GN", "SAMPLE", "INN"]]), TapStrip("VSS", "p", width)]
-    return [Row("tg.p", [["INP", "SAMPLEB", "GP"], ["GN", "SAMPLEB", "INN"]])]
+def switches(tail, kind):
+    """Transmission gate halves for both latch inputs, the hold nodes in the middle of two fingers."""
+    size, gate = (f"{tail}.switch_n", "SAMPLE") if kind == "n" else (f"{tail}.switch_p", "SAMPLEB")
+    if SIZES[size][3] == 1:
+        return Row(size, [["INP", gate, "HIN"], ["HREF", gate, "INN"]])
+    return Row(size, [["INP", gate, "HIN", gate, "INP"], ["INN", gate, "HREF", gate, "INN"]])
 
 
 def ptail_items(width):
-    inp, inn = gates()
+    # M7 to M10 share the cross-coupled NMOS row, two at each end.
+    cross_n = shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS", centroid=False)
     return [
         TapStrip("VSS", "p", width),
-        *network_items("n", width),
+        switches("ptail", "n"),
+        TapStrip("VSS", "p", width),
         Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
-        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]]),
-        Row("ptail.cross_n", shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")),
-        Row("ptail.reset", [["DM", "CLK", "VSS", "CLK", "OUTM"], ["OUTP", "CLK", "VSS", "CLK", "DP"]]),
+        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]], flipped=True, symmetric=True),
+        Row("ptail.cross_n", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])] + cross_n
+            + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]]),
-        Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")),
-        Row("ptail.pair", shared_source("ptail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
+        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]], symmetric=True),
+        Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD", centroid=False)),
+        Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL"), flipped=True),
         TapStrip("VDD", "n", width),
         Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
-        *network_items("p"),
+        switches("ptail", "p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
 
 
 def ntail_items(width):
-    # M7 and M8 share the cross-coupled PMOS row, one at each end.
-    cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
-    inp, inn = gates()
+    # M7 to M10 share the cross-coupled PMOS row, two at each end.
+    cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD", centroid=False)
     return [
         TapStrip("VSS", "p", width),
-        *network_items("n", width),
+        switches("ntail", "n"),
+        TapStrip("VSS", "p", width),
         Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
-        Row("ntail.pair", shared_source("ntail.pair", "TAIL", (inp, "DM"), (inn, "DP"), "TAIL")),
-        Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")),
-        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]]),
+        Row("ntail.pair", shared_source("ntail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
+        Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS", centroid=False)),
+        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]], symmetric=True),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row("ntail.reset_int", [["DM", "CLK", "VDD", "CLK", "DP"]]),
-        Row("ntail.cross_p", [("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p + [("ntail.reset_out", ["VDD", "CLK", "OUTP"])]),
-        Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]]),
+        Row("ntail.cross_p", [("ntail.reset_int", ["DM", "CLK", "VDD"]), ("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p
+            + [("ntail.reset_out", ["VDD", "CLK", "OUTP"]), ("ntail.reset_int", ["VDD", "CLK", "DP"])], flipped=True),
+        Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]], symmetric=True),
         Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
-        *network_items("p"),
+        switches("ntail", "p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
@@ -414,7 +419,7 @@ class Comparator:
         """Give every item its height and every bank its tracks, from y upwards."""
         self.placed, self.tracks, self.wells = [], [], []
         self.bottom = y
-        well_start = None
+        well_start, rows = None, []
         for item in self.items:
             if item == "nwell":
                 well_start = y
@@ -424,36 +429,65 @@ class Comparator:
                 continue
             if isinstance(item, TapStrip):
                 centre = snap(y + item.below)
-                self.placed.append((item, centre, None, None))
-                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], item.width / 2])
+                self.placed.append((item, centre, None, None, None))
+                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], []])
                 y = centre + item.above + ITEM_GAP
                 continue
-            low_nets = bank_order({net for net, _ in item.pins_bottom()})
-            high_nets = bank_order({net for net, _ in item.pins_top()})
+            # Each bank can put either member of every pair outside; the banks' heights do not change.
+            y, choices = snap(y), []
+            for swap_low in (0, 1):
+                for swap_high in (0, 1):
+                    low_nets = bank_order({net for net, _ in item.pins_bottom()}, swap_low)
+                    high_nets = bank_order({net for net, _ in item.pins_top()}, swap_high)
+                    low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
+                    origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
+                    base = origin + item.above
+                    high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
+                    lengths = item.stripes(origin, low, high)
+                    excess = [lengths.get(a, 0.0) - lengths.get(b, 0.0) for a, b in PAIRS]
+                    choices.append((excess, low, high, origin, y, base + len(high_nets) * TRACK_PITCH))
+            rows.append((item, choices))
+            self.placed.append(None)
+            y = choices[0][-1] + ITEM_GAP
+        self.top = y - ITEM_GAP
+
+        # The choices that leave the latch pairs' stripe lengths most nearly equal, then the rest.
+        best, best_cost = None, None
+        for picks in itertools.product(range(4), repeat=len(rows)):
+            totals = [sum(rows[r][1][pick][0][p] for r, pick in enumerate(picks)) for p in range(len(PAIRS))]
+            cost = sum(abs(total) * (1.0 if PAIRS[p] in INNER_PAIRS else 0.01) for p, total in enumerate(totals))
+            if best_cost is None or cost < best_cost - 1e-9:
+                best, best_cost = picks, cost
+        slots = iter(index for index, entry in enumerate(self.placed) if entry is None)
+        for (item, choices), pick in zip(rows, best):
+            _, low, high, origin, bottom, top = choices[pick]
             x0 = snap(-item.width / 2)
-            y = snap(y)
-            low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
-            origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
-            base = origin + item.above
-            high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
-            top = base + len(high_nets) * TRACK_PITCH
-            self.placed.append((item, origin, (low, y), (high, top)))
+            # A flipped row is drawn upright and mirrored about its own middle.
+            mirror = snap(bottom + top) if item.flipped else None
+            self.placed[next(slots)] = (item, origin, (low, bottom), (high, top), mirror)
             for bank, pins in ((low, item.pins_bottom()), (high, item.pins_top())):
                 for net, track_y in bank.items():
-                    reach = max(abs(x0 + x) for n, x in pins if n in (net, PARTNER.get(net)))
-                    self.tracks.append([net, track_y, [x0 + x for n, x in pins if n == net], reach])
-            y = top + ITEM_GAP
-        self.top = y - ITEM_GAP
+                    # A pair's tracks also span the mirror of the partner's pins, so both come out equal.
+                    mirrored = [-(x0 + x) for n, x in pins if n == PARTNER.get(net)]
+                    real_y = round(mirror - track_y, 3) if mirror is not None else track_y
+                    self.tracks.append([net, real_y, [x0 + x for n, x in pins if n == net], mirrored])
         # tracks carry roles until here; name them now
         for track in self.tracks:
             track[0] = (track[0], self.net(track[0]))
 
+    def latch_span(self):
+        """Heights that the latch nets' columns cover, with room for a strap's width."""
+        ys = [y for (role, _), y, *_ in self.tracks if role in PARTNER and any(role in pair for pair in INNER_PAIRS)]
+        return min(ys) - 1.5, max(ys) + 1.5
+
     def draw(self, drawing):
-        for item, origin, low, high in self.placed:
+        for item, origin, low, high, mirror in self.placed:
             if isinstance(item, TapStrip):
                 item.draw(drawing, -item.width / 2, origin)
                 continue
+            drawing.mirror = mirror
             item.draw(drawing, snap(-item.width / 2), origin, high, low)
+            drawing.mirror = None
         for start, end in self.wells:
             rows = [item for item, origin, *_ in self.placed if start <= origin <= end]
             half = max(item.width for item in rows) / 2
@@ -492,16 +526,13 @@ def capacitor(drawing, x, y, side):
 # ASSEMBLY
 
 def cap_rows(comparator, tap):
-    """Rows of the cap grid beside one comparator, each one net: the tap's squares, then the
-    input network's capacitors."""
+    """Rows of the cap grid beside one comparator, each one net: the hold capacitors, then the
+    tap's squares."""
     count, rows = TAP_CAPS[tap], []
     while count > 0:
         rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
         count -= CAP_COLUMNS
-    if INPUT_NETWORK:
-        side = INPUT_NETWORK[-1]
-        rows += [(comparator.net("GP"), 1, side), (comparator.net("GN"), 1, side)]
-    return rows
+    return [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)] + rows
 
 
 def build():
@@ -512,19 +543,17 @@ def build():
     width = snap(width + 1.0)
     comparators = []
     for prefix, items, tail_clock in (("X12", ptail_items(width), "CKB"), ("X13", ntail_items(width), "CK")):
-        sample, sample_bar = SAMPLE_CLOCKS[prefix]
         comparators.append(Comparator(items, {
             "prefix": prefix, "INP": "VIN", "INN": "TAP" + prefix[1:], "CLK": tail_clock, "Q": "Q" + prefix[1:],
-            "QB": "QB" + prefix[1:], "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": sample, "SAMPLEB": sample_bar}))
+            "QB": "QB" + prefix[1:], "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": "SMP", "SAMPLEB": "SMPB"}))
     low, high = comparators
 
     # columns over and beside the rows
-    pairs_used = len(PAIRS) if INPUT_NETWORK else len(PAIRS) - 1
-    edge = max(width / 2, pairs_used * COLUMN_PITCH) + 1.2
-    column_x = {}
-    for i, (a, b) in enumerate(PAIRS):
-        column_x[a] = -(i + 1) * COLUMN_PITCH
-        column_x[b] = (i + 1) * COLUMN_PITCH
+    column_x, offset = {}, 0.0
+    for a, b in PAIRS:
+        offset += LATCH_COLUMN_PITCH if (a, b) in INNER_PAIRS else COLUMN_PITCH
+        column_x[a], column_x[b] = -offset, offset
+    edge = max(width / 2, offset) + 1.2
     for i, role in enumerate(SINGLES):
         column_x[role, "left"] = -(edge + i * COLUMN_PITCH)
         column_x[role, "right"] = edge + i * COLUMN_PITCH
@@ -536,9 +565,20 @@ def build():
     for comparator, tap in ((low, "TAP12"), (high, "TAP13")):
         comparator.place(y)
         rows, base = cap_rows(comparator, tap), comparator.bottom
+        busy = comparator.latch_span()
         placed = []
         for net, count, side in rows:
-            placed.append((net, count, side, base))
+            # Each strap crosses the comparator below or above the latch nets' columns, and its
+            # cap moves up until its side reaches that height.
+            low_end, high_end = base + 1.0, base + side - 1.0
+            strap = min(max(base + side / 2, low_end), high_end)
+            if busy[0] < strap < busy[1]:
+                if low_end <= busy[0]:
+                    strap = busy[0]
+                else:
+                    base = max(base, busy[1] + 1.0 - side)
+                    strap = max(base + 1.0, busy[1])
+            placed.append((net, count, side, base, snap(strap)))
             base += side + 2.0
         grid.append((comparator, tap, placed))
         y = max(comparator.top, base) + 1.0
@@ -549,35 +589,43 @@ def build():
     # straps on met4, one a row of caps, at the row's centre
     straps = {}
     for comparator, tap, placed in grid:
-        for net, count, side, base in placed:
-            straps.setdefault(net, base + side / 2)
+        for net, count, side, base, strap in placed:
+            straps.setdefault(net, strap)
 
     # tracks and columns
     spans, single_owner = {}, {}
     for comparator in comparators:
-        for (role, net), y, xs, reach in comparator.tracks:
+        for (role, net), y, xs, mirrored in comparator.tracks:
             if role in SINGLES:
                 # A net that two roles share, such as a clock, keeps the columns of the first.
                 owner = single_owner.setdefault(net, role)
-                columns = [column_x[owner, "left"], column_x[owner, "right"]] + ([0.0] if role == "VSS" else [])
+                columns = [column_x[owner, "left"], column_x[owner, "right"]] 
                 ends = columns
             else:
                 columns = [column_x[role]]
-                ends = columns + [-reach, reach]
+                ends = columns + xs + mirrored
             drawing.box("met2", min(ends) - 0.2, y - TRACK / 2, max(ends) + 0.2, y + TRACK / 2)
             for x_col in columns:
                 drawing.square("via2", x_col, y, 0.2)
                 spans.setdefault((x_col, net), []).append(y)
     strap_column = {}
     for comparator, tap, placed in grid:
-        for role in ("INN", "GP", "GN"):
+        for role in ("INN", "HIN", "HREF"):
             net = comparator.net(role)
             if net in straps:
                 strap_column[net] = column_x[role]
                 spans.setdefault((column_x[role], net), []).append(straps[net])
+    # The columns of an inner pair cover the same heights.
+    for comparator in comparators:
+        for a, b in (("OUTM", "OUTP"), ("DM", "DP"), ("HIN", "HREF")):
+            keys = [(column_x[role], comparator.net(role)) for role in (a, b)]
+            if all(key in spans for key in keys):
+                both = spans[keys[0]] + spans[keys[1]]
+                for key in keys:
+                    spans[key] = both
     column_of = {}
     for (x_col, net), ys in spans.items():
-        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4)
+        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4 + COLUMN_TRIM.get(net, 0.0))
         column_of.setdefault(net, (x_col, min(ys), max(ys)))
 
     # ladder left of the columns, each unit's top head at its tap's strap
@@ -599,10 +647,9 @@ def build():
 
     # caps, their plates and straps
     for comparator, tap, placed in grid:
-        for net, count, side, base in placed:
+        for net, count, side, base, y in placed:
             for k in range(count):
                 capacitor(drawing, cap_x + k * pitch, base, side)
-            y = base + side / 2
             drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (count - 1) * pitch + side - 0.2, y + 1.0)
             if y != straps[net]:
                 continue
@@ -612,13 +659,13 @@ def build():
             if net == tap:
                 drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, y)
         # join the rows of the tap's squares at their left edge
-        tap_rows = [base for net, _, _, base in placed if net == tap]
+        tap_rows = [base for net, _, _, base, _ in placed if net == tap]
         drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
 
     # one bottom plate under the whole grid, joined to the VSSA column
     first, last = grid[0][2][0], grid[-1][2][-1]
     drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0,
-                cap_x + CAP_COLUMNS * pitch - 1.0, last[3] + last[2] + 1.0)
+                cap_x + max(count for *_, placed in grid for _, count, *_ in placed) * pitch - 1.0, last[3] + last[2] + 1.0)
 
     # ports: every net that leaves a comparator, on its column
     drawing.label("met1", "TAP11", *heads["TAP12"][0])
