@@ -44,10 +44,11 @@ bench-%: all
 # build/signoff/crossings and build/signoff/headroom_sweep.
 CROSSING_CORNERS := ss_cold,ff_lowv_hot,ss_cold_low_rc,ff_hot_high_rc
 CROSSING_BENCHES := ladder clkgen headroom slice_delay offset_ntail offset_ptail kickback
+BENCHES ?= $(CROSSING_BENCHES)
 
 crossings: all
 	$(PYTHON) bench/crossings.py
-	signoff sim build/crossings/pentac.toml $(CROSSING_BENCHES) -j 4 --corner $(CROSSING_CORNERS) --samples 1 \
+	signoff sim build/crossings/pentac.toml $(BENCHES) -j 3 --corner $(CROSSING_CORNERS) --samples 2 \
 		--out build/signoff/crossings
 
 headroom-sweep: all
