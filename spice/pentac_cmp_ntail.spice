@@ -22,8 +22,10 @@ XSA HIN HREF CK OUTP OUTM VDDA VSSA pentac_sa_ntail
 XSR OUTM OUTP Q QB VDDA VSSA pentac_sr_nand
 
 * ESTIMATED WIRE LOAD
-XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* From the extraction of the drawn slice: about 14 fF on each latch output and 28 fF on
+* each hold node, as MIM squares at 2 fF/um2
+XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
+XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
 .ends
