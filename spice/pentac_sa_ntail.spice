@@ -2,7 +2,7 @@
 * INPUT PAIR
 * 7.2 um2 a device gives 2.0 mV sigma (5.456 mV.um), 2.9 mV for the pair. That leaves room for the
 * cross-coupled pair's share at tap 31. W/L of 20 gives the current that tap 13 needs to decide
-* in time with drawn wiring on OUTM, OUTP, DM and DP (8/0.85 was 0.66 ns slower at ss, -20 C).
+* in time with drawn wiring on OUTM, OUTP, DM and DP (8.5/0.85 was 0.66 ns slower at ss, -20 C).
 XM1 DM INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
