@@ -68,7 +68,19 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   point by 1.8 mV). About 2.2 s a search.
 - **Sampling front end slowed tap 13.** The floating gates droop as the pair's channel
   forms, so at ss_cold the NMOS-tail decision at tap 13 went from 2.29 ns to 2.78 ns
-  (slice_delay, schematic).
+  (slice_delay, schematic, 3.0 kohm ladder; 2.39 ns with the 3.3 kohm ladder).
+- **Latches too slow with drawn wiring.** With 8 fF added on OUTM and OUTP and 6 fF on DM
+  and DP in an analysis copy of the cells (bench/wired_delay.py), tap 13 read 2.98 ns and
+  tap 1 2.59 ns at ss_cold. Cause: too little pair current at 0.77 V at tap 13, and the
+  8/0.5 cross-coupled PMOS loading the outputs at tap 1. Fix: NMOS pair 12/0.6 at the same
+  area (2.32 ns), cross-coupled PMOS 6/0.35 (2.20 ns). Tried and dropped: NMOS tail 6/0.15
+  (2.77 ns), NMOS tail 4/0.15 (2.21 ns, more tail current), NMOS pair 14.4/0.5 (2.11 ns, but
+  5.74 mV at tap 31), PMOS tail 6/0.15 hvt (2.37 ns).
+- **Tap-31 offset with the front end.** Behind the sampling switches the old cells read
+  4.64 mV (ss_cold) at tap 31, not 7.25 mV, and the 12/0.6 pair gives 5.23 mV (ss_cold) and
+  3.28 mV (tt), 30 samples. A standard-Vt nfet_01v8 12/0.6 pair reads 3.95 mV (ss_cold) and
+  would suit taps 19 to 31, but it needs a cell of its own, which the row benches do not
+  instantiate, so it was not built.
 
 ## Ladder and clocks of the second cut
 
