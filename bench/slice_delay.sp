@@ -172,27 +172,29 @@ foreach phase 0 1
   if qb3 < vh
     set ok = 0
   end
-  meas tran tq2last when v($q)=$&vh cross=last from=$&tedge2 to=$&end2
-  meas tran tqb2last when v($qb)=$&vh cross=last from=$&tedge2 to=$&end2
-  meas tran tq3last when v($q)=$&vh cross=last from=$&tedge3 to=$&end3
-  meas tran tqb3last when v($qb)=$&vh cross=last from=$&tedge3 to=$&end3
-  meas tran tq2first when v($q)=$&vh cross=1 from=$&tedge2 to=$&end2
-  meas tran tqb2first when v($qb)=$&vh cross=1 from=$&tedge2 to=$&end2
-  meas tran tq3first when v($q)=$&vh cross=1 from=$&tedge3 to=$&end3
-  meas tran tqb3first when v($qb)=$&vh cross=1 from=$&tedge3 to=$&end3
+  * A comparator that decided wrong has no crossing to time, so the crossings are read
+  * only after a right decision; a wrong one prints a word further down.
+  let tlast = 0
+  let tfirst = 0
+  if $ok = 1
+    meas tran tq2last when v($q)=$&vh cross=last from=$&tedge2 to=$&end2
+    meas tran tqb2last when v($qb)=$&vh cross=last from=$&tedge2 to=$&end2
+    meas tran tq3last when v($q)=$&vh cross=last from=$&tedge3 to=$&end3
+    meas tran tqb3last when v($qb)=$&vh cross=last from=$&tedge3 to=$&end3
+    meas tran tq2first when v($q)=$&vh cross=1 from=$&tedge2 to=$&end2
+    meas tran tqb2first when v($qb)=$&vh cross=1 from=$&tedge2 to=$&end2
+    meas tran tq3first when v($q)=$&vh cross=1 from=$&tedge3 to=$&end3
+    meas tran tqb3first when v($qb)=$&vh cross=1 from=$&tedge3 to=$&end3
 
-  * later of Q and QB, earlier for the first crossing, then the worse cycle
-  let last2 = (tq2last+tqb2last+abs(tq2last-tqb2last))/2-tedge2
-  let last3 = (tq3last+tqb3last+abs(tq3last-tqb3last))/2-tedge3
-  let first2 = (tq2first+tqb2first-abs(tq2first-tqb2first))/2-tedge2
-  let first3 = (tq3first+tqb3first-abs(tq3first-tqb3first))/2-tedge3
-  let tlast = 1e9*(last2+last3+abs(last2-last3))/2
-  let tfirst = 1e9*(first2+first3+abs(first2-first3))/2
-  let trip = 1000*(($lo)+($hi))/2
-  if $ok = 0
-    let tlast = 0
-    let tfirst = 0
+    * later of Q and QB, earlier for the first crossing, then the worse cycle
+    let last2 = (tq2last+tqb2last+abs(tq2last-tqb2last))/2-tedge2
+    let last3 = (tq3last+tqb3last+abs(tq3last-tqb3last))/2-tedge3
+    let first2 = (tq2first+tqb2first-abs(tq2first-tqb2first))/2-tedge2
+    let first3 = (tq3first+tqb3first-abs(tq3first-tqb3first))/2-tedge3
+    let tlast = 1e9*(last2+last3+abs(last2-last3))/2
+    let tfirst = 1e9*(first2+first3+abs(first2-first3))/2
   end
+  let trip = 1000*(($lo)+($hi))/2
   if $phase = 0
     set t_ntail = "$&tlast"
     set t_ntail_first = "$&tfirst"
