@@ -9,46 +9,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CROSSINGS = '''# CORNERS
-# Crossings of the specification's ranges, for design runs only
+# Crossings of the specification's ranges: name, process, supply, temperature, passives
+CROSSINGS = [
+    ("ss_cold", "ss", 1.62, -20, "high"),
+    ("ff_lowv_hot", "ff", 1.62, 85, "low"),
+    ("ss_cold_low_rc", "ss", 1.62, -20, "low"),
+    ("ff_hot_high_rc", "ff", 1.98, 85, "high"),
+]
 
-[[corner]]
-name = "ss_cold"
-process = "ss"
-vdd = 1.62
-temp = -20
-res = "high"
-cap = "high"
-params = {vrefp = 1.6, vrefn = 0.2}
 
-[[corner]]
-name = "ff_lowv_hot"
-process = "ff"
-vdd = 1.62
-temp = 85
-res = "low"
-cap = "low"
-params = {vrefp = 1.6, vrefn = 0.2}
-
-[[corner]]
-name = "ss_cold_low_rc"
-process = "ss"
-vdd = 1.62
-temp = -20
-res = "low"
-cap = "low"
-params = {vrefp = 1.6, vrefn = 0.2}
-
-[[corner]]
-name = "ff_hot_high_rc"
-process = "ff"
-vdd = 1.98
-temp = 85
-res = "high"
-cap = "high"
-params = {vrefp = 1.6, vrefn = 0.2}
-
-'''
+def corners():
+    text = "# CORNERS\n# Crossings of the specification's ranges, for design runs only\n\n"
+    for name, process, vdd, temp, passives in CROSSINGS:
+        text += (f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
+                 f'res = "{passives}"\ncap = "{passives}"\nparams = {{vrefp = 1.6, vrefn = 0.2}}\n\n')
+    return text
 
 
 def main():
@@ -60,7 +35,7 @@ def main():
     body = re.sub(r'(?m)^reason = ".*"\n', "", body)
     out = ROOT / "build/crossings"
     out.mkdir(parents=True, exist_ok=True)
-    (out / "pentac.limits.toml").write_text(head + CROSSINGS + body)
+    (out / "pentac.limits.toml").write_text(head + corners() + body)
 
     config = (ROOT / "signoff/pentac.toml").read_text()
     config = config.replace('include = "signoff/pentac.limits.toml"', 'include = "build/crossings/pentac.limits.toml"')

@@ -46,10 +46,10 @@ V0 t0s 0 {vp-lsb}
 R0 t0s tap0 10
 V2 t2s 0 {vp+lsb}
 R2 t2s tap2 10
-XR1A tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=2.8
-XR1B tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=2.8
-XR2A tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=2.8
-XR2B tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=2.8
+XR1A tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR1B tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR2A tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR2B tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
 XC1 tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCMP1 vin tap1 ckb smp smpb q1 qb1 vdda 0 pentac_cmp_ptail wsn=0.44 wsp=0.42 wpair=8 lpair=1.5
 XCW1VIN vin 0 sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22

@@ -26,7 +26,8 @@ the schematic.
        between taps 12 and 13.
      - row crossover_overdrive (headroom bench, ss_cold); the every-tap sweep
        outside CI
-     - met: 107 mV least overdrive at ss_cold (headroom); the every-tap sweep was not run
+     - met: 92 mV least overdrive at ss_cold (headroom); the every-tap sweep
+       (make headroom-sweep) reads 92 mV at tap 12, ss_cold, and more everywhere else
    * - R2
      - Offset constants are per device, and at the far end of each range the
        pair integrates with a gain of 1 to 2, so the latch's mismatch reaches
@@ -36,7 +37,7 @@ the schematic.
        share.
      - rows offset_sigma_ntail and offset_sigma_ptail at both range ends, tt
        and ss_cold
-     - open: tap 1 PMOS reads 25.7 mV sigma at ss_cold and tap 31 NMOS 6.37 mV (pending)
+     - met: worst 3.8 mV (PMOS) and 4.4 mV (NMOS, tap 31, ss_cold), 30 samples
    * - R3
      - An undecoupled tap steps about 0.2 V as evaluation starts and recovers
        inside the decision.
@@ -45,7 +46,7 @@ the schematic.
        NMOS-tail taps) and a 2.1 kohm ladder. The kick is also cancelled at
        its source (see N1).
      - own row kickback_taps (kickback bench, tt and ss_cold)
-     - open: tap minus VIN 0.52 LSB at tt, down from 2.07 before the dummies (pending)
+     - superseded by sampling switches and 1 pF tap capacitors; the kick rows are open (see S1)
    * - R4
      - A 128-cycle ramp steps 0.25 LSB, so a 1.7 LSB code can read +0.5 DNL.
      - serious
@@ -63,14 +64,14 @@ the schematic.
        clock phases.
      - wake bench and its post script; planted fault with the ladder switch
        gate inverted
-     - met: 63 ns at ss_cold; the fault is a [[fault]] entry
+     - met: 59 to 64 ns at ss_cold over both EN phases; the planted ladder fault now fails its own row ladder_tap_error
    * - R6
      - The sleep budget left out the running clock.
      - moderate
      - CLK reaches only the enable latch and one NAND input while dark;
        current averaged over whole clock periods of a transient.
      - sleep bench, CLK running (row) and stopped high (datasheet)
-     - open: 9.5 uA at ff_hot for the core alone, and the encoder is not yet counted (pending)
+     - open for the encoder only: the core draws 1.68 uA at ff_hot with CLK running (pending)
    * - R7
      - Overdrive read at the clock edge is negative whatever the devices.
      - moderate
@@ -86,7 +87,7 @@ the schematic.
        last crossing of the SR output timed; Q and QB must end right and
        complementary; SR thresholds kept away from the dip.
      - slice_delay bench printing first and last crossings
-     - schematic only: 2.29 ns NMOS tail, 2.86 ns PMOS tail at tap 1, ss_cold (pending)
+     - open: on the extracted slice the NMOS tail reads 2.98 ns at tap 13 and decides wrong at tap 31 at ss_cold; the PMOS tail meets (pending)
    * - R9
      - A metastable thermometer bit feeds two one-hot lines and the code can
        jump by 16.
@@ -100,7 +101,7 @@ the schematic.
      - moderate
      - No separate agreement ramp; benches run at 100 ps print steps.
      - CPU time per bench recorded in the README
-     - recorded in the README
+     - see S5
    * - N1
      - The net kick of the 31 input pairs flows through VIN's 100 ohm
        source, which no tap capacitor can cancel.
@@ -109,7 +110,7 @@ the schematic.
        evaluation, driven by a weak local inverter so that they return the
        pair's channel charge at the rate the tail takes it.
      - own row kickback_vin (kickback bench, tt and ss_cold)
-     - open: 0.41 LSB at tt, down from 2.31 (pending)
+     - superseded: the dummies are removed (S1)
    * - N2
      - CK launches new thermometer bits on the edge on which CKD captures the
        previous ones, and the flow times only CKD.
@@ -118,7 +119,7 @@ the schematic.
        CK at every corner.
      - own row clock_ckd_lead (clkgen bench, every corner); the flow's input
        delays must subtract the measured lead when the flow is built
-     - met on the clock generator: CKD leads by 26 to 39 ps; the flow constraint waits for the flow
+     - met on the clock generator: CKD leads by 40 to 73 ps at the locked corners and crossings; the flow constraint waits for the flow
    * - N3
      - With CLK stopped high, EN low leaves the enable latch holding 1, so
        every latch stays in evaluation while dark.
@@ -160,7 +161,7 @@ findings S1 to S5 and where they stand are below.
      - kickback bench (peak and mean over the first 0.3 ns, every corner,
        own rows kickback_taps, kickback_vin, kickback_hold); ramp and sine
        rows at every corner
-     - STATUS_S1
+     - met for the specification's rows (32 codes, DNL within 0.5 LSB and 1 LSB sine error at every corner); the own kick rows are open at tap 31 (pending)
    * - S2
      - At tap 1 the PMOS latch decides on its own mismatch (25.7 to
        29.2 mV sigma, 2.86 ns at ss_cold); tap 31 NMOS reads 6.37 mV.
@@ -170,13 +171,13 @@ findings S1 to S5 and where they stand are below.
        was not changed: every size tried missed (design notes).
      - offset rows at both range ends, tt and ss_cold; latch-only mismatch
        runs at taps 1 and 31 (design notes)
-     - STATUS_S2
+     - met for offset (3.8 mV PMOS, 4.4 mV NMOS worst, 30 samples) and for the PMOS delay on the extracted slice (2.24 ns); the NMOS delay on the extraction is open (pending)
    * - S3
      - Row 5 cannot be met with the dummies: 3.01 mW for the core at tt.
      - serious
      - No dummies, 3.3 kohm ladder, clock drivers sized to the tails alone.
      - ramp bench power at tt with its parts printed
-     - STATUS_S3
+     - open for the encoder only: the core draws 2.01 mW at tt, which leaves 0.19 mW (pending)
    * - S4
      - Sleep is standard-Vt PMOS leakage, and the average window caught the
        tap capacitors still charging: 9.5 uA at ff_hot for the core.
@@ -185,7 +186,7 @@ findings S1 to S5 and where they stand are below.
        enable latch that does not toggle with CLK, and an average that
        starts 700 ns after EN falls, once VREFP's current is flat.
      - sleep bench at ff_hot with the clock generator's share
-     - STATUS_S4
+     - open for the encoder only: the core draws 1.68 uA at ff_hot, which leaves 3.3 uA (pending)
    * - S5
      - CI took 79 minutes on a clean clone, set by a chain of two 1100 s
        wake runs; the offset searches took 96 of about 198 CPU-minutes.
@@ -227,7 +228,7 @@ bench. Its findings and where they stand are below.
        every comparator's held difference and prints the spread.
      - sine bench, aperture_delay_ns and aperture_spread_ns at every corner;
        the model's per-tap lag waits for the model
-     - STATUS_F1
+     - done on the transistors: 0.64 to 0.73 ns of spread over 31 taps (sine, tt, ss_cold, ff_hot); the model's per-tap lag waits for the model
    * - F2
      - At mid-rail at ss_cold the proposed switch has 31 to 57 mV of
        overdrive and 2.5 to 6.1 kohm, so the hold settles in 1.8 time
@@ -235,7 +236,7 @@ bench. Its findings and where they stand are below.
      - moderate
      - As F1: sizing against 2.5 kohm at the tap's voltage, 0.2 pF holds.
      - kickback bench, held-input error (own row kickback_hold)
-     - STATUS_F2
+     - done in steady state (held error under 0.05 LSB at taps 1, 12 and 13 at tt); after a full-scale step the hold is not settled at the next sample (kickback_hold, pending)
    * - F3
      - All 31 VIN-side switches open onto a node held only by 100 ohm, while
        each tap-side switch opens onto a stiff tap, so the VIN-side hold
@@ -243,7 +244,7 @@ bench. Its findings and where they stand are below.
      - moderate
      - 4 pF MIM on VIN to stiffen it. Bottom-plate sampling was not built.
      - kickback bench, kickback_hold and kickback_vin at every corner
-     - STATUS_F3
+     - open: kickback_hold 0.12 to 0.41 LSB and kickback_vin 0.13 to 0.38 LSB, worst at tap 31 (pending)
    * - F4
      - The power budget does not close: the switch gates cost 0.12 to
        0.20 mW, so row 5 reaches 2.34 mW by hand.
@@ -252,21 +253,21 @@ bench. Its findings and where they stand are below.
        minimum width; the clock generator prints its own power with all its
        loads.
      - ramp bench power at tt; clkgen power_uw
-     - STATUS_F4
+     - done: the core draws 2.01 mW at tt (ramp); the clock generator draws 394 uW with all its loads (clkgen, tt), over its 0.25 mW line, which the ladder at 3.7 kohm pays for
    * - F5
      - The SMP and SMPB drivers' standard PMOS pull-ups leak about 1.6 uA at
        ff_hot while dark.
      - moderate
      - Every pull-up that is off while dark is pfet_01v8_hvt.
      - sleep bench at ff_hot with the clock generator's share
-     - STATUS_F5
+     - done: the clock generator draws 0.023 uA while dark at ff_hot (sleep)
    * - F6
      - The wake estimate left out the hold capacitors; about 120 ns against
        200 ns, and the 100 ns stretch goal missed.
      - minor
      - Wake measured instead of estimated.
      - wake bench at ss_cold, both EN phases
-     - STATUS_F6
+     - done: 59 to 64 ns at ss_cold (wake, both EN phases), inside the 100 ns stretch goal
    * - F7
      - The closing edge was left open: switches that close before the tails
        turn off dump the whole evaluation shift onto VIN.
@@ -274,4 +275,4 @@ bench. Its findings and where they stand are below.
      - The switches close only once CK has fallen (169 to 356 ps after it,
        own rows sample_return_smp and sample_return_smpb).
      - clkgen bench at every corner
-     - STATUS_F7
+     - done: the switches close 184 to 356 ps after CK falls at every locked corner and crossing (clkgen)

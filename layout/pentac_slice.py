@@ -31,7 +31,7 @@ SIZES = {
     "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
     "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
 }
-LADDER_UNIT = (5.73, 2.8, 2)  # res_high_po W, L, units in parallel
+LADDER_UNIT = (5.73, 3.6, 2)  # res_high_po W, L, units in parallel
 HOLD_SIDE = 10.0  # MIM hold capacitor on each latch input, behind its transmission gate
 TAP_CAPS = {"TAP12": 1, "TAP13": 1}  # 1 pF MIM squares on each tap
 CAP_SIDE = 22.36

@@ -4,7 +4,7 @@
 from pathlib import Path
 
 TAPS = 31
-UNIT_L = 2.8             # two 5.73/2.8 in parallel, about 116 ohm a unit with heads
+UNIT_L = 3.6             # two 5.73/3.6 in parallel, about 139 ohm a unit with heads
 TAP_PF = 1
 
 
@@ -30,14 +30,14 @@ def main():
         "",
         "* POWER SWITCH",
         "* Sixteen 8 um fingers keep it near 7 ohm at every corner, about 0.07 LSB",
-        "* of gain error on 3.7 kohm. Off, it leaves the ladder floating at VREFP.",
+        "* of gain error on 4.4 kohm. Off, it leaves the ladder floating at VREFP.",
     ]
     for i in range(1, 17):
         lines.append(f"XSW{i} LBOT ENA VREFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 "
                      "ad=2.32 as=2.32 pd=16.58 ps=16.58")
     lines += ["", "* UNITS",
-              "* Two 5.73/2.8 res_high_po in parallel make one unit of about 116 ohm, heads",
-              "* included, for about 3.7 kohm in all."]
+              "* Two 5.73/3.6 res_high_po in parallel make one unit of about 139 ohm, heads",
+              "* included, for about 4.4 kohm in all."]
     for k in range(1, 33):
         lines += unit(k)
     lines += ["", "* TAP DECOUPLING",

@@ -1,11 +1,11 @@
 .subckt pentac_slice VIN CK CKB SMP SMPB TAP11 TAP12 TAP13 Q12 QB12 Q13 QB13 VDDA VSSA
 
 * LADDER UNITS
-* Two 5.73/2.8 res_high_po in parallel, the ladder's 116 ohm unit
-XR12A TAP11 TAP12 VSSA sky130_fd_pr__res_high_po w=5.73 l=2.8
-XR12B TAP11 TAP12 VSSA sky130_fd_pr__res_high_po w=5.73 l=2.8
-XR13A TAP12 TAP13 VSSA sky130_fd_pr__res_high_po w=5.73 l=2.8
-XR13B TAP12 TAP13 VSSA sky130_fd_pr__res_high_po w=5.73 l=2.8
+* Two 5.73/2.8 res_high_po in parallel, the ladder's 139 ohm unit
+XR12A TAP11 TAP12 VSSA sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR12B TAP11 TAP12 VSSA sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR13A TAP12 TAP13 VSSA sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR13B TAP12 TAP13 VSSA sky130_fd_pr__res_high_po w=5.73 l=3.6
 
 * TAP DECOUPLING
 * One 1 pF square a tap, as in the ladder
