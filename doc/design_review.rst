@@ -64,7 +64,7 @@ the schematic.
        clock phases.
      - wake bench and its post script; planted fault with the ladder switch
        gate inverted
-     - met: 59 to 64 ns at ss_cold over both EN phases; the planted ladder fault now fails its own row ladder_tap_error
+     - met: 69 to 74 ns at ss_cold over both EN phases; the planted ladder fault now fails its own row ladder_tap_error
    * - R6
      - The sleep budget left out the running clock.
      - moderate
@@ -171,13 +171,13 @@ findings S1 to S5 and where they stand are below.
        was not changed: every size tried missed (design notes).
      - offset rows at both range ends, tt and ss_cold; latch-only mismatch
        runs at taps 1 and 31 (design notes)
-     - met for offset (3.8 mV PMOS, 4.4 mV NMOS worst, 30 samples) and for the PMOS delay on the extracted slice (2.24 ns); the NMOS delay on the extraction is open (pending)
+     - met for offset (3.8 mV PMOS, 4.4 mV NMOS worst, 30 samples) and for the PMOS delay (2.24 ns at tap 12 on the extracted slice, 2.14 ns at tap 1); the NMOS delay on the extraction is open (pending)
    * - S3
      - Row 5 cannot be met with the dummies: 3.01 mW for the core at tt.
      - serious
-     - No dummies, 3.3 kohm ladder, clock drivers sized to the tails alone.
+     - No dummies, 4.4 kohm ladder, clock drivers sized to the tails alone.
      - ramp bench power at tt with its parts printed
-     - open for the encoder only: the core draws 2.01 mW at tt, which leaves 0.19 mW (pending)
+     - open for the encoder only: the core draws 2.04 mW at tt, within its 2.05 mW share (pending)
    * - S4
      - Sleep is standard-Vt PMOS leakage, and the average window caught the
        tap capacitors still charging: 9.5 uA at ff_hot for the core.
@@ -196,7 +196,7 @@ findings S1 to S5 and where they stand are below.
        the 9 s ladder bench through its own row ladder_tap_error; offset
        searches of 11 runs of 7 ns.
      - clean-clone CI wall time, recorded in the README
-     - STATUS_S5
+     - done: the whole of .ci/run took 16 minutes of wall time on 8 cores in a clean clone, about 100 CPU-minutes of simulation
 
 Review of the sampling front end
 ================================
@@ -244,7 +244,7 @@ bench. Its findings and where they stand are below.
      - moderate
      - 4 pF MIM on VIN to stiffen it. Bottom-plate sampling was not built.
      - kickback bench, kickback_hold and kickback_vin at every corner
-     - open: kickback_hold 0.12 to 0.41 LSB and kickback_vin 0.13 to 0.38 LSB, worst at tap 31 (pending)
+     - open: kickback_hold 0.11 to 0.50 LSB and kickback_vin 0.13 to 0.38 LSB, worst at tap 31 (pending)
    * - F4
      - The power budget does not close: the switch gates cost 0.12 to
        0.20 mW, so row 5 reaches 2.34 mW by hand.
@@ -253,7 +253,7 @@ bench. Its findings and where they stand are below.
        minimum width; the clock generator prints its own power with all its
        loads.
      - ramp bench power at tt; clkgen power_uw
-     - done: the core draws 2.01 mW at tt (ramp); the clock generator draws 394 uW with all its loads (clkgen, tt), over its 0.25 mW line, which the ladder at 3.7 kohm pays for
+     - done: the core draws 2.04 mW at tt (ramp); the clock generator draws 394 uW with all its loads (clkgen, tt), over its 0.25 mW line, which the ladder at 4.4 kohm pays for
    * - F5
      - The SMP and SMPB drivers' standard PMOS pull-ups leak about 1.6 uA at
        ff_hot while dark.
@@ -267,7 +267,7 @@ bench. Its findings and where they stand are below.
      - minor
      - Wake measured instead of estimated.
      - wake bench at ss_cold, both EN phases
-     - done: 59 to 64 ns at ss_cold (wake, both EN phases), inside the 100 ns stretch goal
+     - done: 69 to 74 ns at ss_cold (wake, both EN phases), inside the 100 ns stretch goal
    * - F7
      - The closing edge was left open: switches that close before the tails
        turn off dump the whole evaluation shift onto VIN.

@@ -6,7 +6,7 @@ goes dark between pulse lines: EN opens the reference ladder and parks every lat
 reset, and the code is back within 1 LSB of final about 60 ns after EN rises at the
 slow, cold corner.
 
-A res_high_po ladder of about 3.7 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
+A res_high_po ladder of about 4.4 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
 taps one LSB (43.75 mV) apart, each with a 1 pF capacitor. Each tap feeds a dynamic
 StrongARM latch and an SR latch. The latches split by tail type: taps 1 to 12 use
 PMOS-tail latches with pfet_01v8_lvt pairs, graded in W/L with the tap at a constant
@@ -34,7 +34,58 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
+74c0727 (16 minutes of wall time on 8 cores); the commits after it change documents only.
+Rows 5 and 6 print the core's part from the post scripts of that run's ramp and sleep
+benches. Limits are the specification's. Corners: tt (1.8 V, 25 C),
+ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). All figures are from the
+schematic with wire estimates, except row 3, which is from the extracted slice where
+the table says so.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| 1, codes seen on the 128-cycle ramp | 32 | 32 | 32 | 32 | met |
+| 1, worst DNL on the ramp | 0.5 LSB | 0.5 | 0.5 | 0.5 | met |
+| 2, NMOS-tail offset sigma, tap 13 / tap 31 (30 samples) | 6 mV | 2.64 / 3.03 | 2.52 / 4.38 | | met |
+| 2, PMOS-tail offset sigma, tap 1 / tap 12 (30 samples) | 6 mV | 3.81 / 2.84 | 3.74 / 3.06 | | met |
+| 3, clock to SR output, NMOS tail, tap 13 / tap 31 | 2.5 ns | | 2.98 / wrong decision (extracted) | | missed |
+| 3, clock to SR output, PMOS tail, tap 1 / tap 12 | 2.5 ns | | 2.14 (schematic) / 2.24 (extracted) | | met |
+| 4, wake-up to within 1 LSB, DC at 3/4 scale, EN in either clock phase | 200 ns (stretch 100) | | 69 / 74 | | met, stretch met |
+| 5, average power during the ramp | 2.2 mW | 2.04 core only | | | core within its 2.05 mW share, encoder not yet added |
+| 6, powered-down current | 5 uA | | | 1.68 core only | core within its share, encoder not yet added |
+| 7, model ENOB | 4.5 bits | | | | model not built |
+| crossover overdrive, least of both pairs | 0 mV | | 92 | | met |
+| sine, worst code error | 1 LSB | 1 | 1 | 1 | met |
+| model agreement | 0.3 LSB | | | | model not built |
+| encoder bench failures / unknown bits | 0 / 0 | 0 / 0 | | | met (RTL in Icarus) |
+| encoder flow | | | | | not built |
+
+The sine bench also prints the aperture delay from each comparator's held input: 2.9 ns
+(tt), 3.9 ns (ss_cold) and 2.2 ns (ff_hot), with 0.76 to 0.83 ns between the earliest and
+the latest comparator. The drawn slice (tap 12 and tap 13
+comparators with their switches, holds, ladder units and tap capacitors) passes the
+kit's KLayout and Magic DRC, matches its schematic in LVS, and decides right in its own
+row at every corner (`signoff run signoff/pentac_slice.toml`, SIGNOFF PASS); its area is
+9381 um2. The layout is in `doc/pentac_slice.png`.
+
+The project's own rows:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| CK to CKB skew | 20 ps | 3.7 | 8.5 | 9.0 |
+| CKD rising minus CK rising | 0 ps | -50 | -71 | -41 |
+| CK with CLK stopped high and EN low | 0.05 V | 0.3 nV | 0.2 nV | 10 nV |
+| SMP / SMPB lead ahead of CK | 150 ps at least | 458 / 448 | 782 / 748 | 348 / 310 |
+| SMP / SMPB return after CK falls | 500 ps | 227 / 235 | 356 / 330 | 169 / 181 |
+| SMP drop / SMPB level while dark | 0.05 V | 0 / 0.8 uV | 0 / 0.8 uV | 0 / 1.1 uV |
+| worst tap against the ladder's own pins | 0.2 LSB | 0.098 | 0.071 | 0.126 |
+| tap kick less VIN kick, peak over the first 0.3 ns | 0.1 LSB | 0.22 | 0.11 | 0.34 |
+| VIN minus its source, peak over the first 0.3 ns | 0.1 LSB | 0.24 | 0.13 | 0.38 |
+| held input error at the sampling instant | 0.1 LSB | 0.32 | 0.50 | 0.11 |
+| wake-up, EN in a high / low CLK phase | 200 ns | | 69 / 74 | |
+
+The kick rows miss at tap 31, where every switch's PMOS half injects as it opens, and the
+held error after a full-scale step; taps 1, 12 and 13 stay under 0.08 LSB in steady state.
 
 Everything that is missed or not built stands in `signoff/pending` with its reason.
 
@@ -85,16 +136,33 @@ make picture         # redraws doc/pentac_slice.png
 
 ## Testbenches
 
-TESTBENCH_TABLE
+Wall time is that of one run inside the CI run above, with up to eight runs at once on
+8 cores (one thread a run), so it is an upper bound on the CPU time of the run. The
+whole of `.ci/run` took 16 minutes of wall time and about 100 CPU-minutes of simulation.
+
+| Bench | Purpose | Runs in CI | Wall time of one run |
+|---|---|---|---|
+| `ramp` | 128-cycle ramp from 0.2 V to 1.6 V: codes, DNL brackets, core power | 3 | 620 s at most |
+| `sine` | 64 samples of a 4.6875 MHz sine at -0.5 dBFS: worst code error, aperture delay | 3 | 410 s at most |
+| `wake` | one wake-up from dark a run, EN in either clock phase | 3 | 330 s |
+| `sleep` | dark current with CLK running and with CLK stopped high, clock generator share | 1 | 230 s |
+| `kickback` | kick on VIN, on the taps and on the held inputs at taps 1, 12, 13, 31 | 3 | 310 s |
+| `offset_ntail`, `offset_ptail` | trip point by bisection, 30 mismatch samples at each range end | 240 | 5 s |
+| `slice_delay` | clock to SR output at 2 mV from the trip point, on the extracted slice | 2 | 120 s |
+| `headroom` | pair overdrive at peak channel current, taps 12 and 13 (or any pair by `sweep`) | 1 | 5 s |
+| `clkgen` | skew, CKD lead, sampling phases, parking, first pulse, power | 3 | 55 s |
+| `ladder` | tap accuracy and settling after EN; the planted switch fault reruns it | 3, and 3 with the fault | 8 s |
+| `slice_decide` | both slice comparators decide right at 20 mV (analog configuration) | 3 | 3 s |
+| `encoder_bench` | self-checking encoder bench and reset test in Icarus | 1 | 1 s |
 
 ## Not simulated
 
 - Only the slice (the tap 12 and tap 13 comparators with their switches, holds, ladder
   units and tap capacitors) is drawn. The rest of the core is the schematic, with wire
   estimates taken from the slice's extraction on the comparator outputs and hold nodes,
-  and estimates elsewhere. Row 3 is judged on the extracted slice for taps 12 and 13;
-  at taps 1 and 31 it runs the slice's and a tap-1 comparator's schematic sizes at those
-  taps' voltages on the extraction (tap 31) and on the schematic (tap 1).
+  and estimates elsewhere. Row 3 is judged on the extracted slice at taps 12 and 13, and
+  at tap 31 with the slice's tap-13 comparator driven at tap 31's voltage. Tap 1 has its
+  own pair size, so its figure comes from a schematic tap-1 comparator in the same bench.
 - The encoder runs as RTL through d_cosim. Its gate-level timing, the flow and its power
   and leakage are not in any figure yet, so rows 5 and 6 print the core alone.
 - Comparator noise, the behavioural model and the process corners sf and fs were not

@@ -3,7 +3,7 @@
 Failures met while building the converter, with their cause and the fix. Figures are
 from the schematic at the corner named, from the bench named, unless they say they
 are from the extracted slice. The second cut (sampling front end, graded comparators,
-3.3 kohm ladder, new clock generator, drawn slice) comes first, the first cut after it.
+4.4 kohm ladder, new clock generator, drawn slice) comes first, the first cut after it.
 
 ## Front end of the second cut
 
@@ -105,6 +105,10 @@ are from the extracted slice. The second cut (sampling front end, graded compara
 - **Planted fault voided the ladder run.** With the switch drawn as a PMOS the settle
   measure found no crossing, and a void is no catch. Fix: the ladder row reads the tap
   error, and settling is read as the last instant out of band over the whole record.
+- **Power over the core's share.** With the drawn wiring estimates on the comparators the
+  core drew 2.13 mW at tt (ramp) with the 3.7 kohm ladder, over the 2.05 mW that leaves
+  the encoder its share; 3.3 kohm had given 2.08 mW before those estimates. Fix: the
+  ladder to 4.4 kohm (2.04 mW); wake-up grew from 59 ns to 69 ns at ss_cold.
 - **Tap error does not follow the ladder resistance.** It rises with tap number (0.127
   LSB at tap 28, ff_hot) and was the same at 3.0 and 3.3 kohm. Not explained yet; the
   kit's voltage-dependent res_high_po is a suspect.
