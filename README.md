@@ -3,7 +3,7 @@
 Pentac is a 5-bit, 100 MS/s flash ADC for SKY130 at 1.8 V. It digitises the receive
 channel of a wearable ultrasound bladder monitor after the time-gain amplifier, and it
 goes dark between pulse lines: EN opens the reference ladder and parks every latch in
-reset, and the code is back within 1 LSB of final about 60 ns after EN rises at the
+reset, and the code is back within 1 LSB of final about 70 ns after EN rises at the
 slow, cold corner.
 
 A res_high_po ladder of about 4.4 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
