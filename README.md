@@ -108,7 +108,7 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 | `spice/` | one block a file: `pentac_sa_ntail`, `pentac_sa_ptail`, `pentac_sr_nand`, `pentac_sr_nor`, `pentac_cmp_ntail`, `pentac_cmp_ptail` (sampling switches, hold capacitors, latch and SR latch), `pentac_clkgen`, `pentac_slice` (hand-written); `pentac_ladder` and `pentac_core` (typed out by `gen_ladder.py` and `gen_core.py`, which also holds the per-tap pair and switch sizes) |
 | `layout/` | `pentac_slice.py`, the klayout.db script that draws the slice into `build/gds/`, and `render.py`, which draws `doc/pentac_slice.png` |
 | `rtl/pentac_encoder.sv` | encoder and the wrapper that d_cosim runs in Icarus |
-| `bench/` | ngspice testbenches, their post scripts, the comparator clock include and the crossings configuration writer |
+| `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
 | `tb/` | the encoder's self-checking Icarus bench |
 | `pentac/` | Python measurements used by the post scripts |
 | `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, kind analog), the locked limits and the pending list |
