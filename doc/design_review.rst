@@ -196,7 +196,7 @@ findings S1 to S5 and where they stand are below.
        the 9 s ladder bench through its own row ladder_tap_error; offset
        searches of 11 runs of 7 ns.
      - clean-clone CI wall time, recorded in the README
-     - done: the whole of .ci/run took 16 minutes of wall time on 8 cores in a clean clone, about 100 CPU-minutes of simulation
+     - done: the whole of .ci/run took 15 to 16 minutes of wall time on 8 cores in a clean clone, 90 to 100 CPU-minutes of simulation
 
 Review of the sampling front end
 ================================

@@ -35,7 +35,8 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 ## Results
 
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
-74c0727 (16 minutes of wall time on 8 cores); the commits after it change documents only.
+a512ac5 (15 minutes of wall time on 8 cores); an earlier clean-clone run of 74c0727 gave
+the same figures. The commits after a512ac5 change documents only.
 Rows 5 and 6 print the core's part from the post scripts of that run's ramp and sleep
 benches. Limits are the specification's. Corners: tt (1.8 V, 25 C),
 ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). All figures are from the
@@ -138,7 +139,7 @@ make picture         # redraws doc/pentac_slice.png
 
 Wall time is that of one run inside the CI run above, with up to eight runs at once on
 8 cores (one thread a run), so it is an upper bound on the CPU time of the run. The
-whole of `.ci/run` took 16 minutes of wall time and about 100 CPU-minutes of simulation.
+whole of `.ci/run` took 15 to 16 minutes of wall time and 90 to 100 CPU-minutes of simulation.
 
 | Bench | Purpose | Runs in CI | Wall time of one run |
 |---|---|---|---|
