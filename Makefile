@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture ramp test check signoff clean crossings headroom-sweep
+.PHONY: all setup netlists layout picture ramp flow test check signoff clean crossings headroom-sweep
 
 all: netlists cosim layout
 
@@ -37,6 +37,11 @@ ramp: setup all
 
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# ENCODER FLOW
+# The stock OpenROAD flow on the encoder, with its figures at the slow and the fast corner.
+flow:
+	flow/run_flow.sh build/flow
 
 # DESIGN RUNS OUTSIDE CI
 # Each block's shortest bench at the crossings of the specification's ranges, and
