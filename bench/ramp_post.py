@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from pentac import post
+from pentac import encoder, post
 from pentac.measure import (
     CODES,
     OUTPUTS,
@@ -62,10 +62,26 @@ def measure(options, setup):
     for name in SOURCES:
         post.emit(f"power_{name[2:]}_mw", power[name] * 1e3)
 
+    # ENCODER
+    # The row is set at one corner, where the encoder's routed netlist is run through the
+    # flow's power report with the thermometer activity of these codes. At other corners
+    # power_mw is left out.
+    if setup.corner == options.encoder_corner:
+        work = setup.directory / "encoder_flow"
+        encoder.run_flow(work)
+        groups = encoder.encoder_power(work, codes, encoder.LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+        post.note("encoder power from report_power at sky130_fd_sc_hd__tt_025C_1v80, 100 MHz")
+        post.emit("encoder_power_mw", groups["total_w"] * 1e3)
+        for name in ("clock", "sequential", "combinational"):
+            post.emit(f"encoder_{name}_mw", groups[f"{name}_w"] * 1e3)
+        post.emit("power_mw", (sum(power.values()) + groups["total_w"]) * 1e3)
+
 
 def parser():
     parser = post.parser("ramp_post", "Codes, DNL and power of the ramp bench.", samples=128)
     parser.add_argument("--samples-per-lsb", type=float, default=None, help="default: samples / 32")
+    parser.add_argument("--encoder-corner", default=None,
+                        help="run the encoder's flow and print power_mw at this corner")
     return parser
 
 

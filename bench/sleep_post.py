@@ -6,7 +6,7 @@ from pathlib import Path
 # Run from the project root without an installed package.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pentac import post
+from pentac import encoder, post
 from pentac.measure import falling_edges, sleep_currents, window_mean
 from pentac.table import MeasureError, read_table
 
@@ -35,8 +35,6 @@ def measure(options, setup):
         )
         figures.append((suffix, currents, first, last))
 
-    # The row's figure also counts the encoder's leakage from the kit's library, which
-    # needs the synthesised encoder, so only the transistor part is printed here.
     for suffix, currents, first, last in figures:
         post.note(f"i_off_core{suffix} averaged from {first * 1e9:.3f} ns to {last * 1e9:.3f} ns")
         post.emit(f"i_off_core{suffix}_ua", sum(abs(currents[name]) for name in SOURCES) * 1e6)
@@ -51,6 +49,19 @@ def measure(options, setup):
     late = window_mean(table["time"], table["i_vrefp"], middle, last)
     post.emit("i_vrefp_drift_ua", abs(early - late) * 1e6)
 
+    # ENCODER
+    # Leakage of every instance of the flow's final layout, fill and taps included, from the
+    # kit's hottest fast Liberty. It is at 100 C, hotter than the 85 C corner, and at 1.95 V.
+    # At other corners i_off_ua is left out.
+    if setup.corner == options.encoder_corner:
+        work = setup.directory / "encoder_flow"
+        encoder.run_flow(work)
+        leakage = encoder.encoder_leakage(work, encoder.LIBERTY / "sky130_fd_sc_hd__ff_100C_1v95.lib")
+        post.note("encoder leakage from sky130_fd_sc_hd__ff_100C_1v95, hotter than the 85 C corner")
+        post.emit("encoder_leakage_ua", leakage * 1e6)
+        _, currents, _, _ = figures[0]
+        post.emit("i_off_ua", (sum(abs(currents[name]) for name in SOURCES) + leakage) * 1e6)
+
 
 def parser():
     parser = argparse.ArgumentParser(prog="sleep_post", description="Powered-down current of the sleep bench.")
@@ -60,6 +71,8 @@ def parser():
                         help="a second window, to the end of the record, with CLK held")
     parser.add_argument("--settle-ns", type=float, default=700,
                         help="the first window opens at least this long after EN falls")
+    parser.add_argument("--encoder-corner", default=None,
+                        help="run the encoder's flow and print i_off_ua at this corner")
     return parser
 
 

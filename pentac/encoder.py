@@ -1,7 +1,9 @@
 import argparse
 import json
 import math
+import os
 import re
+import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -10,6 +12,8 @@ import numpy as np
 
 from pentac.table import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
+LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TAPS = 31
 RESULTS = Path("results/sky130hd/pentac_encoder/base")
 REPORTS = Path("reports/sky130hd/pentac_encoder/base")
@@ -176,6 +180,44 @@ def leakage_current(masters, leakage, voltage):
         raise MeasureError(f"no leakage for {', '.join(unknown)}")
     power = sum(count * leakage.get(master, 0.0) for master, count in masters.items())
     return power / voltage
+
+
+# RUNS
+# The benches share no results, so a post that needs the encoder runs the flow in its own folder.
+
+def run_flow(work):
+    """Run flow/run_flow.sh into work and return the folder of its results."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    with open(work / "run_flow.log", "w") as log:
+        done = subprocess.run([str(ROOT / "flow/run_flow.sh"), str(work)], cwd=ROOT,
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasureError(f"the encoder flow failed, see {work / 'run_flow.log'}")
+    return work / RESULTS
+
+
+def encoder_power(work, codes, liberty):
+    """Flow power of the routed encoder in work, with the activity of the given codes."""
+    work = Path(work)
+    activity = work / "activity.tcl"
+    activity.write_text(activity_commands(*thermometer_activity(codes)))
+    out = work / "power.txt"
+    out.unlink(missing_ok=True)
+    environment = dict(os.environ, FLOW_RESULTS=str(work / RESULTS), FLOW_SDC=str(ROOT / "flow/pentac_encoder.sdc"),
+                       POWER_LIBERTY=str(liberty), POWER_ACTIVITY=str(activity), POWER_OUT=str(out))
+    with open(work / "power.log", "w") as log:
+        done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "2", str(ROOT / "flow/power.tcl")],
+                              cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasureError(f"the power report failed, see {work / 'power.log'}")
+    return read_power(out)
+
+
+def encoder_leakage(work, liberty):
+    """Leakage current of every instance in the final DEF in work."""
+    leakage, voltage = liberty_leakage(liberty)
+    return leakage_current(def_masters(Path(work) / RESULTS / "6_final.def"), leakage, voltage)
 
 
 # COMMAND LINE

@@ -457,3 +457,82 @@ def test_script_from_the_project_root(tmp_path):
                           env=environment, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.count("\n") == 1 and done.stderr.startswith("error: sleep_post:")
+
+
+# ENCODER IN THE RAMP AND SLEEP ROWS
+
+
+@pytest.fixture
+def fake_flow(monkeypatch):
+    """Stand-ins for the encoder's flow, power report and leakage sum, which record their calls."""
+    from pentac import encoder
+    from pentac.table import MeasureError
+
+    calls = {"flow": 0}
+
+    def run_flow(work):
+        calls["flow"] += 1
+        if calls.get("fail"):
+            raise MeasureError("the encoder flow failed")
+
+    def power(work, codes, liberty):
+        calls["codes"] = list(codes)
+        calls["liberty"] = Path(liberty).name
+        return {"total_w": 0.1e-3, "sequential_w": 0.04e-3, "combinational_w": 0.02e-3, "clock_w": 0.04e-3}
+
+    def leakage(work, liberty):
+        calls["liberty"] = Path(liberty).name
+        return 0.4e-6
+
+    monkeypatch.setattr(encoder, "run_flow", run_flow)
+    monkeypatch.setattr(encoder, "encoder_power", power)
+    monkeypatch.setattr(encoder, "encoder_leakage", leakage)
+    return calls
+
+
+def test_ramp_adds_encoder_power(run, fake_flow):
+    currents = {"i_vdda": constant(1e-3), "i_vddd": constant(0.0), "i_vrefp": constant(0.0), "i_vrefn": constant(0.0)}
+    record, _, expected = ramp_record(currents=currents)
+    code, figures, _ = run("ramp_post", {"ramp.txt": record}, *RAMP_OPTIONS, "--encoder-corner", "tt")
+    assert code == 0
+    assert fake_flow["flow"] == 1
+    assert fake_flow["codes"] == list(expected)
+    assert fake_flow["liberty"] == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert figures["encoder_power_mw"] == pytest.approx(0.1)
+    assert figures["encoder_clock_mw"] == pytest.approx(0.04)
+    assert figures["power_mw"] == pytest.approx(1.8 + 0.1, rel=1e-5)
+
+
+def test_ramp_leaves_encoder_out_at_other_corners(run, fake_flow, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    record, _, _ = ramp_record()
+    code, figures, _ = run("ramp_post", {"ramp.txt": record}, *RAMP_OPTIONS, "--encoder-corner", "tt")
+    assert code == 0
+    assert fake_flow["flow"] == 0
+    assert "power_mw" not in figures and "power_core_mw" in figures
+
+
+def test_ramp_fails_with_the_flow(run, fake_flow):
+    fake_flow["fail"] = True
+    record, _, _ = ramp_record()
+    code, figures, err = run("ramp_post", {"ramp.txt": record}, *RAMP_OPTIONS, "--encoder-corner", "tt")
+    assert code == 1
+    assert "power_mw" not in figures and "encoder_power_mw" not in figures
+    assert "encoder flow failed" in err
+
+
+def test_sleep_adds_encoder_leakage(run, fake_flow, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    code, figures, _ = run("sleep_post", {"sleep.txt": sleep_table()}, "--from-ns", 500, "--encoder-corner", "ff_hot")
+    assert code == 0
+    assert fake_flow["liberty"] == "sky130_fd_sc_hd__ff_100C_1v95.lib"
+    assert figures["encoder_leakage_ua"] == pytest.approx(0.4)
+    assert figures["i_off_ua"] == pytest.approx(3.0 + 0.4, rel=1e-5)
+
+
+def test_sleep_fails_with_the_flow(run, fake_flow, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    fake_flow["fail"] = True
+    code, figures, _ = run("sleep_post", {"sleep.txt": sleep_table()}, "--from-ns", 500, "--encoder-corner", "ff_hot")
+    assert code == 1
+    assert "i_off_ua" not in figures
