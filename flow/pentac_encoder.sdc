@@ -15,13 +15,13 @@ set_timing_derate -late -net_delay 1.05
 # adds only the load-dependent part of its delay, so its delay at no load is added to the
 # latch's here: 0.32 ns falling at ss_n40C_1v60 from a 0.22 ns edge, 0.045 ns rising at
 # ff_n40C_1v95 from a 10 ps edge. Decisions count from the comparator clock, which CKD leads
-# by 41 to 71 ps (clkgen.ckd_lag_ps), so the lead is taken off the fastest decision and added
-# to the slowest.
+# by 41 to 71 ps (clkgen.ckd_lag_ps), so the largest lead is taken off the fastest decision
+# and added to the slowest.
 # Slowest decision: 2.98 ns, slice_delay on the extracted slice at ss_cold, NMOS tail at 2 mV.
 # Fastest decision: 0.325 ns, flow/decide_fast.sp at ff_hot on the slice schematic (0.595 ns
 # extracted), Q of tap 12 or 13 with VIN at a ladder end. The schematic figure is taken
 # because the core's other comparators are not drawn.
-# The wire from a comparator to the encoder is up to 0.02 pF across the array.
+# The wire from a comparator to the encoder is taken as up to 0.02 pF, about 150 um of met2.
 set thermometer [get_ports {thermometer[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $thermometer
 set_load -max 0.02 $thermometer

@@ -111,6 +111,7 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 | `rtl/pentac_encoder.sv` | encoder and the wrapper that d_cosim runs in Icarus |
 | `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
 | `tb/` | the encoder's self-checking Icarus bench |
+| `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck that gave the fastest decision in the SDC |
 | `pentac/` | Python measurements used by the post scripts |
 | `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, and planted faults |
@@ -119,7 +120,8 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 ## Running
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout's Python
-module (the Python that `$PYTHON_EXE` names), Magic and Netgen, the sky130A PDK at
+module (the Python that `$PYTHON_EXE` names), Magic and Netgen, OpenROAD, Yosys with
+its built-in slang reader, OpenROAD-flow-scripts at `$FLOW_HOME`, the sky130A PDK at
 `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest, and `signoff`, the sign-off tool
 of this workplace. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
@@ -130,6 +132,7 @@ make check           # the same set-up, pytest, then signoff run on both configu
 make bench-NAME CORNER=ss_cold   # any other bench at one corner
 make crossings       # design runs at the crossings of the specification's ranges, outside CI
 make headroom-sweep  # crossover overdrive over every tap pair at tt, ss_cold and ff_hot, outside CI
+make flow            # the encoder's stock OpenROAD flow into build/flow, with its violations and slacks
 make picture         # redraws doc/pentac_slice.png
 ```
 
