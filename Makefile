@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture ramp flow test check signoff clean crossings headroom-sweep
+.PHONY: all setup netlists layout picture ramp flow test check signoff clean crossings headroom-sweep decide-fast
 
 all: netlists cosim layout
 
@@ -59,6 +59,17 @@ crossings: all
 headroom-sweep: all
 	signoff sim $(CONFIG) headroom -j 2 --corner tt,ss_cold,ff_hot --at sweep=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19 \
 		--out build/signoff/headroom_sweep
+
+# Fastest decision of the slice at ff_hot, drawn and schematic, which sets the encoder's
+# minimum input delay in flow/pentac_encoder.sdc. The deck runs in a copy of the slice's
+# configuration without its fault.
+decide-fast: all
+	mkdir -p build/decide_fast
+	sed '/^# PLANTED FAULT/,$$d' signoff/pentac_slice.toml > build/decide_fast/pentac_slice.toml
+	printf '\n[[bench]]\nname = "decide_fast"\ndeck = "flow/decide_fast.sp"\n' >> build/decide_fast/pentac_slice.toml
+	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --out build/signoff/decide_fast
+	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --schematic \
+		--out build/signoff/decide_fast_schematic
 
 # TESTS AND SIGN-OFF
 test: setup

@@ -18,9 +18,9 @@ set_timing_derate -late -net_delay 1.05
 # by 41 to 71 ps (clkgen.ckd_lag_ps), so the largest lead is taken off the fastest decision
 # and added to the slowest.
 # Slowest decision: 2.98 ns, slice_delay on the extracted slice at ss_cold, NMOS tail at 2 mV.
-# Fastest decision: 0.325 ns, flow/decide_fast.sp at ff_hot on the slice schematic (0.595 ns
-# extracted), Q of tap 12 or 13 with VIN at a ladder end. The schematic figure is taken
-# because the core's other comparators are not drawn.
+# Fastest decision: 0.325 ns, flow/decide_fast.sp (make decide-fast) at ff_hot on the slice
+# schematic (0.595 ns extracted), Q of tap 12 or 13 with VIN at a ladder end. The schematic
+# figure is taken because the core's other comparators are not drawn.
 # The wire from a comparator to the encoder is taken as up to 0.02 pF, about 150 um of met2.
 set thermometer [get_ports {thermometer[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $thermometer

@@ -111,7 +111,7 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 | `rtl/pentac_encoder.sv` | encoder and the wrapper that d_cosim runs in Icarus |
 | `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
 | `tb/` | the encoder's self-checking Icarus bench |
-| `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck that gave the fastest decision in the SDC |
+| `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck behind the fastest decision in the SDC (`make decide-fast`) |
 | `pentac/` | Python measurements used by the post scripts |
 | `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, and planted faults |
