@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture ramp flow test check signoff clean crossings headroom-sweep decide-fast
+.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast
 
 all: netlists cosim layout
 
@@ -30,6 +30,15 @@ build/gds/pentac_slice.gds: layout/pentac_slice.py
 
 picture: build/gds/pentac_slice.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/pentac_slice.png
+
+# DATASHEET CURVES
+# Drawn from the folders of a finished make check and make headroom-sweep.
+RUN ?= build/signoff/pentac
+SWEEP ?= build/signoff/headroom_sweep
+
+plots:
+	$(PYTHON) -m pip install --quiet -e ".[plots]"
+	$(PYTHON) doc/plots.py --run $(RUN) --sweep $(SWEEP)
 
 # MAIN JOB
 ramp: setup all
