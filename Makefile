@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture ramp test check signoff clean crossings headroom-sweep
+.PHONY: all setup netlists layout picture ramp test check signoff clean crossings headroom-sweep bubble-table
 
 all: netlists cosim layout
 
@@ -54,6 +54,14 @@ crossings: all
 headroom-sweep: all
 	signoff sim $(CONFIG) headroom -j 2 --corner tt,ss_cold,ff_hot --at sweep=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19 \
 		--out build/signoff/headroom_sweep
+
+# ENCODER TABLE FOR THE MODEL TESTS
+# DOUT of the RTL for every single-bubble thermometer code; tests/test_model.py
+# regenerates it and compares.
+bubble-table:
+	mkdir -p build/bubbles
+	iverilog -g2012 -s single_bubbles_tb -o build/bubbles/tb.vvp rtl/pentac_encoder.sv tests/cases/single_bubbles_tb.sv
+	vvp -n build/bubbles/tb.vvp | grep -E '^(#|[01]{31} [0-9]+$$)' > tests/cases/single_bubbles.txt
 
 # TESTS AND SIGN-OFF
 test: setup
