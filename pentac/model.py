@@ -111,9 +111,11 @@ def read_parameters(path):
 # DECISION
 
 def held_inputs(parameters, inputs, initial=None):
-    """Held VIN-side input of every comparator for each sample. inputs has a row
-    a sample and a column a tap, and holds vin(t_n - lag_k). Before the first
-    sample the holds sit at initial, or at the first input."""
+    """Held VIN-side input of every comparator for each sample,
+    held(n) = x(n) + f (held(n-1) - x(n)) with f the kick fraction, which is a
+    first-order filter. inputs has a row a sample and a column a tap, and holds
+    x = vin(t_n - lag_k). Before the first sample the holds sit at initial, or
+    at the first input."""
     inputs = np.asarray(inputs, dtype=float)
     initial = inputs[0] if initial is None else np.asarray(initial, dtype=float)
     held = np.empty_like(inputs)
