@@ -27,8 +27,9 @@ def _tail(path, lines=5):
 
 def block_parameters(setup, script=ROOT / "bench" / "model_blocks.py"):
     """Run the block benches into the run folder's blocks/ and read their
-    parameters, which must be of this run's corner and mismatch sample. Their
-    output goes to blocks.log, so none of it is taken for a figure."""
+    parameters, which must be of this run's corner, references and mismatch
+    sample. Their output goes to blocks.log, so none of it is taken for a
+    figure."""
     script = ROOT / script
     folder = setup.directory / "blocks"
     log = setup.directory / "blocks.log"
@@ -44,6 +45,9 @@ def block_parameters(setup, script=ROOT / "bench" / "model_blocks.py"):
         raise MeasureError(f"parameters of corner {parameters.corner}, run at {setup.corner}")
     if (None if seed is None else int(seed)) != parameters.seed:
         raise MeasureError(f"parameters of seed {parameters.seed}, run with seed {seed}")
+    if abs(parameters.vrefn - setup.rails.vrefn) > 1e-6 or abs(parameters.vrefp - setup.rails.vrefp) > 1e-6:
+        raise MeasureError(f"parameters for references {parameters.vrefn} V and {parameters.vrefp} V, "
+                           f"run at {setup.rails.vrefn} V and {setup.rails.vrefp} V")
     return parameters
 
 

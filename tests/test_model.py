@@ -256,10 +256,15 @@ def test_model_enob_bench_fails(command, case):
     assert err.startswith("error: model_enob:")
 
 
-def test_model_enob_bench_other_corner(command, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+@pytest.mark.parametrize("name, value, words", [
+    ("SIGNOFF_CORNER", "ss_cold", "corner tt"),
+    ("SIGNOFF_SEED", "3", "seed None"),
+    ("SIGNOFF_VREFP", "1.5", "references"),
+])
+def test_model_enob_bench_other_run(command, monkeypatch, name, value, words):
+    monkeypatch.setenv(name, value)
     code, _, err = command("model_enob", "parameters_tt.json")
-    assert code == 1 and "corner tt" in err
+    assert code == 1 and words in err
 
 
 # AGREEMENT
@@ -304,3 +309,16 @@ def test_agreement_no_ramp(tmp_path):
 def test_agreement_bench_fails_without_blocks(command):
     code, figures, err = command("agreement", "fail", "--from-ns", 300)
     assert code == 1 and figures == {}
+
+
+def test_ramp_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    from pentac.command import command_deck
+    deck = command_deck(ROOT / "bench" / "ramp.sp", tmp_path).split("\n")
+    assert deck[0].startswith("Pentac 128-cycle ramp")
+    assert deck[1:3] == [f'.include "{tmp_path}/header.spice"', f'.include "{tmp_path}/cells.spice"']
+    text = "\n".join(deck)
+    assert "$ROOT" not in text and ".subckt pentac_core" in text and "XCORE" in text
+    assert 'sim_args=["./pentac_encoder.vvp"]' in text
+    assert (tmp_path / "pentac_encoder.vvp").resolve() == ROOT / "build" / "cosim" / "pentac_encoder.vvp"
