@@ -36,6 +36,11 @@ def switch(k):
     return f" wsn={SWITCH_NMOS[k - 1]:g} wsp={SWITCH_PMOS[k - 1]:g}"
 
 
+def pair(k):
+    """PMOS-tail pair W and L (um) at tap k, graded at about 12 um2 a device."""
+    return (8, 1.5) if k <= 4 else (12, 1.0) if k <= 8 else (24, 0.5)
+
+
 def main():
     taps = " ".join(f"TAP{k}" for k in range(1, TAPS + 1))
     therm = " ".join(f"T{k}" for k in range(1, TAPS + 1))
@@ -57,8 +62,9 @@ def main():
     ]
     for k in range(1, TAPS + 1):
         if k <= PTAIL_TAPS:
+            width, length = pair(k)
             lines.append(f"XCMP{k} VIN TAP{k} CKB SMP SMPB Q{k} QB{k} VDDA VSSA pentac_cmp_ptail{switch(k)}"
-                         f" wpair={8 if k <= 4 else 12 if k <= 8 else 24} lpair={1.5 if k <= 4 else 1.0 if k <= 8 else 0.5}")
+                         f" wpair={width} lpair={length}")
         else:
             lines.append(f"XCMP{k} VIN TAP{k} CK SMP SMPB Q{k} QB{k} VDDA VSSA pentac_cmp_ntail{switch(k)}")
     lines += ["", "* THERMOMETER BUFFERS"]

@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "spice"))
+
+import gen_core  # noqa: E402
+
+TAPS = gen_core.TAPS
+BENCH = ROOT / "bench"
+
+
+class BlockError(Exception):
+    pass
+
+
+# SETTING
+
+class Setting:
+    def __init__(self, out):
+        self.out = out
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        self.seed = int(seed) if seed else None
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vrefp = float(os.environ["SIGNOFF_VREFP"])
+        self.vrefn = float(os.environ["SIGNOFF_VREFN"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.lsb = (self.vrefp - self.vrefn) / 32
+        self.seconds = {}
+        self.extrapolated = set()
+
+    def tap(self, k):
+        return self.vrefn + k * self.lsb
+
+
+def comparator(k, vin, tap, clock, smp, smpb, q, qb):
+    """Instance line of the core's comparator at tap k, with the core's sizes."""
+    switch = f"wsn={gen_core.SWITCH_NMOS[k - 1]:g} wsp={gen_core.SWITCH_PMOS[k - 1]:g}"
+    ports = f"{vin} {tap} {clock} {smp} {smpb} {q} {qb} vdda 0"
+    if k <= gen_core.PTAIL_TAPS:
+        width, length = gen_core.pair(k)
+        return f"XCMP{k} {ports} pentac_cmp_ptail {switch} wpair={width} lpair={length}"
+    return f"XCMP{k} {ports} pentac_cmp_ntail {switch}"
+
+
+def ptail(k):
+    return k <= gen_core.PTAIL_TAPS
+
+
+def mim_side(femto):
+    """Side (um) of a kit MIM square of the given capacitance, as gen_core's wire estimates."""
+    return f"{(femto / 2) ** 0.5:.3g}"
+
+
+# RUNNING NGSPICE
+
+ERRORS = re.compile(r"error|abort|too small|singular|no convergence|failed", re.IGNORECASE)
+
+
+def fill(setting, template, name, **fields):
+    text = (BENCH / template).read_text()
+    fields = {"HEADER": f".include {setting.header}", "NETLIST": f".include {setting.netlist}", **fields}
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BlockError(f"{template}: fields left unfilled: {left}")
+    deck = setting.out / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run(setting, deck):
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.out, capture_output=True, text=True)
+    setting.seconds[deck.stem] = time.monotonic() - start
+    log = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(log)
+    bad = [line for line in log.splitlines() if ERRORS.search(line)]
+    if result.returncode != 0 or bad:
+        raise BlockError(f"{deck.name}: ngspice exit {result.returncode}: {bad[:5]}")
+    return log
+
+
+def rows(log, word, width):
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == width + 2 and fields[0] == word:
+            found[int(fields[1])] = [float(value) for value in fields[2:]]
+    return found
+
+
+# TRIP POINTS
+
+def trip_points(setting):
+    lines = []
+    for k in range(1, TAPS + 1):
+        lines += [
+            f"* tap {k}",
+            f".param vt{k}={{vrefn+{k}*(vrefp-vrefn)/32}} dvin{k}=0",
+            f"VIN{k} vins{k} 0 {{vt{k}+dvin{k}}}",
+            f"RIN{k} vins{k} vin{k} 100",
+            f"VTAP{k} taps{k} 0 {{vt{k}}}",
+            f"XRTAP{k} taps{k} tap{k} 0 sky130_fd_pr__res_high_po w=1.41 l=1",
+            f"XCTAP{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+            f"XCLK{k} vdda ck{k} ckb{k} smp{k} smpb{k} model_clocks",
+            comparator(k, f"vin{k}", f"tap{k}", f"ckb{k}" if ptail(k) else f"ck{k}",
+                       f"smp{k}", f"smpb{k}", f"q{k}", f"qb{k}"),
+            f"XBQ{k} q{k} 0 0 vdda vdda qbuf{k} sky130_fd_sc_hd__buf_2",
+            f"XBQB{k} qb{k} 0 0 vdda vdda qbbuf{k} sky130_fd_sc_hd__buf_2",
+        ]
+    taps = range(1, TAPS + 1)
+    deck = fill(setting, "model_trip.sp", "trip",
+                CLOCKS=BENCH / "comparator_clocks.inc",
+                COMPARATORS="\n".join(lines),
+                SAVES=" ".join(f"q{k} qb{k}" for k in taps),
+                TAPS=" ".join(str(k) for k in taps),
+                LOWS=" ".join("-0.1024" for _ in taps),
+                HIGHS=" ".join("0.1024" for _ in taps),
+                ZEROS=" ".join("0" for _ in taps),
+                ONES=" ".join("1" for _ in taps))
+    found = rows(run(setting, deck), "trip", 4)
+    offsets = []
+    for k in taps:
+        if k not in found:
+            raise BlockError(f"trip: no result for tap {k}")
+        trip, seen_low, seen_high, apart = found[k]
+        if not (seen_low and seen_high):
+            raise BlockError(f"trip: tap {k} toggled nowhere within +-102.4 mV of its tap")
+        if not apart:
+            raise BlockError(f"trip: tap {k} left Q and QB together in a run")
+        offsets.append(trip)
+    return offsets
+
+
+# LADDER TAPS AND LAG
+
+TAIL_GATE_FF = 9         # estimated gate load of one parked tail on CK or CKB
+RAMP_LSB_PER_CYCLE = 3   # slower of the two slopes; the other is twice as steep
+RAMP_DELAY = 7e-9        # as in model_front.sp
+HISTORY = 8e-9           # ramp a sample needs behind it
+FIT_BAND_LSB = 4.5       # samples whose held input lies this near the tap enter the fit
+
+
+def read_columns(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 10:
+        raise BlockError(f"{path.name}: unreadable table")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def front_end(setting):
+    taps = range(1, TAPS + 1)
+    lines = []
+    for k in taps:
+        clock = "park_p" if ptail(k) else "park_n"
+        lines += [
+            comparator(k, "vin", f"tap{k}", clock, "smp", "smpb", f"q{k}", f"qb{k}"),
+            f"XBQ{k} q{k} 0 0 vdda vdda t{k} sky130_fd_sc_hd__buf_2",
+            f"XBQB{k} qb{k} 0 0 vdda vdda tb{k} sky130_fd_sc_hd__buf_2",
+            gen_core.wire(f"VIN{k}", "vin", "0", gen_core.WIRE_VIN_FF),
+            gen_core.wire(f"TAP{k}", f"tap{k}", "0", gen_core.WIRE_TAP_FF),
+            gen_core.wire(f"Q{k}", f"q{k}", "0", gen_core.WIRE_Q_FF),
+            gen_core.wire(f"QB{k}", f"qb{k}", "0", gen_core.WIRE_Q_FF),
+        ]
+    slope = RAMP_LSB_PER_CYCLE * setting.lsb / 10e-9
+    ramp_start, ramp_end = setting.vrefn - 4 * setting.lsb, setting.vrefp + 4 * setting.lsb
+    ramp_time = RAMP_DELAY + (ramp_end - ramp_start) / slope
+    holds = [f"v(xcmp{k}.hin)" for k in taps]
+    tap_nodes = [f"tap{k}" for k in taps]
+    deck = fill(setting, "model_front.sp", "front", VDD=setting.vdd,
+                TAPNODES=" ".join(tap_nodes),
+                **clock_loads(),
+                SLOPE=f"{slope:.6g}", SLOPE2=f"{2 * slope:.6g}",
+                START=f"{ramp_start:.6g}", END=f"{ramp_end:.6g}",
+                STOP1=f"{ramp_time * 1e9:.1f}n", STOP2=f"{(RAMP_DELAY + ramp_time) / 2 * 1e9:.1f}n",
+                COMPARATORS="\n".join(lines),
+                SAVES=" ".join(tap_nodes + holds))
+    run(setting, deck)
+    tables = [read_columns(setting.out / f"front{r}.txt") for r in (1, 2)]
+
+    # Taps at the last three switch openings of the slower run
+    table = tables[0]
+    half = setting.vdd / 2
+    openings = crossings(table["time"], table["smp"], half, rising=False)
+    if openings.size < 5:
+        raise BlockError(f"front: {openings.size} switch openings seen")
+    tap_v = []
+    for k in taps:
+        values = np.interp(openings[-3:], table["time"], table[f"tap{k}"])
+        if np.ptp(values) > 0.05 * setting.lsb:
+            raise BlockError(f"front: tap {k} moves {np.ptp(values) * 1e3:.2f} mV between openings")
+        tap_v.append(float(np.mean(values)))
+
+    # Lag: the source less the held input, at the held level of the tap on each slope. The
+    # pedestal depends on the level alone, so the difference of the two slopes drops it.
+    errors = {k: [] for k in taps}
+    for table, rate in zip(tables, (slope, 2 * slope)):
+        t = table["time"]
+        instants = crossings(t, table["ck"], half, rising=True)
+        instants = instants[(instants > RAMP_DELAY + HISTORY) & (instants < RAMP_DELAY + (ramp_end - ramp_start) / rate)]
+        source = np.interp(instants, t, table["vsrc"])
+        for k in taps:
+            held = np.interp(instants, t, table[f"v(xcmp{k}.hin)"])
+            if held.size < 3 or np.any(np.diff(held) <= 0):
+                raise BlockError(f"front: held input of tap {k} does not rise with the ramp of {rate:.3g} V/s")
+            i = int(np.clip(np.searchsorted(held, setting.tap(k)), 1, held.size - 1))
+            share = (setting.tap(k) - held[i - 1]) / (held[i] - held[i - 1])
+            if not -1 <= share <= 2:
+                raise BlockError(f"front: tap {k} lies more than a sample spacing beyond the held levels")
+            if not 0 <= share <= 1:
+                setting.extrapolated.add(k)
+            lags = source[i - 1:i + 1] - held[i - 1:i + 1]
+            errors[k].append(lags[0] + share * (lags[1] - lags[0]))
+    lag_s = []
+    for k in taps:
+        lag = (errors[k][1] - errors[k][0]) / slope
+        if not 0 < lag < 10e-9:
+            raise BlockError(f"front: tap {k} lag {lag * 1e9:.3f} ns out of reason")
+        lag_s.append(float(lag))
+    return tap_v, lag_s
+
+
+# KICK AND INTEGRATION TIME
+
+SLICE_TAPS = (gen_core.PTAIL_TAPS, gen_core.PTAIL_TAPS + 1)
+INTEGRATION_SWING = 0.35   # share of VDDA the first latch output moves before regeneration takes over
+
+
+def clock_loads():
+    nmos_tails = TAPS - gen_core.PTAIL_TAPS
+    return {
+        "CKSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + TAIL_GATE_FF) * nmos_tails),
+        "CKBSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + TAIL_GATE_FF) * gen_core.PTAIL_TAPS),
+        "SMPSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + gen_core.WIRE_SAMPLE_FF * TAPS),
+    }
+
+
+def kick(setting):
+    lines = []
+    for k in range(1, TAPS + 1):
+        lines.append(gen_core.wire(f"VIN{k}", "vin", "0", gen_core.WIRE_VIN_FF))
+        if k in SLICE_TAPS:
+            continue
+        wsn, wsp = gen_core.SWITCH_NMOS[k - 1], gen_core.SWITCH_PMOS[k - 1]
+        lines += [
+            f"XSN{k} vin smp hold{k} 0 sky130_fd_pr__nfet_01v8_lvt w={wsn:g} l=0.15 "
+            f"ad={0.29 * wsn:.4g} as={0.29 * wsn:.4g} pd={2 * wsn + 0.58:.4g} ps={2 * wsn + 0.58:.4g}",
+            f"XSP{k} vin smpb hold{k} vdda sky130_fd_pr__pfet_01v8_lvt w={wsp:g} l=0.35 "
+            f"ad={0.29 * wsp:.4g} as={0.29 * wsp:.4g} pd={2 * wsp + 0.58:.4g} ps={2 * wsp + 0.58:.4g}",
+            f"XCH{k} hold{k} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+            f"XCWH{k} hold{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74",
+        ]
+    probes = [f"v(xslice.{node}{k})" for k in SLICE_TAPS for node in ("hin", "href", "outp", "outm")]
+    deck = fill(setting, "model_kick.sp", "kick", VDD=setting.vdd, HOLDS="\n".join(lines),
+                SAVES=" ".join(probes), **clock_loads())
+    run(setting, deck)
+    table = read_columns(setting.out / "kick.txt")
+    t = table["time"]
+    half = setting.vdd / 2
+    instants = crossings(t, table["ck"], half, rising=True)
+    if instants.size < 5:
+        raise BlockError(f"kick: {instants.size} sampling instants, 5 expected")
+
+    # Held difference at each instant: over, back, under, back
+    fraction, integration = {}, {}
+    for k in SLICE_TAPS:
+        held = np.interp(instants[:5], t, table[f"v(xslice.hin{k})"] - table[f"v(xslice.href{k})"])
+        swing = held[1] - held[3]
+        if swing < 4 * setting.lsb:
+            raise BlockError(f"kick: held input of tap {k} swings {swing * 1e3:.1f} mV for an 8 LSB step")
+        fraction[k] = float((held[2] - held[4]) / swing)
+        if not -0.5 < fraction[k] < 1:
+            raise BlockError(f"kick: tap {k} kick fraction {fraction[k]:.3f} out of reason")
+
+        # Integration time of the first decision, from the tail edge to the first output's move
+        if ptail(k):
+            edge = crossings(t, table["ckb"], half, rising=False)[0]
+            moved = np.maximum(table[f"v(xslice.outp{k})"], table[f"v(xslice.outm{k})"]) > INTEGRATION_SWING * setting.vdd
+        else:
+            edge = instants[0]
+            moved = np.minimum(table[f"v(xslice.outp{k})"], table[f"v(xslice.outm{k})"]) < (1 - INTEGRATION_SWING) * setting.vdd
+        after = np.nonzero(moved & (t > edge))[0]
+        if after.size == 0:
+            raise BlockError(f"kick: the tap-{k} latch outputs never left their reset level")
+        integration[k] = float(t[after[0]] - edge)
+    return fraction, integration
+
+
+# NOISE
+
+BOLTZMANN = 1.380649e-23
+HOLD_F = 0.2e-12           # each hold capacitor, without its wiring, for the sampled kT/C
+
+
+def noise(setting, integration):
+    deck = fill(setting, "model_noise.sp", "noise")
+    log = run(setting, deck)
+    if "SPARSE" not in log:
+        raise BlockError("noise: the run did not report the sparse solver, and KLU breaks .noise")
+    currents = rows(log, "current", 3)
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    sampled = math.sqrt(2 * BOLTZMANN * kelvin / HOLD_F)
+    result = {}
+    for k in SLICE_TAPS:
+        if k not in currents:
+            raise BlockError(f"noise: no operating point for tap {k}")
+        plus, minus, _ = currents[k]
+        if min(abs(plus), abs(minus)) < 1e-6 or abs(plus - minus) > 0.5 * max(abs(plus), abs(minus)):
+            raise BlockError(f"noise: tap-{k} latch not balanced at the operating point ({plus:.3g} A, {minus:.3g} A)")
+        table = read_columns(setting.out / f"noise{k}.txt")
+        f, density = table["frequency"], table["inoise_spectrum"]
+        if not np.all(np.isfinite(density)) or np.max(table["onoise_spectrum"]) <= 0:
+            raise BlockError(f"noise: tap-{k} spectrum is empty or not finite")
+        # inoise_spectrum is in V/sqrt(Hz); the integrator's window is a sinc of its duration
+        window = np.sinc(f * integration[k]) ** 2
+        latch = math.sqrt(np.trapezoid(density ** 2 * window, f))
+        white = float(np.interp(1e8, f, density))
+        if not 1e-9 < white < 1e-6:
+            raise BlockError(f"noise: tap-{k} density {white:.3g} V/sqrt(Hz) at 100 MHz is out of reason")
+        result[k] = (math.sqrt(latch ** 2 + sampled ** 2), latch, sampled)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block simulations that set the model's parameters")
+    parser.add_argument("--out", type=Path, required=True, help="folder for the decks, logs and parameters.json")
+    options = parser.parse_args()
+    options.out.mkdir(parents=True, exist_ok=True)
+    setting = Setting(options.out.resolve())
+
+    try:
+        fraction, integration = kick(setting)
+        noise_by_tail = noise(setting, integration)
+        tap_v, lag_s = front_end(setting)
+        offset_v = trip_points(setting)
+    except BlockError as error:
+        print(f"model_blocks: {error}", file=sys.stderr)
+        return 1
+
+    def by_tail(values):
+        return [values[SLICE_TAPS[0]] if ptail(k) else values[SLICE_TAPS[1]] for k in range(1, TAPS + 1)]
+
+    extrapolated = sorted(setting.extrapolated)
+    noise_v = by_tail({k: total for k, (total, _, _) in noise_by_tail.items()})
+    parameters = {
+        "corner": setting.corner,
+        "seed": setting.seed,
+        "vrefn": setting.vrefn,
+        "vrefp": setting.vrefp,
+        "tap_v": tap_v,
+        "offset_v": offset_v,
+        "lag_s": lag_s,
+        "kick_fraction": by_tail(fraction),
+        "noise_v": noise_v,
+        "sources": {
+            "tap_v": "schematic pentac_ladder, clock generator and the 31 comparators' switches, holds and parked "
+                     "latches (model_front.sp); ladder settled from the operating point, mean of the taps at the "
+                     "last three switch openings",
+            "offset_v": "schematic pentac_cmp_ptail and pentac_cmp_ntail at the core's sizes, each with its own "
+                        "100 ohm VIN source, ideal tap behind res_high_po and 1 pF, comparator_clocks.inc and "
+                        "buf_2 loads (model_trip.sp); one bisection for all 31, 10 steps over +-102.4 mV, "
+                        "trip point to 0.2 mV",
+            "lag_s": "schematic core VIN network (100 ohm, 4 pF MIM, 31 comparators on one node, latches parked) "
+                     "with the clock generator (model_front.sp); delay behind the source at CK rising, from the "
+                     "source less the held input at the tap's level on ramps of 3 and 6 LSB a cycle, so the "
+                     "pedestal drops out"
+                     + (f"; taps {extrapolated} extrapolated past the last held level" if extrapolated else ""),
+            "kick_fraction": "extracted pentac_slice with the clock generator, the 4 pF MIM and the other 29 "
+                             "comparators' VIN switches and holds (model_kick.sp); held difference after 4 LSB "
+                             "steps up and down, tap 12 for taps 1-12, tap 13 for taps 13-31",
+            "noise_v": "estimate: .noise of the extracted pentac_slice latches at the start of evaluation "
+                       "(model_noise.sp), input-referred, weighted by the integration window "
+                       f"({integration[SLICE_TAPS[0]] * 1e9:.2f} ns tap 12, {integration[SLICE_TAPS[1]] * 1e9:.2f} ns "
+                       "tap 13, from model_kick.sp), plus the sampled 2kT/C of the two 0.2 pF holds",
+        },
+        "figures": {
+            "offset_sigma_mv": float(np.std(offset_v) * 1e3),
+            "offset_worst_mv": float(np.max(np.abs(offset_v)) * 1e3),
+            "tap_error_worst_lsb": float(max(abs(v - setting.tap(k)) for k, v in enumerate(tap_v, 1)) / setting.lsb),
+            "lag_min_ns": float(min(lag_s) * 1e9),
+            "lag_max_ns": float(max(lag_s) * 1e9),
+            "kick_fraction_ptail": fraction[SLICE_TAPS[0]],
+            "kick_fraction_ntail": fraction[SLICE_TAPS[1]],
+            "noise_ptail_mv": noise_by_tail[SLICE_TAPS[0]][0] * 1e3,
+            "noise_ntail_mv": noise_by_tail[SLICE_TAPS[1]][0] * 1e3,
+            "seconds": float(sum(setting.seconds.values())),
+        },
+    }
+    for name in ("tap_v", "offset_v", "lag_s", "kick_fraction", "noise_v"):
+        values = parameters[name]
+        if len(values) != TAPS or not all(math.isfinite(value) for value in values):
+            print(f"model_blocks: {name} is not {TAPS} finite numbers", file=sys.stderr)
+            return 1
+    (setting.out / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    for name, seconds in setting.seconds.items():
+        print(f"model_blocks: {name} took {seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
