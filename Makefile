@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast
+.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table
 
 all: netlists cosim layout
 
@@ -79,6 +79,14 @@ decide-fast: all
 	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --out build/signoff/decide_fast
 	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --schematic \
 		--out build/signoff/decide_fast_schematic
+
+# ENCODER TABLE FOR THE MODEL TESTS
+# DOUT of the RTL for every single-bubble thermometer code; tests/test_model.py
+# regenerates it and compares.
+bubble-table:
+	mkdir -p build/bubbles
+	iverilog -g2012 -s single_bubbles_tb -o build/bubbles/tb.vvp rtl/pentac_encoder.sv tests/cases/single_bubbles_tb.sv
+	vvp -n build/bubbles/tb.vvp | grep -E '^(#|[01]{31} [0-9]+$$)' > tests/cases/single_bubbles.txt
 
 # TESTS AND SIGN-OFF
 test: setup
