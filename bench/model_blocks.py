@@ -105,6 +105,9 @@ def rows(log, word, width):
 
 # TRIP POINTS
 
+SEARCH_V = 0.0512        # either side of the tap
+SEARCH_STEPS = 9         # 0.2 mV left
+
 def trip_points(setting):
     lines = []
     for k in range(1, TAPS + 1):
@@ -128,8 +131,9 @@ def trip_points(setting):
                 COMPARATORS="\n".join(lines),
                 SAVES=" ".join(f"q{k} qb{k}" for k in taps),
                 TAPS=" ".join(str(k) for k in taps),
-                LOWS=" ".join("-0.1024" for _ in taps),
-                HIGHS=" ".join("0.1024" for _ in taps),
+                STEPS=SEARCH_STEPS, SEARCH_MV=f"{SEARCH_V * 1e3:g}",
+                LOWS=" ".join(f"{-SEARCH_V:g}" for _ in taps),
+                HIGHS=" ".join(f"{SEARCH_V:g}" for _ in taps),
                 ZEROS=" ".join("0" for _ in taps),
                 ONES=" ".join("1" for _ in taps))
     found = rows(run(setting, deck), "trip", 4)
@@ -139,7 +143,7 @@ def trip_points(setting):
             raise BlockError(f"trip: no result for tap {k}")
         trip, seen_low, seen_high, apart = found[k]
         if not (seen_low and seen_high):
-            raise BlockError(f"trip: tap {k} toggled nowhere within +-102.4 mV of its tap")
+            raise BlockError(f"trip: tap {k} toggled nowhere within +-{SEARCH_V * 1e3:g} mV of its tap")
         if not apart:
             raise BlockError(f"trip: tap {k} left Q and QB together in a run")
         offsets.append(trip)
@@ -149,7 +153,11 @@ def trip_points(setting):
 # LADDER TAPS AND LAG
 
 TAIL_GATE_FF = 9         # estimated gate load of one parked tail on CK or CKB
-RAMP_LSB_PER_CYCLE = 3   # slower of the two slopes; the other is twice as steep
+# The slopes of 3 and 6 LSB a cycle bracket the steepest slope of the 5 MHz sine at
+# -0.5 dBFS (4.7 LSB a cycle). The lag grows with the slope, because every hold restarts
+# from its last held level each cycle, so steeper ramps give a longer lag (up to 1.9 ns
+# more at taps 10 to 12 with 4 and 8 LSB a cycle at ss_cold).
+RAMP_LSB_PER_CYCLE = 3
 RAMP_DELAY = 7e-9        # as in model_front.sp
 HISTORY = 8e-9           # ramp a sample needs behind it
 FIT_BAND_LSB = 4.5       # samples whose held input lies this near the tap enter the fit
@@ -381,11 +389,12 @@ def main():
                      "last three switch openings",
             "offset_v": "schematic pentac_cmp_ptail and pentac_cmp_ntail at the core's sizes, each with its own "
                         "100 ohm VIN source, ideal tap behind res_high_po and 1 pF, comparator_clocks.inc and "
-                        "buf_2 loads (model_trip.sp); one bisection for all 31, 10 steps over +-102.4 mV, "
-                        "trip point to 0.2 mV",
+                        f"buf_2 loads (model_trip.sp); one bisection for all 31, {SEARCH_STEPS} steps over "
+                        f"+-{SEARCH_V * 1e3:g} mV, trip point to 0.2 mV",
             "lag_s": "schematic core VIN network (100 ohm, 4 pF MIM, 31 comparators on one node, latches parked) "
                      "with the clock generator (model_front.sp); delay behind the source at CK rising, from the "
-                     "source less the held input at the tap's level on ramps of 3 and 6 LSB a cycle, so the "
+                     f"source less the held input at the tap's level on ramps of {RAMP_LSB_PER_CYCLE} and "
+                     f"{2 * RAMP_LSB_PER_CYCLE} LSB a cycle, so the "
                      "pedestal drops out"
                      + (f"; taps {extrapolated} extrapolated past the last held level" if extrapolated else ""),
             "kick_fraction": "extracted pentac_slice with the clock generator, the 4 pF MIM and the other 29 "

@@ -19,8 +19,8 @@ set num_threads=1
 save vdda @SAVES@
 
 * BISECTION
-* 10 runs over +-102.4 mV leave 0.2 mV. Q and QB are read at the end of the run, 6.4 ns
-* after the edge, with the SR latch holding. The bounds of every comparator are kept
+* @STEPS@ runs over +-@SEARCH_MV@ mV leave 0.2 mV. Q and QB are read at the end of the run,
+* 4.8 ns after the edge and just before the latch resets. The bounds of every comparator are kept
 * in shell lists because every run opens a new plot.
 set taps = ( @TAPS@ )
 set lo = ( @LOWS@ )
@@ -28,7 +28,7 @@ set hi = ( @HIGHS@ )
 set seen_low = ( @ZEROS@ )
 set seen_high = ( @ZEROS@ )
 set apart = ( @ONES@ )
-repeat 10
+repeat @STEPS@
   foreach k $taps
     let mid = ($lo[$k] + $hi[$k])/2
     set mid = "$&mid"
