@@ -160,23 +160,40 @@ TAIL_GATE_FF = 9         # estimated gate load of one parked tail on CK or CKB
 RAMP_LSB_PER_CYCLE = 3
 RAMP_DELAY = 7e-9        # as in model_front.sp
 HISTORY = 8e-9           # ramp a sample needs behind it
-FIT_BAND_LSB = 4.5       # samples whose held input lies this near the tap enter the fit
 
 
 def read_columns(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"{path.name}: {error}") from error
     if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 10:
         raise BlockError(f"{path.name}: unreadable table")
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
 def crossings(t, v, level, rising):
+    """Instants at which v crosses level upwards (rising) or downwards, interpolated."""
     above = v > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     index = index[above[index + 1] == rising]
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def level_error(source, held, level):
+    """Source less held input where the held input passes level, interpolated between
+    the two samples around it, or extrapolated by at most one spacing past the last.
+    Returns the value and whether it was extrapolated."""
+    if held.size < 3 or np.any(np.diff(held) <= 0):
+        raise BlockError("held input does not rise with the ramp")
+    i = int(np.clip(np.searchsorted(held, level), 1, held.size - 1))
+    share = (level - held[i - 1]) / (held[i] - held[i - 1])
+    if not -1 <= share <= 2:
+        raise BlockError(f"level {level:.4f} V lies more than a sample spacing beyond the held levels")
+    errors = source[i - 1:i + 1] - held[i - 1:i + 1]
+    return float(errors[0] + share * (errors[1] - errors[0])), not 0 <= share <= 1
 
 
 def front_end(setting):
@@ -232,16 +249,13 @@ def front_end(setting):
         source = np.interp(instants, t, table["vsrc"])
         for k in taps:
             held = np.interp(instants, t, table[f"v(xcmp{k}.hin)"])
-            if held.size < 3 or np.any(np.diff(held) <= 0):
-                raise BlockError(f"front: held input of tap {k} does not rise with the ramp of {rate:.3g} V/s")
-            i = int(np.clip(np.searchsorted(held, setting.tap(k)), 1, held.size - 1))
-            share = (setting.tap(k) - held[i - 1]) / (held[i] - held[i - 1])
-            if not -1 <= share <= 2:
-                raise BlockError(f"front: tap {k} lies more than a sample spacing beyond the held levels")
-            if not 0 <= share <= 1:
+            try:
+                error, outside = level_error(source, held, setting.tap(k))
+            except BlockError as problem:
+                raise BlockError(f"front: tap {k} on the ramp of {rate:.3g} V/s: {problem}") from problem
+            errors[k].append(error)
+            if outside:
                 setting.extrapolated.add(k)
-            lags = source[i - 1:i + 1] - held[i - 1:i + 1]
-            errors[k].append(lags[0] + share * (lags[1] - lags[0]))
     lag_s = []
     for k in taps:
         lag = (errors[k][1] - errors[k][0]) / slope
@@ -264,6 +278,15 @@ def clock_loads():
         "CKBSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + TAIL_GATE_FF) * gen_core.PTAIL_TAPS),
         "SMPSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + gen_core.WIRE_SAMPLE_FF * TAPS),
     }
+
+
+def memory_fraction(held):
+    """Part of the previous held difference left at the next sample, from the held
+    inputs at five samples: at a level, over it, back, under it, back."""
+    fraction = float((held[2] - held[4]) / (held[1] - held[3]))
+    if not -0.5 < fraction < 1:
+        raise BlockError(f"kick fraction {fraction:.3f} out of reason")
+    return fraction
 
 
 def kick(setting):
@@ -296,12 +319,9 @@ def kick(setting):
     fraction, integration = {}, {}
     for k in SLICE_TAPS:
         held = np.interp(instants[:5], t, table[f"v(xslice.hin{k})"] - table[f"v(xslice.href{k})"])
-        swing = held[1] - held[3]
-        if swing < 4 * setting.lsb:
-            raise BlockError(f"kick: held input of tap {k} swings {swing * 1e3:.1f} mV for an 8 LSB step")
-        fraction[k] = float((held[2] - held[4]) / swing)
-        if not -0.5 < fraction[k] < 1:
-            raise BlockError(f"kick: tap {k} kick fraction {fraction[k]:.3f} out of reason")
+        if held[1] - held[3] < 4 * setting.lsb:
+            raise BlockError(f"kick: held input of tap {k} swings {(held[1] - held[3]) * 1e3:.1f} mV for an 8 LSB step")
+        fraction[k] = memory_fraction(held)
 
         # Integration time of the first decision, from the tail edge to the first output's move
         if ptail(k):

@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import model_blocks  # noqa: E402
+from model_blocks import BlockError, crossings, level_error, memory_fraction, read_columns  # noqa: E402
+
+
+def test_crossings_rising_and_falling():
+    t = np.linspace(0, 38e-9, 3801)
+    clock = np.where((t % 10e-9) < 5e-9, 0.0, 1.8)
+    rising = crossings(t, clock, 0.9, rising=True)
+    falling = crossings(t, clock, 0.9, rising=False)
+    assert rising == pytest.approx([5e-9, 15e-9, 25e-9, 35e-9], abs=1e-11)
+    assert falling == pytest.approx([10e-9, 20e-9, 30e-9], abs=1e-11)
+
+
+def test_crossing_interpolated():
+    t = np.array([0, 1, 2, 3.0])
+    assert crossings(t, np.array([0, 0.5, 1.5, 2]), 1.0, rising=True) == pytest.approx([1.5])
+
+
+def ramp_samples(slope, lag, pedestal, start=0.1, period=10e-9, count=20):
+    instants = 20e-9 + period * np.arange(count)
+    source = start + slope * instants
+    held = start + slope * (instants - lag) + pedestal(start + slope * (instants - lag))
+    return source, held
+
+
+def test_lag_from_two_slopes_drops_the_pedestal():
+    lag, slope, level = 3.9e-9, 13.1e6, 0.7253
+    def pedestal(v):
+        return 0.01 + 0.012 * (v - 0.7)
+    slow, _ = level_error(*ramp_samples(slope, lag, pedestal), level)
+    fast, _ = level_error(*ramp_samples(2 * slope, lag, pedestal), level)
+    assert (fast - slow) / slope == pytest.approx(lag, rel=0.02)
+    # One slope alone carries the pedestal
+    assert slow / slope != pytest.approx(lag, rel=0.1)
+
+
+def test_level_error_extrapolates_one_spacing_and_says_so():
+    source, held = ramp_samples(13.1e6, 4e-9, lambda v: 0 * v)
+    value, outside = level_error(source, held, held[-1] + 0.5 * (held[-1] - held[-2]))
+    assert outside and value == pytest.approx(13.1e6 * 4e-9)
+    value, outside = level_error(source, held, 0.5 * (held[3] + held[4]))
+    assert not outside
+    with pytest.raises(BlockError):
+        level_error(source, held, held[-1] + 3 * (held[-1] - held[-2]))
+
+
+def test_level_error_fails_on_a_held_input_that_does_not_rise():
+    source, held = ramp_samples(13.1e6, 4e-9, lambda v: 0 * v)
+    held[5] = held[4]
+    with pytest.raises(BlockError):
+        level_error(source, held, held[8])
+
+
+def test_memory_fraction_known_answer():
+    x, step, fraction = 0.747, 0.175, 0.08
+    held = np.array([x, x + step, x + fraction * step, x - step, x - fraction * step])
+    assert memory_fraction(held) == pytest.approx(fraction)
+    # Swapping the over and under samples flips the sign, which the check refuses
+    with pytest.raises(BlockError):
+        memory_fraction(np.array([x, x - step, x + 0.9 * step, x + step, x - 0.9 * step]))
+
+
+def test_read_columns_fails_on_missing_and_garbled(tmp_path):
+    with pytest.raises(BlockError):
+        read_columns(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time vsrc ck\n0 1\n1 2 3\n")
+    with pytest.raises(BlockError):
+        read_columns(garbled)
+    good = tmp_path / "good.txt"
+    good.write_text("time vsrc\n" + "".join(f"{i} {2 * i}\n" for i in range(12)))
+    assert read_columns(good)["vsrc"][3] == 6
+
+
+def test_comparator_lines_follow_the_core():
+    core = (Path(model_blocks.ROOT) / "spice" / "pentac_core.spice").read_text().split("\n")
+    for k in (1, 5, 12, 13, 31):
+        line = next(text for text in core if text.startswith(f"XCMP{k} "))
+        ours = model_blocks.comparator(k, "VIN", f"TAP{k}", "CKB" if k <= 12 else "CK", "SMP", "SMPB",
+                                       f"Q{k}", f"QB{k}").replace("vdda 0", "VDDA VSSA")
+        assert ours == line
