@@ -22,6 +22,15 @@ def measure(options, setup):
     post.emit("sinad_db", sine.sinad_db)
     post.emit("enob_noiseless_bits", static.enob_bits)
     post.emit("noise_estimate_mv", parameters.noise_v.max() * 1e3)
+    write_codes(setup.directory / "model_codes.txt", sine.codes)
+
+
+def write_codes(path, codes):
+    """The record behind enob_bits, for the datasheet's spectrum (doc/plots.py)."""
+    with open(path, "w") as stream:
+        stream.write("sample code\n")
+        for index, code in enumerate(codes):
+            stream.write(f"{index} {int(code)}\n")
 
 
 def parser():

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pentac.measure import CODES, OUTPUTS, Rails, read_codes, rising_edges
+from pentac.model import sinad_db
 from pentac.table import MeasureError, read_table
 
 CORNERS = {  # name: (vdd, label)
@@ -154,6 +155,57 @@ def plot_headroom(sweep, out):
     save(fig, out / "headroom.png")
 
 
+# MODEL SPECTRUM
+
+def model_codes(folder):
+    return read_table(folder / "model_codes.txt", ["code"], index="sample")["code"]
+
+
+def spectrum_db(codes):
+    """One-sided power spectrum in dB of a full-scale sine (16 LSB of amplitude,
+    half of VREFP - VREFN, as the model sets its level), with the bin of the
+    signal, which is the largest bin above DC."""
+    codes = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(codes.size + 1) // 2] *= 2
+    full_scale = (CODES / 2) ** 2 / 2 * codes.size ** 2  # mean square of the sine, times N^2
+    signal = int(np.argmax(power[1:])) + 1
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(power / full_scale), signal
+
+
+def worst_sample(folders):
+    """The folder whose record has the least ENOB, with that ENOB."""
+    worst = None
+    for folder in folders:
+        codes = model_codes(folder)
+        _, signal = spectrum_db(codes)
+        enob = (sinad_db(codes, signal) - 1.76) / 6.02
+        if worst is None or enob < worst[1]:
+            worst = (folder, enob)
+    if worst is None:
+        raise MeasureError("no model_enob sample folders")
+    return worst
+
+
+def plot_spectrum(run, out, corner="ss_cold"):
+    folders = sorted((run / "spec" / "model_enob").glob(f"{corner}_sample_*"))
+    folder, enob = worst_sample(folders)
+    codes = model_codes(folder)
+    level, signal = spectrum_db(codes)
+    fig, axes = figure()
+    bins = np.arange(level.size)
+    frequency = bins * 100 / codes.size  # MHz at 100 MS/s
+    axes.plot(frequency[1:], level[1:], linewidth=0.6)
+    axes.plot(frequency[signal], level[signal], "o", markersize=3, color="red")
+    axes.set_ylim(-110, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dB of full scale)")
+    axes.set_title(f"model at {corner}, {codes.size} samples, {frequency[signal]:.3f} MHz at -0.5 dBFS: "
+                   f"ENOB {enob:.2f} bits ({folder.name}, the least of {len(folders)})", fontsize=8)
+    save(fig, out / "spectrum.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", type=Path, required=True, help="signoff output folder of pentac.toml")
@@ -164,6 +216,7 @@ def main(argv=None):
         plot_ramp(options.run, options.out)
         plot_wake(options.run, options.out)
         plot_headroom(options.sweep, options.out)
+        plot_spectrum(options.run, options.out)
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
