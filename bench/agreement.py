@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from pentac import post
-from pentac.command import ROOT, block_parameters, command_deck, run_ngspice
+from pentac.command import ROOT, Ngspice, block_parameters, command_deck
 from pentac.measure import OUTPUTS, code_density_levels, read_codes, rising_edges, sample_edges
 from pentac.model import comparator_levels, transition_levels, worst_level_error
 from pentac.table import read_table
@@ -43,8 +43,13 @@ def compare(parameters, folder, rails, from_ns=99, samples=128, latency=2):
 
 
 def measure(options, setup):
-    parameters = block_parameters(setup, Path(options.blocks))
-    run_ngspice(command_deck(ROOT / "bench" / "ramp.sp", setup.directory), setup.directory, "ramp")
+    # The transistor ramp, the longest run, starts first and runs beside the block benches.
+    ramp = Ngspice(command_deck(ROOT / "bench" / "ramp.sp", setup.directory), setup.directory, "ramp")
+    try:
+        parameters = block_parameters(setup, Path(options.blocks))
+        ramp.result()
+    finally:
+        ramp.stop()
     worst, error, mean = compare(parameters, setup.directory, setup.rails, options.from_ns, options.samples,
                                  options.latency)
 

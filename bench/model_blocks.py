@@ -82,16 +82,36 @@ def fill(setting, template, name, **fields):
     return deck
 
 
+class Run:
+    """One ngspice run of a deck in the output folder, started at once. log() waits for it
+    and fails on an error line or a non-zero exit; stop() ends it if it still runs."""
+
+    def __init__(self, setting, deck):
+        self.setting, self.deck, self.start = setting, deck, time.monotonic()
+        self.path = deck.with_suffix(".log")
+        self.stream = open(self.path, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setting.out,
+                                        stdout=self.stream, stderr=subprocess.STDOUT)
+
+    def log(self):
+        code = self.process.wait()
+        self.stream.close()
+        self.setting.seconds[self.deck.stem] = time.monotonic() - self.start
+        text = self.path.read_text(errors="replace")
+        bad = [line for line in text.splitlines() if ERRORS.search(line)]
+        if code != 0 or bad:
+            raise BlockError(f"{self.deck.name}: ngspice exit {code}: {bad[:5]}")
+        return text
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.stream.close()
+
+
 def run(setting, deck):
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.out, capture_output=True, text=True)
-    setting.seconds[deck.stem] = time.monotonic() - start
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    bad = [line for line in log.splitlines() if ERRORS.search(line)]
-    if result.returncode != 0 or bad:
-        raise BlockError(f"{deck.name}: ngspice exit {result.returncode}: {bad[:5]}")
-    return log
+    return Run(setting, deck).log()
 
 
 def rows(log, word, width):
@@ -108,35 +128,38 @@ def rows(log, word, width):
 SEARCH_V = 0.0512        # either side of the tap
 SEARCH_STEPS = 9         # 0.2 mV left
 
-def trip_points(setting):
+def trip_deck(setting):
     lines = []
     for k in range(1, TAPS + 1):
         lines += [
             f"* tap {k}",
-            f".param vt{k}={{vrefn+{k}*(vrefp-vrefn)/32}} dvin{k}=0",
-            f"VIN{k} vins{k} 0 {{vt{k}+dvin{k}}}",
+            f"VIN{k} vins{k} 0 {setting.tap(k):.6f}",
             f"RIN{k} vins{k} vin{k} 100",
-            f"VTAP{k} taps{k} 0 {{vt{k}}}",
+            f"VTAP{k} taps{k} 0 {setting.tap(k):.6f}",
             f"XRTAP{k} taps{k} tap{k} 0 sky130_fd_pr__res_high_po w=1.41 l=1",
             f"XCTAP{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
-            f"XCLK{k} vdda ck{k} ckb{k} smp{k} smpb{k} model_clocks",
-            comparator(k, f"vin{k}", f"tap{k}", f"ckb{k}" if ptail(k) else f"ck{k}",
-                       f"smp{k}", f"smpb{k}", f"q{k}", f"qb{k}"),
+            comparator(k, f"vin{k}", f"tap{k}", "ckb" if ptail(k) else "ck", "smp", "smpb", f"q{k}", f"qb{k}"),
             f"XBQ{k} q{k} 0 0 vdda vdda qbuf{k} sky130_fd_sc_hd__buf_2",
             f"XBQB{k} qb{k} 0 0 vdda vdda qbbuf{k} sky130_fd_sc_hd__buf_2",
         ]
     taps = range(1, TAPS + 1)
-    deck = fill(setting, "model_trip.sp", "trip",
-                CLOCKS=BENCH / "comparator_clocks.inc",
+    deck = fill(setting, "model_trip.sp", "trip", VDD=setting.vdd,
+                **clock_loads(tails=False),
                 COMPARATORS="\n".join(lines),
                 SAVES=" ".join(f"q{k} qb{k}" for k in taps),
                 TAPS=" ".join(str(k) for k in taps),
+                TAPVOLTS=" ".join(f"{setting.tap(k):.6f}" for k in taps),
                 STEPS=SEARCH_STEPS, SEARCH_MV=f"{SEARCH_V * 1e3:g}",
                 LOWS=" ".join(f"{-SEARCH_V:g}" for _ in taps),
                 HIGHS=" ".join(f"{SEARCH_V:g}" for _ in taps),
                 ZEROS=" ".join("0" for _ in taps),
                 ONES=" ".join("1" for _ in taps))
-    found = rows(run(setting, deck), "trip", 4)
+    return deck
+
+
+def trip_points(log):
+    found = rows(log, "trip", 4)
+    taps = range(1, TAPS + 1)
     offsets = []
     for k in taps:
         if k not in found:
@@ -153,6 +176,10 @@ def trip_points(setting):
 # LADDER TAPS AND LAG
 
 TAIL_GATE_FF = 9         # estimated gate load of one parked tail on CK or CKB
+# The parked latches hold Q and QB still, so each output's buffer is its input capacitance
+# (buf_2 pin A, 1.7 fF in the kit's tt Liberty) in the wire estimate: a third less
+# simulation time, and nothing that moves.
+BUFFER_INPUT_FF = 1.7
 # The slopes of 3 and 6 LSB a cycle bracket the steepest slope of the 5 MHz sine at
 # -0.5 dBFS (4.7 LSB a cycle). The lag grows with the slope, because every hold restarts
 # from its last held level each cycle, so steeper ramps give a longer lag (up to 1.9 ns
@@ -196,19 +223,17 @@ def level_error(source, held, level):
     return float(errors[0] + share * (errors[1] - errors[0])), not 0 <= share <= 1
 
 
-def front_end(setting):
+def front_deck(setting):
     taps = range(1, TAPS + 1)
     lines = []
     for k in taps:
         clock = "park_p" if ptail(k) else "park_n"
         lines += [
             comparator(k, "vin", f"tap{k}", clock, "smp", "smpb", f"q{k}", f"qb{k}"),
-            f"XBQ{k} q{k} 0 0 vdda vdda t{k} sky130_fd_sc_hd__buf_2",
-            f"XBQB{k} qb{k} 0 0 vdda vdda tb{k} sky130_fd_sc_hd__buf_2",
             gen_core.wire(f"VIN{k}", "vin", "0", gen_core.WIRE_VIN_FF),
             gen_core.wire(f"TAP{k}", f"tap{k}", "0", gen_core.WIRE_TAP_FF),
-            gen_core.wire(f"Q{k}", f"q{k}", "0", gen_core.WIRE_Q_FF),
-            gen_core.wire(f"QB{k}", f"qb{k}", "0", gen_core.WIRE_Q_FF),
+            gen_core.wire(f"Q{k}", f"q{k}", "0", gen_core.WIRE_Q_FF + BUFFER_INPUT_FF),
+            gen_core.wire(f"QB{k}", f"qb{k}", "0", gen_core.WIRE_Q_FF + BUFFER_INPUT_FF),
         ]
     slope = RAMP_LSB_PER_CYCLE * setting.lsb / 10e-9
     ramp_start, ramp_end = setting.vrefn - 4 * setting.lsb, setting.vrefp + 4 * setting.lsb
@@ -223,7 +248,13 @@ def front_end(setting):
                 STOP1=f"{ramp_time * 1e9:.1f}n", STOP2=f"{(RAMP_DELAY + ramp_time) / 2 * 1e9:.1f}n",
                 COMPARATORS="\n".join(lines),
                 SAVES=" ".join(tap_nodes + holds))
-    run(setting, deck)
+    return deck, slope, ramp_start, ramp_end
+
+
+def front_end(setting, made):
+    """Taps and lags from the front deck's two ramps, once its run has ended."""
+    taps = range(1, TAPS + 1)
+    _, slope, ramp_start, ramp_end = made
     tables = [read_columns(setting.out / f"front{r}.txt") for r in (1, 2)]
 
     # Taps at the last three switch openings of the slower run
@@ -271,11 +302,14 @@ SLICE_TAPS = (gen_core.PTAIL_TAPS, gen_core.PTAIL_TAPS + 1)
 INTEGRATION_SWING = 0.35   # share of VDDA the first latch output moves before regeneration takes over
 
 
-def clock_loads():
+def clock_loads(tails=True):
+    """MIM sides of the core's clock wires; with tails, also the estimated gate load of
+    the parked tails, which a deck with live comparators has as transistors."""
+    tail = TAIL_GATE_FF if tails else 0
     nmos_tails = TAPS - gen_core.PTAIL_TAPS
     return {
-        "CKSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + TAIL_GATE_FF) * nmos_tails),
-        "CKBSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + TAIL_GATE_FF) * gen_core.PTAIL_TAPS),
+        "CKSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + tail) * nmos_tails),
+        "CKBSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + tail) * gen_core.PTAIL_TAPS),
         "SMPSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + gen_core.WIRE_SAMPLE_FF * TAPS),
     }
 
@@ -379,14 +413,24 @@ def main():
     options.out.mkdir(parents=True, exist_ok=True)
     setting = Setting(options.out.resolve())
 
+    # The two long decks run side by side, and beside the short ones, so that a model run
+    # takes about as long as its longest deck. Each is one ngspice thread.
+    started = []
     try:
+        front = front_deck(setting)
+        started.append(Run(setting, front[0]))
+        started.append(Run(setting, trip_deck(setting)))
         fraction, integration = kick(setting)
         noise_by_tail = noise(setting, integration)
-        tap_v, lag_s = front_end(setting)
-        offset_v = trip_points(setting)
+        started[0].log()
+        tap_v, lag_s = front_end(setting, front)
+        offset_v = trip_points(started[1].log())
     except BlockError as error:
         print(f"model_blocks: {error}", file=sys.stderr)
         return 1
+    finally:
+        for each in started:
+            each.stop()
 
     def by_tail(values):
         return [values[SLICE_TAPS[0]] if ptail(k) else values[SLICE_TAPS[1]] for k in range(1, TAPS + 1)]
@@ -408,8 +452,8 @@ def main():
                      "latches (model_front.sp); ladder settled from the operating point, mean of the taps at the "
                      "last three switch openings",
             "offset_v": "schematic pentac_cmp_ptail and pentac_cmp_ntail at the core's sizes, each with its own "
-                        "100 ohm VIN source, ideal tap behind res_high_po and 1 pF, comparator_clocks.inc and "
-                        f"buf_2 loads (model_trip.sp); one bisection for all 31, {SEARCH_STEPS} steps over "
+                        "100 ohm VIN source, ideal tap behind res_high_po and 1 pF, buf_2 loads, all clocked "
+                        f"by the schematic pentac_clkgen with the core's clock wires (model_trip.sp); one bisection for all 31, {SEARCH_STEPS} steps over "
                         f"+-{SEARCH_V * 1e3:g} mV, trip point to 0.2 mV",
             "lag_s": "schematic core VIN network (100 ohm, 4 pF MIM, 31 comparators on one node, latches parked) "
                      "with the clock generator (model_front.sp); delay behind the source at CK rising, from the "

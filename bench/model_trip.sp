@@ -2,42 +2,71 @@ trip points of the 31 comparators, one bisection for all
 @HEADER@
 @NETLIST@
 
-* Each comparator has its own VIN source, tap source and clock drivers, as in the
-* single-comparator offset benches, so the 31 searches run side by side in one matrix.
-.subckt model_clocks vdda ck ckb smp smpb
-.include @CLOCKS@
-.ends model_clocks
-
-.param t_edge=0.5n
+* CLOCK AND ENABLE
+* The core's clock generator drives all 31 comparators, as in the converter, so each
+* trip point carries the edges that the core gives it. EN is high from the start.
+* CLK rises at 0.5 ns.
 VDD vdda 0 {vdd}
+VBENCH vbench 0 {vdd}
+VCLK clk_src 0 pulse(0 {vdd} 0.5n 100p 100p 4.9n 10n)
+VEN en_src 0 {vdd}
+XCLKDRV1 clk_src 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_2
+XCLKDRV2 clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
+XENDRV1 en_src 0 0 vbench vbench en_b sky130_fd_sc_hd__inv_2
+XENDRV2 en_b 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
+XCLOCK clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen
+* The enable latch is bistable at the operating point, so it is started in its set state.
+.nodeset v(xclock.enabled)=@VDD@
+* Wire estimates of the core; the tails' gates are the comparators' own here.
+XCWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w=@CKSIDE@ l=@CKSIDE@
+XCWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=@CKBSIDE@ l=@CKBSIDE@
+XCWCKD ckd 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+XCWSMP smp 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
+XCWSMPB smpb 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
+* ENA: about 160 fF, the gates of the ladder's 16 power switches (8/0.15 um each)
+XCWENA ena 0 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
+* COMPARATORS
+* Each has its own 100 ohm VIN source and its own ideal tap behind res_high_po and 1 pF,
+* so that the 31 searches run side by side in one matrix.
 @COMPARATORS@
 
-.tran 40p 5.4n
 .control
 set num_threads=1
-save vdda @SAVES@
+save vdda ck ckb @SAVES@
 
 * BISECTION
-* @STEPS@ runs over +-@SEARCH_MV@ mV leave 0.2 mV. Q and QB are read at the end of the run,
-* 4.8 ns after the edge and just before the latch resets. The bounds of every comparator are kept
-* in shell lists because every run opens a new plot.
+* @STEPS@ runs over +-@SEARCH_MV@ mV leave 0.2 mV. Q and QB are read 4.5 ns after CK rises,
+* while CK is still high, which each run confirms (the clock generator's delay is 1.7 ns at
+* ss_cold, so CK rises near 2.2 ns and falls near 7.1 ns). The bounds of every comparator are kept
+* in shell lists because every run opens a new plot. The sources are altered in place, so
+* the circuit is parsed once and keeps its mismatch draw.
 set taps = ( @TAPS@ )
 set lo = ( @LOWS@ )
 set hi = ( @HIGHS@ )
 set seen_low = ( @ZEROS@ )
 set seen_high = ( @ZEROS@ )
 set apart = ( @ONES@ )
+set vt = ( @TAPVOLTS@ )
 repeat @STEPS@
   foreach k $taps
-    let mid = ($lo[$k] + $hi[$k])/2
-    set mid = "$&mid"
-    alterparam dvin$k = $mid
+    let vin = $vt[$k] + ($lo[$k] + $hi[$k])/2
+    alter vin$k dc = $&vin
   end
-  reset
-  run
+  tran 40p 7.2n
   let vh = v(vdda)[0]/2
-  let last = length(v(vdda)) - 1
+  meas tran t_ck when v(ck)=$&vh rise=1
+  let t_read = t_ck + 4.5n
+  let last = floor(length(time) * mean(time lt t_read) + 0.5)
+  if last > length(time) - 1
+    echo "error: the run ended before Q and QB were read"
+  end
+  if v(ck)[last] < vh
+    echo "error: CK fell before Q and QB were read"
+  end
+  if v(ckb)[last] > vh
+    echo "error: CKB rose before Q and QB were read"
+  end
   set new_lo = ( )
   set new_hi = ( )
   set new_seen_low = ( )

@@ -82,17 +82,32 @@ def command_deck(path, folder, root=ROOT):
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
 
-def run_ngspice(deck, folder, name):
-    """Write the deck to folder/name.sp, run it there and fail on any error in
-    name.log or on a non-zero exit."""
-    folder = Path(folder)
-    source, log = folder / f"{name}.sp", folder / f"{name}.log"
-    source.write_text(deck)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    found = SPICE_ERRORS.search(text)
-    if done.returncode or found:
-        line = text[found.start():].split("\n")[0].strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice on {source.name}: {line}")
-    return text
+class Ngspice:
+    """One ngspice run of a deck, written to folder/name.sp and started at once.
+    result() waits for it and fails on any error in name.log or on a non-zero
+    exit; stop() ends it if it still runs."""
+
+    def __init__(self, deck, folder, name):
+        folder = Path(folder)
+        self.source, self.log = folder / f"{name}.sp", folder / f"{name}.log"
+        self.source.write_text(deck)
+        self.stream = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", self.source.name], cwd=folder,
+                                        stdout=self.stream, stderr=subprocess.STDOUT)
+
+    def result(self):
+        code = self.process.wait()
+        self.stream.close()
+        text = self.log.read_text(errors="replace")
+        found = SPICE_ERRORS.search(text)
+        if code or found:
+            line = text[found.start():].split("\n")[0].strip() if found else f"exit code {code}"
+            raise MeasureError(f"ngspice on {self.source.name}: {line}")
+        return text
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.stream.close()
+

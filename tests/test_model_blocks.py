@@ -87,3 +87,32 @@ def test_comparator_lines_follow_the_core():
         ours = model_blocks.comparator(k, "VIN", f"TAP{k}", "CKB" if k <= 12 else "CK", "SMP", "SMPB",
                                        f"Q{k}", f"QB{k}").replace("vdda 0", "VDDA VSSA")
         assert ours == line
+
+
+def trip_log(rows):
+    return "\n".join(["Circuit: trip points", *(f"trip {k} {trip} {low} {high} {apart}" for k, trip, low, high, apart in rows),
+                      "t_ck = 2.17e-09"])
+
+
+def test_trip_points_read_per_tap():
+    rows = [(k, (k - 16) * 1e-4, 1, 1, 1) for k in range(31, 0, -1)]
+    offsets = model_blocks.trip_points(trip_log(rows))
+    assert offsets[0] == pytest.approx(-15e-4) and offsets[30] == pytest.approx(15e-4)
+    assert offsets == sorted(offsets)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rows: rows[:-1], "no result for tap 31"),
+    (lambda rows: [(k, v, 1, 0 if k == 7 else 1, a) for k, v, _, _, a in rows], "tap 7 toggled nowhere"),
+    (lambda rows: [(k, v, 0 if k == 8 else 1, h, a) for k, v, _, h, a in rows], "tap 8 toggled nowhere"),
+    (lambda rows: [(k, v, lo, h, 0 if k == 13 else 1) for k, v, lo, h, _ in rows], "tap 13 left Q and QB together"),
+])
+def test_trip_points_refused(change, words):
+    rows = [(k, 0.001, 1, 1, 1) for k in range(1, 32)]
+    with pytest.raises(BlockError, match=words):
+        model_blocks.trip_points(trip_log(change(rows)))
+
+
+def test_trip_points_garbled():
+    with pytest.raises((BlockError, ValueError)):
+        model_blocks.trip_points("trip 3 0.001x 1 1 1\n")

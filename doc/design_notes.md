@@ -5,6 +5,51 @@ from the schematic at the corner named, from the bench named, unless they say th
 are from the extracted slice. The second cut (sampling front end, graded comparators,
 4.4 kohm ladder, new clock generator, drawn slice) comes first, the first cut after it.
 
+## Encoder flow and the model
+
+- **Derate lost after synthesis.** The stock flow writes each step's SDC with
+  write_sdc, which leaves out set_timing_derate, so every step after synthesis repaired
+  and timed the encoder without the 5 % derate. Fix: `flow/load_step.tcl`, which each
+  step sources in place of the platform's layer parasitics, applies the SDC's derate
+  lines again.
+- **Driving cell gives only part of the input delay.** set_driving_cell on the
+  thermometer inputs charges only the load-dependent part of buf_2's delay, so the input
+  delays at first left out 0.32 ns at the slow corner. Fix: the SDC adds buf_2's no-load
+  delay at each corner to the latch's decision.
+- **Fastest decision from the schematic.** The fastest slice decision at ff_hot is
+  0.325 ns on the schematic and 0.595 ns on the extracted slice (`make decide-fast`).
+  The SDC takes the schematic figure for the thermometer inputs' minimum delay, because
+  the other 29 comparators are not drawn; hold is still met at the fast corner.
+- **ENA is asynchronous to CKD.** ENA clears the encoder's registers and is released
+  with no relation to CKD; its release is bounded to half a cycle and has no hold check,
+  so the first code after EN rises may be lost. That falls inside the wake-up time,
+  which the wake bench measures on the whole converter.
+- **The hold lag grows with the slope.** In the model's block benches, the lag of each
+  hold behind VIN depended on the ramp used to read it, because every hold restarts from
+  its last held level each cycle: ramps of 4 and 8 LSB a cycle gave up to 1.9 ns more
+  lag at taps 10 to 12 at ss_cold than ramps of 3 and 6 LSB. Fix: ramps of 3 and 6 LSB
+  a cycle, which bracket the steepest slope of the 5 MHz sine at -0.5 dBFS (4.7 LSB a
+  cycle), with the lag taken from their difference so that the pedestal drops out.
+- **CI over its 30 minutes.** The first whole CI run with the model passed its rows but
+  ran past 30 minutes. The model run took about 4 minutes a sample under load: its trip
+  search reparsed all 31 comparators and 248 private clock inverters for each of its nine
+  steps, and the planted ladder fault reruns the ten ENOB samples with the two cores that
+  signoff gives each of the three faults. The agreement bench, which runs late in the
+  run's order, then ran its block benches and its 128-cycle ramp one after the other.
+  Fix: the trip search alters the VIN sources in place (parsed once, same mismatch draw)
+  and all 31 comparators take their edges from the core's clock generator, as in the
+  converter; the hold-lag deck stands in each parked latch's buffer by its 1.7 fF input;
+  the two long block decks run side by side, and the agreement starts its ramp before its
+  block benches. One model sample went from about 130 s to about 50 s of wall time at
+  ss_cold with two samples at once (`signoff sim` of model_enob, two samples). The
+  hold lags moved by up to 0.4 ns at single taps (taps 18 to 22) with the buffers gone,
+  where nothing moves but the simulator's time steps, so the lag estimate carries about
+  that much numerical scatter; ENOB moved by under 0.03 bits.
+- **Planted ladder fault.** A ladder unit of twice the length between taps 30 and 31
+  (a slip of one length in the ladder script) must fail the model's ENOB row. It does,
+  at ss_cold: 4.33 to 4.58 bits over the 10 samples (`signoff sim` of model_enob on a
+  copy with the patch).
+
 ## Front end of the second cut
 
 - **Kick without the dummies.** With the clocked dummies removed and nothing in their
