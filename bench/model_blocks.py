@@ -125,8 +125,8 @@ def rows(log, word, width):
 
 # TRIP POINTS
 
-SEARCH_V = 0.0512        # either side of the tap
-SEARCH_STEPS = 9         # 0.2 mV left
+SEARCH_V = 0.0256        # either side of the tap, over 5 sigma of the worst pair
+SEARCH_STEPS = 8         # 0.2 mV left
 
 def trip_deck(setting):
     lines = []
@@ -143,7 +143,7 @@ def trip_deck(setting):
             f"XBQB{k} qb{k} 0 0 vdda vdda qbbuf{k} sky130_fd_sc_hd__buf_2",
         ]
     taps = range(1, TAPS + 1)
-    deck = fill(setting, "model_trip.sp", "trip", VDD=setting.vdd,
+    return fill(setting, "model_trip.sp", "trip", VDD=setting.vdd,
                 **clock_loads(tails=False),
                 COMPARATORS="\n".join(lines),
                 SAVES=" ".join(f"q{k} qb{k}" for k in taps),
@@ -154,14 +154,12 @@ def trip_deck(setting):
                 HIGHS=" ".join(f"{SEARCH_V:g}" for _ in taps),
                 ZEROS=" ".join("0" for _ in taps),
                 ONES=" ".join("1" for _ in taps))
-    return deck
 
 
 def trip_points(log):
     found = rows(log, "trip", 4)
-    taps = range(1, TAPS + 1)
     offsets = []
-    for k in taps:
+    for k in range(1, TAPS + 1):
         if k not in found:
             raise BlockError(f"trip: no result for tap {k}")
         trip, seen_low, seen_high, apart = found[k]
@@ -237,18 +235,21 @@ def front_deck(setting):
         ]
     slope = RAMP_LSB_PER_CYCLE * setting.lsb / 10e-9
     ramp_start, ramp_end = setting.vrefn - 4 * setting.lsb, setting.vrefp + 4 * setting.lsb
-    ramp_time = RAMP_DELAY + (ramp_end - ramp_start) / slope
     holds = [f"v(xcmp{k}.hin)" for k in taps]
     tap_nodes = [f"tap{k}" for k in taps]
-    deck = fill(setting, "model_front.sp", "front", VDD=setting.vdd,
-                TAPNODES=" ".join(tap_nodes),
-                **clock_loads(),
-                SLOPE=f"{slope:.6g}", SLOPE2=f"{2 * slope:.6g}",
-                START=f"{ramp_start:.6g}", END=f"{ramp_end:.6g}",
-                STOP1=f"{ramp_time * 1e9:.1f}n", STOP2=f"{(RAMP_DELAY + ramp_time) / 2 * 1e9:.1f}n",
-                COMPARATORS="\n".join(lines),
-                SAVES=" ".join(tap_nodes + holds))
-    return deck, slope, ramp_start, ramp_end
+    # Two slopes, so that the pedestal of the opening switches and the lag can be told
+    # apart. Each is a deck of its own, so that the two run side by side.
+    decks = []
+    for run, rate in ((1, slope), (2, 2 * slope)):
+        stop = RAMP_DELAY + (ramp_end - ramp_start) / rate
+        decks.append(fill(setting, "model_front.sp", f"front{run}", VDD=setting.vdd,
+                          TAPNODES=" ".join(tap_nodes),
+                          **clock_loads(),
+                          SLOPE=f"{rate:.6g}", START=f"{ramp_start:.6g}", END=f"{ramp_end:.6g}",
+                          STOP=f"{stop * 1e9:.1f}n", OUTPUT=f"front{run}.txt",
+                          COMPARATORS="\n".join(lines),
+                          SAVES=" ".join(tap_nodes + holds)))
+    return decks, slope, ramp_start, ramp_end
 
 
 def front_end(setting, made):
@@ -413,18 +414,23 @@ def main():
     options.out.mkdir(parents=True, exist_ok=True)
     setting = Setting(options.out.resolve())
 
-    # The two long decks run side by side, and beside the short ones, so that a model run
+    # The three long decks run side by side, and beside the short ones, so that a model run
     # takes about as long as its longest deck. Each is one ngspice thread.
     started = []
     try:
         front = front_deck(setting)
-        started.append(Run(setting, front[0]))
-        started.append(Run(setting, trip_deck(setting)))
+        trip = Run(setting, trip_deck(setting))
+        started.append(trip)
+        fronts = []
+        for deck in front[0]:
+            fronts.append(Run(setting, deck))
+            started.append(fronts[-1])
         fraction, integration = kick(setting)
         noise_by_tail = noise(setting, integration)
-        started[0].log()
+        for run in fronts:
+            run.log()
         tap_v, lag_s = front_end(setting, front)
-        offset_v = trip_points(started[1].log())
+        offset_v = trip_points(trip.log())
     except BlockError as error:
         print(f"model_blocks: {error}", file=sys.stderr)
         return 1

@@ -51,19 +51,13 @@ XCVIN2 vin 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * COMPARATORS
 @COMPARATORS@
 
-.tran 50p @STOP1@
+.tran 50p @STOP@
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vsrc ck smp vdda @SAVES@
-
-* Two slopes, so that the pedestal of the opening switches and the lag can be told apart
 run
-wrdata front1.txt vsrc ck smp @SAVES@
-alterparam slope = @SLOPE2@
-reset
-tran 50p @STOP2@
-wrdata front2.txt vsrc ck smp @SAVES@
+wrdata @OUTPUT@ vsrc ck smp @SAVES@
 .endc
 .end

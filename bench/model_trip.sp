@@ -5,10 +5,10 @@ trip points of the 31 comparators, one bisection for all
 * CLOCK AND ENABLE
 * The core's clock generator drives all 31 comparators, as in the converter, so each
 * trip point carries the edges that the core gives it. EN is high from the start.
-* CLK rises at 0.5 ns.
+* CLK rises at 0.1 ns.
 VDD vdda 0 {vdd}
 VBENCH vbench 0 {vdd}
-VCLK clk_src 0 pulse(0 {vdd} 0.5n 100p 100p 4.9n 10n)
+VCLK clk_src 0 pulse(0 {vdd} 0.1n 100p 100p 4.9n 10n)
 VEN en_src 0 {vdd}
 XCLKDRV1 clk_src 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_2
 XCLKDRV2 clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
@@ -38,7 +38,7 @@ save vdda ck ckb @SAVES@
 * BISECTION
 * @STEPS@ runs over +-@SEARCH_MV@ mV leave 0.2 mV. Q and QB are read 4.5 ns after CK rises,
 * while CK is still high, which each run confirms (the clock generator's delay is 1.7 ns at
-* ss_cold, so CK rises near 2.2 ns and falls near 7.1 ns). The bounds of every comparator are kept
+* ss_cold, so CK rises near 1.8 ns and falls after 6.6 ns). The bounds of every comparator are kept
 * in shell lists because every run opens a new plot. The sources are altered in place, so
 * the circuit is parsed once and keeps its mismatch draw.
 set taps = ( @TAPS@ )
@@ -53,7 +53,7 @@ repeat @STEPS@
     let vin = $vt[$k] + ($lo[$k] + $hi[$k])/2
     alter vin$k dc = $&vin
   end
-  tran 40p 7.2n
+  tran 40p 6.8n
   let vh = v(vdda)[0]/2
   meas tran t_ck when v(ck)=$&vh rise=1
   let t_read = t_ck + 4.5n

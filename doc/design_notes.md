@@ -30,21 +30,25 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   lag at taps 10 to 12 at ss_cold than ramps of 3 and 6 LSB. Fix: ramps of 3 and 6 LSB
   a cycle, which bracket the steepest slope of the 5 MHz sine at -0.5 dBFS (4.7 LSB a
   cycle), with the lag taken from their difference so that the pedestal drops out.
-- **CI over its 30 minutes.** The first whole CI run with the model passed its rows but
-  ran past 30 minutes. The model run took about 4 minutes a sample under load: its trip
-  search reparsed all 31 comparators and 248 private clock inverters for each of its nine
-  steps, and the planted ladder fault reruns the ten ENOB samples with the two cores that
-  signoff gives each of the three faults. The agreement bench, which runs late in the
-  run's order, then ran its block benches and its 128-cycle ramp one after the other.
-  Fix: the trip search alters the VIN sources in place (parsed once, same mismatch draw)
-  and all 31 comparators take their edges from the core's clock generator, as in the
-  converter; the hold-lag deck stands in each parked latch's buffer by its 1.7 fF input;
-  the two long block decks run side by side, and the agreement starts its ramp before its
-  block benches. One model sample went from about 130 s to about 50 s of wall time at
-  ss_cold with two samples at once (`signoff sim` of model_enob, two samples). The
-  hold lags moved by up to 0.4 ns at single taps (taps 18 to 22) with the buffers gone,
-  where nothing moves but the simulator's time steps, so the lag estimate carries about
-  that much numerical scatter; ENOB moved by under 0.03 bits.
+- **CI over its 30 minutes.** The first whole CI run with the model was stopped after
+  about 40 minutes, with the planted ladder fault still running. The model run took about
+  4 minutes a sample under load: its trip search reparsed all 31 comparators and 248
+  private clock inverters for each of its nine steps, and the planted ladder fault reruns
+  the ten ENOB samples with the two cores that signoff gives each of the three faults.
+  The agreement bench, which comes late in the run's order, ran its block benches and
+  its 128-cycle ramp one after the other. Fix: the trip search alters the VIN sources in
+  place (parsed once, same mismatch draw) over +-25.6 mV in eight steps, and all 31
+  comparators take their edges from the core's clock generator, as in the converter; the
+  hold-lag decks stand in each parked latch's buffer by its 1.7 fF input; the two ramps
+  of the hold-lag bench are decks of their own, and the three long decks run side by
+  side; the agreement starts its ramp before its block benches. Two model samples at
+  ss_cold now take 39 s of wall time together (`signoff sim` of model_enob, two samples,
+  two cores), against about 130 s for one before. The hold lags moved by up to 0.4 ns at
+  single taps (taps 18 to 22) with the buffers gone, where nothing moves but the
+  simulator's time steps, so the lag estimate carries about that much numerical scatter;
+  ENOB moved by under 0.03 bits. A clean-clone CI run with the first half of this fix
+  (commit ffb961e) took 28.6 minutes, of which the specification's benches took 23 minutes
+  and the planted faults 4.3.
 - **Planted ladder fault.** A ladder unit of twice the length between taps 30 and 31
   (a slip of one length in the ladder script) must fail the model's ENOB row. It does,
   at ss_cold: 4.33 to 4.58 bits over the 10 samples (`signoff sim` of model_enob on a
