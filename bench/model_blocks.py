@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,8 +12,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "spice"))
+sys.path.insert(0, str(ROOT))
 
 import gen_core  # noqa: E402
+from pentac.command import Ngspice  # noqa: E402
+from pentac.table import MeasureError  # noqa: E402
 
 TAPS = gen_core.TAPS
 BENCH = ROOT / "bench"
@@ -83,31 +85,27 @@ def fill(setting, template, name, **fields):
 
 
 class Run:
-    """One ngspice run of a deck in the output folder, started at once. log() waits for it
-    and fails on an error line or a non-zero exit; stop() ends it if it still runs."""
+    """One ngspice run of a filled deck in the output folder, started at once. log() waits
+    for it and fails on an error line or a non-zero exit; stop() ends it if it still runs."""
 
     def __init__(self, setting, deck):
         self.setting, self.deck, self.start = setting, deck, time.monotonic()
-        self.path = deck.with_suffix(".log")
-        self.stream = open(self.path, "w")
-        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setting.out,
-                                        stdout=self.stream, stderr=subprocess.STDOUT)
+        self.spice = Ngspice(deck.read_text(), setting.out, deck.stem)
 
     def log(self):
-        code = self.process.wait()
-        self.stream.close()
-        self.setting.seconds[self.deck.stem] = time.monotonic() - self.start
-        text = self.path.read_text(errors="replace")
+        try:
+            text = self.spice.result()
+        except MeasureError as error:
+            raise BlockError(str(error)) from error
+        finally:
+            self.setting.seconds[self.deck.stem] = time.monotonic() - self.start
         bad = [line for line in text.splitlines() if ERRORS.search(line)]
-        if code != 0 or bad:
-            raise BlockError(f"{self.deck.name}: ngspice exit {code}: {bad[:5]}")
+        if bad:
+            raise BlockError(f"{self.deck.name}: {bad[:5]}")
         return text
 
     def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        self.stream.close()
+        self.spice.stop()
 
 
 def run(setting, deck):
