@@ -5,8 +5,8 @@ The plan was reviewed before design work by readers who had no part in it. The
 table keeps each failing case they showed, its severity, the fix we took, the
 test or run that covers it and where it stands now. Findings R1 to R10 come from
 the first review and N1 to N3 from a second review of the plan and the
-specification. Figures name their bench and corner; every figure here is from
-the schematic.
+specification. Figures name their bench and corner; every transistor figure here
+is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ the schematic.
      - CLK reaches only the enable latch and one NAND input while dark;
        current averaged over whole clock periods of a transient.
      - sleep bench, CLK running (row) and stopped high (datasheet)
-     - open for the encoder only: the core draws 1.68 uA at ff_hot with CLK running (pending)
+     - met: 2.467 uA at ff_hot with CLK running, the core's 1.681 uA and the encoder's 0.786 uA of leakage; 1.646 uA from the core with CLK stopped high (CI run of 06cbfb9)
    * - R7
      - Overdrive read at the clock edge is negative whatever the devices.
      - moderate
@@ -87,7 +87,7 @@ the schematic.
        last crossing of the SR output timed; Q and QB must end right and
        complementary; SR thresholds kept away from the dip.
      - slice_delay bench printing first and last crossings
-     - open: on the extracted slice the NMOS tail reads 2.98 ns at tap 13 and decides wrong at tap 31 at ss_cold; the PMOS tail meets (pending)
+     - open: on the extracted slice the NMOS tail reads 2.97 ns at tap 13 and decides wrong at tap 31 at ss_cold; the PMOS tail meets (pending)
    * - R9
      - A metastable thermometer bit feeds two one-hot lines and the code can
        jump by 16.
@@ -177,7 +177,7 @@ findings S1 to S5 and where they stand are below.
      - serious
      - No dummies, 4.4 kohm ladder, clock drivers sized to the tails alone.
      - ramp bench power at tt with its parts printed
-     - open for the encoder only: the core draws 2.04 mW at tt, within its 2.05 mW share (pending)
+     - met: 2.135 mW at tt, the core's 2.045 mW and the encoder's 0.090 mW from the flow's power report (CI run of 06cbfb9)
    * - S4
      - Sleep is standard-Vt PMOS leakage, and the average window caught the
        tap capacitors still charging: 9.5 uA at ff_hot for the core.
@@ -186,7 +186,7 @@ findings S1 to S5 and where they stand are below.
        enable latch that does not toggle with CLK, and an average that
        starts 700 ns after EN falls, once VREFP's current is flat.
      - sleep bench at ff_hot with the clock generator's share
-     - open for the encoder only: the core draws 1.68 uA at ff_hot, which leaves 3.3 uA (pending)
+     - met: 2.467 uA at ff_hot, the core's 1.681 uA and the encoder's 0.786 uA of leakage at ff_100C_1v95 (CI run of 06cbfb9)
    * - S5
      - CI took 79 minutes on a clean clone, set by a chain of two 1100 s
        wake runs; the offset searches took 96 of about 198 CPU-minutes.
@@ -196,7 +196,7 @@ findings S1 to S5 and where they stand are below.
        the 9 s ladder bench through its own row ladder_tap_error; offset
        searches of 11 runs of 7 ns.
      - clean-clone CI wall time, recorded in the README
-     - done: the whole of .ci/run took 15 to 16 minutes of wall time on 8 cores in a clean clone, 90 to 100 CPU-minutes of simulation
+     - done: the whole of .ci/run, with the model and the encoder's flow, took 26.6 minutes of wall time on 8 cores in a clean clone of 06cbfb9 (design notes, CI over its 30 minutes)
 
 Review of the sampling front end
 ================================
@@ -227,8 +227,8 @@ bench. Its findings and where they stand are below.
        tap's voltage at ss_cold. The sine bench reads the aperture delay at
        every comparator's held difference and prints the spread.
      - sine bench, aperture_delay_ns and aperture_spread_ns at every corner;
-       the model's per-tap lag waits for the model
-     - done on the transistors: 0.64 to 0.73 ns of spread over 31 taps (sine, tt, ss_cold, ff_hot); the model's per-tap lag waits for the model
+       the model's per-tap lag (model_enob)
+     - done: 0.76 to 0.83 ns of aperture spread over 31 taps on the transistors (sine, every corner, CI run of 06cbfb9); the model carries a lag for each tap, 1.7 ns of spread at ss_cold, not reconciled with the sine bench
    * - F2
      - At mid-rail at ss_cold the proposed switch has 31 to 57 mV of
        overdrive and 2.5 to 6.1 kohm, so the hold settles in 1.8 time

@@ -201,8 +201,8 @@ def plot_spectrum(run, out, corner="ss_cold"):
     axes.set_ylim(-110, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dB of full scale)")
-    axes.set_title(f"model at {corner}, {codes.size} samples, {frequency[signal]:.3f} MHz at -0.5 dBFS: "
-                   f"ENOB {enob:.2f} bits ({folder.name}, the least of {len(folders)})", fontsize=8)
+    axes.set_title(f"model at {corner}, {codes.size} samples, {frequency[signal]:.3f} MHz at -0.5 dBFS\n"
+                   f"ENOB {enob:.2f} bits, {folder.name}, the least of {len(folders)} samples", fontsize=8)
     save(fig, out / "spectrum.png")
 
 

@@ -35,13 +35,14 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 ## Results
 
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
-a512ac5 (15 minutes of wall time on 8 cores); an earlier clean-clone run of 74c0727 gave
-the same figures. The commits after a512ac5 change documents only.
-Rows 5 and 6 print the core's part from the post scripts of that run's ramp and sleep
-benches. Limits are the specification's. Corners: tt (1.8 V, 25 C),
-ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). All figures are from the
-schematic with wire estimates, except row 3, which is from the extracted slice where
-the table says so.
+06cbfb9 (26.6 minutes of wall time on 8 cores). The commits after it change the model
+bench's process handling (model_enob rerun at ss_cold, two samples, gave the CI run's
+figures), a plot title and documents. Limits are the specification's. Corners: tt
+(1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures are from
+the schematic with wire estimates, except row 3, which is from the extracted slice
+where the table says so, and the model's rows. The datasheet in `doc/` gives the same
+figures with their parts, timing and plots, and the carry report beside it says what
+changed from the 45 nm design.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -49,17 +50,17 @@ the table says so.
 | 1, worst DNL on the ramp | 0.5 LSB | 0.5 | 0.5 | 0.5 | met |
 | 2, NMOS-tail offset sigma, tap 13 / tap 31 (30 samples) | 6 mV | 2.64 / 3.03 | 2.52 / 4.38 | | met |
 | 2, PMOS-tail offset sigma, tap 1 / tap 12 (30 samples) | 6 mV | 3.81 / 2.84 | 3.74 / 3.06 | | met |
-| 3, clock to SR output, NMOS tail, tap 13 / tap 31 | 2.5 ns | | 2.98 / wrong decision (extracted) | | missed |
+| 3, clock to SR output, NMOS tail, tap 13 / tap 31 | 2.5 ns | | 2.97 / wrong decision (extracted) | | missed |
 | 3, clock to SR output, PMOS tail, tap 1 / tap 12 | 2.5 ns | | 2.14 (schematic) / 2.24 (extracted) | | met |
 | 4, wake-up to within 1 LSB, DC at 3/4 scale, EN in either clock phase | 200 ns (stretch 100) | | 69 / 74 | | met, stretch met |
-| 5, average power during the ramp | 2.2 mW | 2.04 core only | | | core within its 2.05 mW share, encoder not yet added |
-| 6, powered-down current | 5 uA | | | 1.68 core only | core within its share, encoder not yet added |
-| 7, model ENOB | 4.5 bits | | | | model not built |
+| 5, average power during the ramp, core and encoder | 2.2 mW | 2.135 | | | met (core 2.045, encoder 0.090 from the flow) |
+| 6, powered-down current, core and encoder leakage | 5 uA | | | 2.467 | met (core 1.681, encoder 0.786 at ff_100C_1v95) |
+| 7, model ENOB, 5 MHz at -0.5 dBFS, 10 samples | 4.5 bits (stretch 4.8) | | 4.587 to 4.666 | | met, stretch missed |
 | crossover overdrive, least of both pairs | 0 mV | | 92 | | met |
 | sine, worst code error | 1 LSB | 1 | 1 | 1 | met |
-| model agreement | 0.3 LSB | | | | model not built |
+| model against the transistor ramp, worst transition | 0.3 LSB | 0.139 | | | met |
 | encoder bench failures / unknown bits | 0 / 0 | 0 / 0 | | | met (RTL in Icarus) |
-| encoder flow | | | | | not built |
+| encoder flow: route violations, setup / hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 2.915 (slow), 0.233 (fast) | | | met |
 
 The sine bench also prints the aperture delay from each comparator's held input: 2.9 ns
 (tt), 3.9 ns (ss_cold) and 2.2 ns (ff_hot), with 0.76 to 0.83 ns between the earliest and
@@ -109,13 +110,13 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 | `spice/` | one block a file: `pentac_sa_ntail`, `pentac_sa_ptail`, `pentac_sr_nand`, `pentac_sr_nor`, `pentac_cmp_ntail`, `pentac_cmp_ptail` (sampling switches, hold capacitors, latch and SR latch), `pentac_clkgen`, `pentac_slice` (hand-written); `pentac_ladder` and `pentac_core` (typed out by `gen_ladder.py` and `gen_core.py`, which also holds the per-tap pair and switch sizes) |
 | `layout/` | `pentac_slice.py`, the klayout.db script that draws the slice into `build/gds/`, and `render.py`, which draws `doc/pentac_slice.png` |
 | `rtl/pentac_encoder.sv` | encoder and the wrapper that d_cosim runs in Icarus |
-| `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
+| `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, the model's command benches (`model_enob.py`, `agreement.py`) with `model_blocks.py` and its block decks (`model_trip.sp`, `model_front.sp`, `model_kick.sp`, `model_noise.sp`), and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
 | `tb/` | the encoder's self-checking Icarus bench |
 | `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck behind the fastest decision in the SDC (`make decide-fast`) |
-| `pentac/` | Python measurements used by the post scripts |
+| `pentac/` | Python measurements used by the post scripts, the behavioural model (`model.py`), and `command.py`, which runs the model benches' block decks and transistor ramp |
 | `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, and planted faults |
-| `doc/` | design notes, the design review table and the slice picture |
+| `doc/` | datasheet, carry report, design notes, the design review table, `plots.py`, which draws the datasheet's plots from a finished run, and the plots |
 
 ## Running
 
@@ -134,6 +135,8 @@ make crossings       # design runs at the crossings of the specification's range
 make headroom-sweep  # crossover overdrive over every tap pair at tt, ss_cold and ff_hot, outside CI
 make flow            # the encoder's stock OpenROAD flow into build/flow, with its violations and slacks
 make picture         # redraws doc/pentac_slice.png
+make plots           # redraws the datasheet's plots from build/signoff/pentac and build/signoff/headroom_sweep
+make decide-fast     # reruns the fastest slice decision that the encoder's SDC cites
 ```
 
 `.ci/run` installs what is missing and calls `make check`.
@@ -141,23 +144,27 @@ make picture         # redraws doc/pentac_slice.png
 ## Testbenches
 
 Wall time is that of one run inside the CI run above, with up to eight runs at once on
-8 cores (one thread a run), so it is an upper bound on the CPU time of the run. The
-whole of `.ci/run` took 15 to 16 minutes of wall time and 90 to 100 CPU-minutes of simulation.
+8 cores (one thread a run), so it is an upper bound on the CPU time of the run. In that
+run the specification's benches took 22.2 minutes, the planted faults 3.5 minutes and
+pytest 37 seconds, 26.6 minutes in all.
 
 | Bench | Purpose | Runs in CI | Wall time of one run |
 |---|---|---|---|
-| `ramp` | 128-cycle ramp from 0.2 V to 1.6 V: codes, DNL brackets, core power | 3 | 620 s at most |
-| `sine` | 64 samples of a 4.6875 MHz sine at -0.5 dBFS: worst code error, aperture delay | 3 | 410 s at most |
-| `wake` | one wake-up from dark a run, EN in either clock phase | 3 | 330 s |
-| `sleep` | dark current with CLK running and with CLK stopped high, clock generator share | 1 | 230 s |
-| `kickback` | kick on VIN, on the taps and on the held inputs at taps 1, 12, 13, 31 | 3 | 310 s |
-| `offset_ntail`, `offset_ptail` | trip point by bisection, 30 mismatch samples at each range end | 240 | 5 s |
-| `slice_delay` | clock to SR output at 2 mV from the trip point, on the extracted slice | 2 | 120 s |
-| `headroom` | pair overdrive at peak channel current, taps 12 and 13 (or any pair by `sweep`) | 1 | 5 s |
-| `clkgen` | skew, CKD lead, sampling phases, parking, first pulse, power | 3 | 55 s |
-| `ladder` | tap accuracy and settling after EN; the planted switch fault reruns it | 3, and 3 with the fault | 8 s |
-| `slice_decide` | both slice comparators decide right at 20 mV (analog configuration) | 3 | 3 s |
-| `encoder_bench` | self-checking encoder bench and reset test in Icarus | 1 | 1 s |
+| `ramp` | 128-cycle ramp from 0.2 V to 1.6 V: codes, DNL brackets, core power; at tt also the encoder's flow and power report | 3 | 952 s at most |
+| `sine` | 64 samples of a 4.6875 MHz sine at -0.5 dBFS: worst code error, aperture delay | 3 | 504 s at most |
+| `wake` | one wake-up from dark a run, EN in either clock phase | 3 | 479 s at most |
+| `sleep` | dark current with CLK running and with CLK stopped high, clock generator share; the encoder's flow and its Liberty leakage | 1 | 544 s |
+| `kickback` | kick on VIN, on the taps and on the held inputs at taps 1, 12, 13, 31 | 3 | 328 s at most |
+| `offset_ntail`, `offset_ptail` | trip point by bisection, 30 mismatch samples at each range end | 240 | 5 s at most |
+| `slice_delay` | clock to SR output at 2 mV from the trip point, on the extracted slice | 2 | 112 s at most |
+| `headroom` | pair overdrive at peak channel current, taps 12 and 13 (or any pair by `sweep`) | 1 | 7 s |
+| `clkgen` | skew, CKD lead, sampling phases, parking, first pulse, power | 3 | 30 s at most |
+| `ladder` | tap accuracy and settling after EN; the planted switch fault reruns it | 3, and 3 with the fault | 6 s |
+| `model_enob` | block benches for the model's parameters, then the model's ENOB on a 4096-sample sine; the planted ladder fault reruns it | 10 samples at ss_cold, and 10 with the fault | 93 s at most |
+| `agreement` | block benches and a 128-cycle transistor ramp at tt, side by side, then the model's transition levels against the ramp's | 1 | 713 s |
+| `encoder_bench` | self-checking encoder bench and reset test in Icarus; the planted majority fault reruns it | 1, and 1 with the fault | 1 s |
+| `encoder_flow` | the stock OpenROAD flow on the encoder, route violations, setup and hold slack at the slow and the fast Liberty | 1 | 55 s |
+| `slice_decide` | both slice comparators decide right at 20 mV (analog configuration) | 3 | 6 s at most |
 
 ## Not simulated
 
@@ -167,8 +174,11 @@ whole of `.ci/run` took 15 to 16 minutes of wall time and 90 to 100 CPU-minutes 
   and estimates elsewhere. Row 3 is judged on the extracted slice at taps 12 and 13, and
   at tap 31 with the slice's tap-13 comparator driven at tap 31's voltage. Tap 1 has its
   own pair size, so its figure comes from a schematic tap-1 comparator in the same bench.
-- The encoder runs as RTL through d_cosim. Its gate-level timing, the flow and its power
-  and leakage are not in any figure yet, so rows 5 and 6 print the core alone.
-- Comparator noise, the behavioural model and the process corners sf and fs were not
-  simulated. Mismatch enters only the offset benches; the converter benches run without
-  it.
+- The encoder runs as RTL through d_cosim in every converter bench. Its gate-level
+  netlist and parasitics enter only the flow's timing, power and leakage.
+- The process corners sf and fs were not simulated. Mismatch enters the offset benches
+  and the model; the converter benches run without it.
+- Comparator noise enters the model only, as an estimate from .noise. The transistor
+  benches are noiseless.
+- The encoder's leakage is taken from the kit's ff_100C_1v95 Liberty, which is hotter
+  than the 85 C corner and at 1.95 V rather than 1.98 V.

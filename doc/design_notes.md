@@ -30,8 +30,8 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   lag at taps 10 to 12 at ss_cold than ramps of 3 and 6 LSB. Fix: ramps of 3 and 6 LSB
   a cycle, which bracket the steepest slope of the 5 MHz sine at -0.5 dBFS (4.7 LSB a
   cycle), with the lag taken from their difference so that the pedestal drops out.
-- **CI over its 30 minutes.** The first whole CI run with the model was stopped after
-  about 40 minutes, with the planted ladder fault still running. The model run took about
+- **CI over its 30 minutes.** The first whole CI run with the model ended after about
+  40 minutes, when its machine was shut down with the planted ladder fault still running. The model run took about
   4 minutes a sample under load: its trip search reparsed all 31 comparators and 248
   private clock inverters for each of its nine steps, and the planted ladder fault reruns
   the ten ENOB samples with the two cores that signoff gives each of the three faults.
@@ -48,11 +48,14 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   simulator's time steps, so the lag estimate carries about that much numerical scatter;
   ENOB moved by under 0.03 bits. A clean-clone CI run with the first half of this fix
   (commit ffb961e) took 28.6 minutes, of which the specification's benches took 23 minutes
-  and the planted faults 4.3.
+  and the planted faults 4.3. With the whole fix (commit 06cbfb9) it took 26.6 minutes,
+  22.2 for the benches and 3.5 for the faults. The agreement bench still ends the
+  benches' part: it starts after about 11 minutes, behind the model samples and the sine
+  runs in the run's order, and its ramp takes about 12 minutes under load.
 - **Planted ladder fault.** A ladder unit of twice the length between taps 30 and 31
   (a slip of one length in the ladder script) must fail the model's ENOB row. It does,
-  at ss_cold: 4.33 to 4.58 bits over the 10 samples (`signoff sim` of model_enob on a
-  copy with the patch).
+  at ss_cold: 4.32 to 4.58 bits over the 10 samples, four of them under 4.5 (the faults
+  check of the CI run of 06cbfb9).
 
 ## Front end of the second cut
 
