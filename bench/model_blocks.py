@@ -141,8 +141,8 @@ def trip_deck(setting):
             f"XBQB{k} qb{k} 0 0 vdda vdda qbbuf{k} sky130_fd_sc_hd__buf_2",
         ]
     taps = range(1, TAPS + 1)
-    return fill(setting, "model_trip.sp", "trip", VDD=setting.vdd,
-                **clock_loads(tails=False),
+    return fill(setting, "model_trip.sp", "trip",
+                CLOCK=clock_generator(setting, "0.1n"), CLOCKWIRES=clock_wires(tails=False),
                 COMPARATORS="\n".join(lines),
                 SAVES=" ".join(f"q{k} qb{k}" for k in taps),
                 TAPS=" ".join(str(k) for k in taps),
@@ -240,9 +240,9 @@ def front_deck(setting):
     decks = []
     for run, rate in ((1, slope), (2, 2 * slope)):
         stop = RAMP_DELAY + (ramp_end - ramp_start) / rate
-        decks.append(fill(setting, "model_front.sp", f"front{run}", VDD=setting.vdd,
+        decks.append(fill(setting, "model_front.sp", f"front{run}",
+                          CLOCK=clock_generator(setting, "5n"), CLOCKWIRES=clock_wires(),
                           TAPNODES=" ".join(tap_nodes),
-                          **clock_loads(),
                           SLOPE=f"{rate:.6g}", START=f"{ramp_start:.6g}", END=f"{ramp_end:.6g}",
                           STOP=f"{stop * 1e9:.1f}n", OUTPUT=f"front{run}.txt",
                           COMPARATORS="\n".join(lines),
@@ -301,16 +301,37 @@ SLICE_TAPS = (gen_core.PTAIL_TAPS, gen_core.PTAIL_TAPS + 1)
 INTEGRATION_SWING = 0.35   # share of VDDA the first latch output moves before regeneration takes over
 
 
-def clock_loads(tails=True):
-    """MIM sides of the core's clock wires; with tails, also the estimated gate load of
+def clock_generator(setting, first_edge):
+    """The core's clock generator as the converter drives it, from a CLK source behind two
+    kit inverters and EN high from the start; CLK first rises at first_edge."""
+    return "\n".join([
+        f"VCLK clk_src 0 pulse(0 {{vdd}} {first_edge} 100p 100p 4.9n 10n)",
+        "VEN en_src 0 {vdd}",
+        "XCLKDRV1 clk_src 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_2",
+        "XCLKDRV2 clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4",
+        "XENDRV1 en_src 0 0 vbench vbench en_b sky130_fd_sc_hd__inv_2",
+        "XENDRV2 en_b 0 0 vbench vbench en sky130_fd_sc_hd__inv_2",
+        "XCLOCK clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen",
+        "* The enable latch is bistable at the operating point, so it is started in its set state.",
+        f".nodeset v(xclock.enabled)={setting.vdd}",
+    ])
+
+
+def clock_wires(tails=True):
+    """MIM squares for the core's clock wires; with tails, also the estimated gate load of
     the parked tails, which a deck with live comparators has as transistors."""
     tail = TAIL_GATE_FF if tails else 0
     nmos_tails = TAPS - gen_core.PTAIL_TAPS
-    return {
-        "CKSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + tail) * nmos_tails),
-        "CKBSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + tail) * gen_core.PTAIL_TAPS),
-        "SMPSIDE": mim_side(gen_core.WIRE_CLOCK_ROOT_FF + gen_core.WIRE_SAMPLE_FF * TAPS),
-    }
+    ck = mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + tail) * nmos_tails)
+    ckb = mim_side(gen_core.WIRE_CLOCK_ROOT_FF + (gen_core.WIRE_CLOCK_FF + tail) * gen_core.PTAIL_TAPS)
+    smp = mim_side(gen_core.WIRE_CLOCK_ROOT_FF + gen_core.WIRE_SAMPLE_FF * TAPS)
+    return "\n".join([
+        f"XCWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w={ck} l={ck}",
+        f"XCWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w={ckb} l={ckb}",
+        "XCWCKD ckd 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16",
+        f"XCWSMP smp 0 sky130_fd_pr__cap_mim_m3_1 w={smp} l={smp}",
+        f"XCWSMPB smpb 0 sky130_fd_pr__cap_mim_m3_1 w={smp} l={smp}",
+    ])
 
 
 def memory_fraction(held):
@@ -338,8 +359,8 @@ def kick(setting):
             f"XCWH{k} hold{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74",
         ]
     probes = [f"v(xslice.{node}{k})" for k in SLICE_TAPS for node in ("hin", "href", "outp", "outm")]
-    deck = fill(setting, "model_kick.sp", "kick", VDD=setting.vdd, HOLDS="\n".join(lines),
-                SAVES=" ".join(probes), **clock_loads())
+    deck = fill(setting, "model_kick.sp", "kick", HOLDS="\n".join(lines), SAVES=" ".join(probes),
+                CLOCK=clock_generator(setting, "5n"), CLOCKWIRES=clock_wires())
     run(setting, deck)
     table = read_columns(setting.out / "kick.txt")
     t = table["time"]

@@ -13,15 +13,8 @@ RREFN vrefn_src vrefn 10
 * CLOCK AND ENABLE
 * EN is high from the start, so the operating point already holds a settled ladder.
 * CLK rises at 5 ns and every 10 ns after.
-VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-VEN en_src 0 {vdd}
-XCLKDRV1 clk_src 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_2
-XCLKDRV2 clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
-XENDRV1 en_src 0 0 vbench vbench en_b sky130_fd_sc_hd__inv_2
-XENDRV2 en_b 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
-XCLOCK clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen
-* The enable latch is bistable at the operating point, so it is started in its set state.
-.nodeset v(xclock.enabled)=@VDD@
+* (the clock generator lines come from model_blocks.clock_generator)
+@CLOCK@
 XLADDER vrefp vrefn ena @TAPNODES@ 0 pentac_ladder
 
 * PARKED LATCHES
@@ -30,11 +23,8 @@ XLADDER vrefp vrefn ena @TAPNODES@ 0 pentac_ladder
 * core's wire and an estimate of the tails' gate load (about 9 fF a tail).
 VPARKN park_n 0 0
 VPARKP park_p 0 {vdd}
-XCWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w=@CKSIDE@ l=@CKSIDE@
-XCWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=@CKBSIDE@ l=@CKBSIDE@
-XCWCKD ckd 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-XCWSMP smp 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
-XCWSMPB smpb 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
+* (the clock wire squares come from model_blocks.clock_wires)
+@CLOCKWIRES@
 
 * INPUT
 * A ramp at the slope given by the parameter, from 4 LSB under the range to 4 LSB over

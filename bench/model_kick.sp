@@ -13,22 +13,13 @@ R13 t13s tap13 10
 
 * CLOCK AND ENABLE
 * As in the core, from the clock generator. CLK rises at 5 ns and every 10 ns after.
-VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-VEN en_src 0 {vdd}
-XCLKDRV1 clk_src 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_2
-XCLKDRV2 clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
-XENDRV1 en_src 0 0 vbench vbench en_b sky130_fd_sc_hd__inv_2
-XENDRV2 en_b 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
-XCLOCK clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen
-.nodeset v(xclock.enabled)=@VDD@
+* (the clock generator lines come from model_blocks.clock_generator)
+@CLOCK@
 
 * CLOCK LOADS
 * The core's wire, and an estimate of the gate load of the 29 tails that are not in the slice
-XCWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w=@CKSIDE@ l=@CKSIDE@
-XCWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=@CKBSIDE@ l=@CKBSIDE@
-XCWCKD ckd 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-XCWSMP smp 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
-XCWSMPB smpb 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
+* (the clock wire squares come from model_blocks.clock_wires)
+@CLOCKWIRES@
 
 * INPUT
 * Between taps 12 and 13, then 4 LSB over, back, 4 LSB under and back, one level a

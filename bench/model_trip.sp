@@ -8,21 +8,11 @@ trip points of the 31 comparators, one bisection for all
 * CLK rises at 0.1 ns.
 VDD vdda 0 {vdd}
 VBENCH vbench 0 {vdd}
-VCLK clk_src 0 pulse(0 {vdd} 0.1n 100p 100p 4.9n 10n)
-VEN en_src 0 {vdd}
-XCLKDRV1 clk_src 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_2
-XCLKDRV2 clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
-XENDRV1 en_src 0 0 vbench vbench en_b sky130_fd_sc_hd__inv_2
-XENDRV2 en_b 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
-XCLOCK clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen
-* The enable latch is bistable at the operating point, so it is started in its set state.
-.nodeset v(xclock.enabled)=@VDD@
+* (the clock generator lines come from model_blocks.clock_generator)
+@CLOCK@
 * Wire estimates of the core; the tails' gates are the comparators' own here.
-XCWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w=@CKSIDE@ l=@CKSIDE@
-XCWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=@CKBSIDE@ l=@CKBSIDE@
-XCWCKD ckd 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-XCWSMP smp 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
-XCWSMPB smpb 0 sky130_fd_pr__cap_mim_m3_1 w=@SMPSIDE@ l=@SMPSIDE@
+* (the clock wire squares come from model_blocks.clock_wires)
+@CLOCKWIRES@
 * ENA: about 160 fF, the gates of the ladder's 16 power switches (8/0.15 um each)
 XCWENA ena 0 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 

@@ -116,3 +116,30 @@ def test_trip_points_refused(change, words):
 def test_trip_points_garbled():
     with pytest.raises((BlockError, ValueError)):
         model_blocks.trip_points("trip 3 0.001x 1 1 1\n")
+
+
+def square(line):
+    fields = dict(word.split("=") for word in line.split() if "=" in word)
+    assert fields["w"] == fields["l"]
+    return float(fields["w"])
+
+
+def test_clock_wires_by_tail_count():
+    # CK spans the 19 NMOS tails and CKB the 12 PMOS tails: 20 fF root, 3 fF of wire and
+    # 9 fF of parked gate a tail, 2 fF/um2 of MIM; sides to three figures.
+    with_tails = dict(line.split(None, 1) for line in model_blocks.clock_wires().splitlines())
+    bare = dict(line.split(None, 1) for line in model_blocks.clock_wires(tails=False).splitlines())
+    assert square(with_tails["XCWCK"]) == pytest.approx((248 / 2) ** 0.5, rel=0.005)
+    assert square(with_tails["XCWCKB"]) == pytest.approx((164 / 2) ** 0.5, rel=0.005)
+    assert square(bare["XCWCK"]) == pytest.approx((77 / 2) ** 0.5, rel=0.005)
+    assert square(bare["XCWCKB"]) == pytest.approx((56 / 2) ** 0.5, rel=0.005)
+    assert square(with_tails["XCWSMP"]) == square(bare["XCWSMP"]) == square(with_tails["XCWSMPB"])
+
+
+def test_clock_generator_edge_and_start():
+    class Setting:
+        vdd = 1.62
+    lines = model_blocks.clock_generator(Setting, "0.1n").splitlines()
+    assert lines[0] == "VCLK clk_src 0 pulse(0 {vdd} 0.1n 100p 100p 4.9n 10n)"
+    assert lines[-1] == ".nodeset v(xclock.enabled)=1.62"
+    assert any(line.startswith("XCLOCK clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen") for line in lines)
