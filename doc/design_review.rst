@@ -119,7 +119,7 @@ is from the schematic.
        CK at every corner.
      - own row clock_ckd_lead (clkgen bench, every corner); the flow's input
        delays must subtract the measured lead when the flow is built
-     - met on the clock generator: CKD leads by 40 to 73 ps at the locked corners and crossings; the flow constraint waits for the flow
+     - met: CKD leads CK by 41 to 71 ps at the three corners (clkgen, CI run of 06cbfb9); the flow's SDC takes the largest lead off the fastest decision for the thermometer inputs' minimum delay and adds it to the slowest for their maximum, and the flow meets hold with 0.233 ns and setup with 2.915 ns of slack (encoder_flow, same run)
    * - N3
      - With CLK stopped high, EN low leaves the enable latch holding 1, so
        every latch stays in evaluation while dark.
