@@ -37,10 +37,11 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
 06cbfb9 (26.6 minutes of wall time on 8 cores). The commits after it change the model
 bench's process handling (model_enob rerun at ss_cold, two samples, gave the CI run's
-figures), a plot title and documents. A clean-clone `.ci/run` of commit 0d08a21 gave
-the same figures (power, sleep current, ENOB samples, agreement, flow slacks, crossover,
-wake-up and the four faults compared) in 28.9 minutes: benches 23.6, faults 3.9, pytest
-53 seconds, with every part slower than in the run of 06cbfb9 on the same 8 cores. Limits are the specification's. Corners: tt
+figures), a plot title and documents. Two later clean-clone `.ci/run` runs gave the same
+figures: of commit 0d08a21 in 28.9 minutes (benches 23.6, faults 3.9, pytest 53 seconds),
+and of commit acadb4f, whose model decks take their clock lines from one place with the
+same element lines, in 26.5 minutes (benches 21.3, faults 3.9, pytest 50 seconds), its
+table of every specification figure equal to that of 0d08a21 line for line. Limits are the specification's. Corners: tt
 (1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures are from
 the schematic with wire estimates, except row 3, which is from the extracted slice
 where the table says so, and the model's rows. The datasheet in `doc/` gives the same

@@ -55,8 +55,10 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   clean-clone run of commit 0d08a21, whose changes after 06cbfb9 are runner plumbing
   and documents, took 28.9 minutes (benches 23.6, faults 3.9, pytest 53 s against 37 s),
   which leaves about a minute of margin: the agreement bench started 10.4 minutes into
-  the benches and its ramp took 13.1 minutes. The specification's rows set the run
-  order, so a shorter CI needs a shorter agreement ramp; this is open.
+  the benches and its ramp took 13.1 minutes. The next run, of commit acadb4f, took 26.5
+  minutes with the same figures, so the same work spreads over about 2.5 minutes from
+  run to run. The specification's rows set the run order, so a shorter CI needs a
+  shorter agreement ramp; this is open.
 - **Planted ladder fault.** A ladder unit of twice the length between taps 30 and 31
   (a slip of one length in the ladder script) must fail the model's ENOB row. It does,
   at ss_cold: 4.32 to 4.58 bits over the 10 samples, four of them under 4.5 (the faults
