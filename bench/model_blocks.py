@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "spice"))
 sys.path.insert(0, str(ROOT))
 
 import gen_core  # noqa: E402
+import sizes  # noqa: E402
 from pentac.command import Ngspice  # noqa: E402
 from pentac.table import MeasureError  # noqa: E402
 
@@ -49,12 +50,8 @@ class Setting:
 
 def comparator(k, vin, tap, clock, smp, smpb, q, qb):
     """Instance line of the core's comparator at tap k, with the core's sizes."""
-    switch = f"wsn={gen_core.SWITCH_NMOS[k - 1]:g} wsp={gen_core.SWITCH_PMOS[k - 1]:g}"
-    ports = f"{vin} {tap} {clock} {smp} {smpb} {q} {qb} vdda 0"
-    if k <= gen_core.PTAIL_TAPS:
-        width, length = gen_core.pair(k)
-        return f"XCMP{k} {ports} pentac_cmp_ptail {switch} wpair={width} lpair={length}"
-    return f"XCMP{k} {ports} pentac_cmp_ntail {switch}"
+    c = sizes.comparator(k)
+    return f"XCMP{k} {vin} {tap} {clock} {smp} {smpb} {q} {qb} vdda 0 pentac_cmp_{c.tail}tail {c.params()}"
 
 
 def ptail(k):
@@ -349,7 +346,7 @@ def kick(setting):
         lines.append(gen_core.wire(f"VIN{k}", "vin", "0", gen_core.WIRE_VIN_FF))
         if k in SLICE_TAPS:
             continue
-        wsn, wsp = gen_core.SWITCH_NMOS[k - 1], gen_core.SWITCH_PMOS[k - 1]
+        wsn, wsp = sizes.SWITCH_NMOS[k - 1], sizes.SWITCH_PMOS[k - 1]
         lines += [
             f"XSN{k} vin smp hold{k} 0 sky130_fd_pr__nfet_01v8_lvt w={wsn:g} l=0.15 "
             f"ad={0.29 * wsn:.4g} as={0.29 * wsn:.4g} pd={2 * wsn + 0.58:.4g} ps={2 * wsn + 0.58:.4g}",

@@ -1,11 +1,11 @@
-.subckt pentac_cmp_ntail VIN VREF CK SMP SMPB Q QB VDDA VSSA wsn=5.2 wsp=2
+.subckt pentac_cmp_ntail VIN VREF CK SMP SMPB Q QB VDDA VSSA wsn=5.2 wsp=2 wpair=24 lpair=0.3 wcross=8 lcross=0.15
 
 * SAMPLING SWITCHES
 * Closed in reset and opened ahead of the tail, so the pair's channel charge and the
 * regeneration kick come from the hold capacitors and never reach VIN or the tap. The
 * core sizes each switch for about 2.5 kohm at its own tap's voltage at ss, 1.62 V and
 * -20 C, so every comparator tracks VIN with the same lag. lvt on both halves, because a
-* standard-Vt gate is nearly off at mid-rail there. Defaults are the tap-13 sizes.
+* standard-Vt gate is nearly off at mid-rail there. Defaults are the tap-13 sizes of spice/sizes.py.
 XSWIN VIN SMP HIN VSSA sky130_fd_pr__nfet_01v8_lvt w={wsn} l=0.15 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
 XSWIP VIN SMPB HIN VDDA sky130_fd_pr__pfet_01v8_lvt w={wsp} l=0.35 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
 XSWRN VREF SMP HREF VSSA sky130_fd_pr__nfet_01v8_lvt w={wsn} l=0.15 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
@@ -18,14 +18,20 @@ XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LATCHES
-XSA HIN HREF CK OUTP OUTM VDDA VSSA pentac_sa_ntail
+XSA HIN HREF CK OUTP OUTM DM DP VDDA VSSA pentac_sa_ntail wpair={wpair} lpair={lpair} wcross={wcross} lcross={lcross}
 XSR OUTM OUTP Q QB VDDA VSSA pentac_sr_nand
 
 * ESTIMATED WIRE LOAD
-* From the extraction of the drawn slice: about 14 fF on each latch output and 28 fF on
-* each hold node, as MIM squares at 2 fF/um2
+* From the extraction of the drawn slice: about 14 fF on each latch output, 28 fF on each hold
+* node and 8 fF on DM and DP to ground, with 3 fF between OUTM and OUTP and 2.7 fF from each
+* output to the drain node on its side, as MIM squares at 2 fF/um2
 XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCWDM DM VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCWDP DP VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCWOUT OUTM OUTP sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XCWDOM DM OUTM sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XCWDOP DP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
 XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
 .ends

@@ -1,4 +1,4 @@
-.subckt pentac_cmp_ptail VIN VREF CKB SMP SMPB Q QB VDDA VSSA wsn=2.8 wsp=0.42 wpair=24 lpair=0.5
+.subckt pentac_cmp_ptail VIN VREF CKB SMP SMPB Q QB VDDA VSSA wsn=2.8 wsp=0.42 wpair=24 lpair=0.5 wcross=6 lcross=0.35
 
 * SAMPLING SWITCHES
 * As in the NMOS-tail comparator. At these taps (0.24 V to 0.73 V) the NMOS half carries
@@ -13,14 +13,20 @@ XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LATCHES
-XSA HIN HREF CKB OUTP OUTM VDDA VSSA pentac_sa_ptail wpair={wpair} lpair={lpair}
+XSA HIN HREF CKB OUTP OUTM DM DP VDDA VSSA pentac_sa_ptail wpair={wpair} lpair={lpair} wcross={wcross} lcross={lcross}
 XSR OUTP OUTM Q QB VDDA VSSA pentac_sr_nor
 
 * ESTIMATED WIRE LOAD
-* From the extraction of the drawn slice: about 14 fF on each latch output and 28 fF on
-* each hold node, as MIM squares at 2 fF/um2
+* From the extraction of the drawn slice: about 14 fF on each latch output, 28 fF on each hold
+* node and 8 fF on DM and DP to ground, with 3 fF between OUTM and OUTP and 2.7 fF from each
+* output to the drain node on its side, as MIM squares at 2 fF/um2
 XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCWDM DM VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCWDP DP VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCWOUT OUTM OUTP sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XCWDOM DM OUTM sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XCWDOP DP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
 XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
 .ends
