@@ -1,175 +1,220 @@
-clock to SR output of the slice at 2 mV overdrive
+clock to SR output, trip point and hysteresis of the drawn comparators at taps 1, 12, 13 and 31
 .param range_end=0
 .param lsb={(vrefp-vrefn)/32}
-.param vn={vrefn+(13+18*range_end)*lsb}
-.param vp={vrefn+(1+11*range_end)*lsb}
-.param phase=0
-.param vbase=0
-.param overdrive=0
 
-* TAP DRIVE
-* Phase 0 puts TAP13 (NMOS tail) at its end of range, phase 1 puts TAP12 (PMOS tail) there.
-.param t13={phase > 0.5 ? vp+lsb : vn}
-.param t11={phase > 0.5 ? vp-lsb : vn-2*lsb}
+* INPUT LEVELS
+* VIN is level+v1 in the first evaluation, level+v2 in the second, and so on; level is the
+* measured comparator's own tap node at the sampling instant.
+.param level={vrefn+(range_end > 0.5 ? 31 : 13)*lsb}
+.param v1=0 v2=0 v3=0 v4=0 v5=0 v6=0
 
 * SUPPLY AND CLOCKS
 .param t_edge=1n
 VDD vdda 0 {vdd}
 .include $ROOT/bench/comparator_clocks.inc
 
-* INPUT AND REFERENCES
-* VIN sits below the trip point in the first and third cycles and above it in the second.
-VIN vins 0 pwl(0 {vbase-overdrive} 8n {vbase-overdrive} 8.1n {vbase+overdrive} 18n {vbase+overdrive} 18.1n {vbase-overdrive})
+* INPUT
+* Each level is set 5.5 ns after an edge, once the switches have closed again, and tracked
+* for 4.2 ns before they open.
+VIN vins 0 pwl(0 {level+v1} 6.5n {level+v1} 6.6n {level+v2} 16.5n {level+v2} 16.6n {level+v3}
++ 26.5n {level+v3} 26.6n {level+v4} 36.5n {level+v4} 36.6n {level+v5} 46.5n {level+v5} 46.6n {level+v6})
 RIN vins vin 100
-V11 t11s 0 {t11}
+
+* LADDER ENDS
+* Every drawn comparator sits at its own tap, between two ladder units fed from 10 ohm sources.
+V0 t0s 0 {vrefn}
+R0 t0s tap0 10
+V2 t2s 0 {vrefn+2*lsb}
+R2 t2s tap2 10
+V11 t11s 0 {vrefn+11*lsb}
 R11 t11s tap11 10
-V13 t13s 0 {t13}
+V13 t13s 0 {vrefn+13*lsb}
 R13 t13s tap13 10
+V30 t30s 0 {vrefn+30*lsb}
+R30 t30s tap30 10
+V32 t32s 0 {vrefp}
+R32 t32s tap32 10
 
-* LEVELS READ BY THE CONTROL BLOCK
-VLEVN levn 0 {vn}
-VLEVP levp 0 {vp}
-VLEVE leve 0 {range_end}
-
-* SLICE AND LOAD
+* CROSSOVER SLICE
 XSLICE vin ck ckb smp smpb tap11 tap12 tap13 q12 qb12 q13 qb13 vdda 0 pentac_slice
-XB1 q12 0 0 vdda vdda q12buf sky130_fd_sc_hd__buf_2
-XB2 qb12 0 0 vdda vdda qb12buf sky130_fd_sc_hd__buf_2
-XB3 q13 0 0 vdda vdda q13buf sky130_fd_sc_hd__buf_2
-XB4 qb13 0 0 vdda vdda qb13buf sky130_fd_sc_hd__buf_2
 
 * TAP 1 COMPARATOR
-* The slice holds the tap-12 PMOS pair (24/0.5). Tap 1 has its own pair size (8/1.5), so the PMOS
-* figure at range_end 0 comes from this comparator, built like the slice's: a tap between two
-* ladder units with its 1 pF, the core's wire shares, and a buffer on each output.
-V0 t0s 0 {vp-lsb}
-R0 t0s tap0 10
-V2 t2s 0 {vp+lsb}
-R2 t2s tap2 10
 XR1A tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
 XR1B tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
 XR2A tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
 XR2B tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
 XC1 tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XCMP1 vin tap1 ckb smp smpb q1 qb1 vdda 0 pentac_cmp_ptail wsn=0.44 wsp=0.42 wpair=8 lpair=1.5
-XCW1VIN vin 0 sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
-XCW1TAP tap1 0 sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
-XCW1CKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
-XCW1Q q1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCW1QB qb1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XB5 q1 0 0 vdda vdda q1buf sky130_fd_sc_hd__buf_2
-XB6 qb1 0 0 vdda vdda qb1buf sky130_fd_sc_hd__buf_2
+XCMP1 vin tap1 ckb smp smpb q1 qb1 vdda 0 pentac_cmp_tap1
 
-.tran 10p 30n
+* TAP 31 COMPARATOR
+XR31A tap30 tap31 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR31B tap30 tap31 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR32A tap31 tap32 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR32B tap31 tap32 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XC31 tap31 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCMP31 vin tap31 ck smp smpb q31 qb31 vdda 0 pentac_cmp_tap31
+
+* OUTPUT LOADS
+XB1 q1 0 0 vdda vdda q1buf sky130_fd_sc_hd__buf_2
+XB2 qb1 0 0 vdda vdda qb1buf sky130_fd_sc_hd__buf_2
+XB3 q12 0 0 vdda vdda q12buf sky130_fd_sc_hd__buf_2
+XB4 qb12 0 0 vdda vdda qb12buf sky130_fd_sc_hd__buf_2
+XB5 q13 0 0 vdda vdda q13buf sky130_fd_sc_hd__buf_2
+XB6 qb13 0 0 vdda vdda qb13buf sky130_fd_sc_hd__buf_2
+XB7 q31 0 0 vdda vdda q31buf sky130_fd_sc_hd__buf_2
+XB8 qb31 0 0 vdda vdda qb31buf sky130_fd_sc_hd__buf_2
+
+* LEVEL READ BY THE CONTROL BLOCK
+VLEVE leve 0 {range_end}
+
+.tran 10p 60n
 .control
 set num_threads=1
-save vdda ck ckb q1 qb1 q12 qb12 q13 qb13 levn levp leve
+save vdda ck ckb tap1 tap12 tap13 tap31 q1 qb1 q12 qb12 q13 qb13 q31 qb31 leve t0s t32s
 
-* Phase 0 times the NMOS-tail comparator (Q13 after CK rises), phase 1 the PMOS-tail one after
-* CKB falls (Q12 at range_end 1, Q1 at range_end 0). The search state is kept in shell variables
-* because every run opens a new plot.
+* Phase 0 is the NMOS tail (tap 13 at range_end 0, tap 31 at range_end 1), phase 1 the PMOS
+* tail (tap 1, then tap 12). The search state is kept in shell variables because every run
+* opens a new plot. The first run, with VIN on the NMOS tap, reads that tap's node.
+run
+let far = v(leve)[0]
+let lsbv = (v(t32s)[0]-v(t0s)[0])/32
+let vrefnv = v(t0s)[0]
+set far = "$&far"
+set lsbv = "$&lsbv"
+set vrefnv = "$&vrefnv"
 foreach phase 0 1
   if $phase = 0
-    set q = q13
-    set qb = qb13
     set clock = ck
     set edge = rise
+    if $far > 0.5
+      set k = 31
+    else
+      set k = 13
+    end
   else
-    set q = q12
-    set qb = qb12
     set clock = ckb
     set edge = fall
-  end
-  alterparam phase = $phase
-  alterparam overdrive = 0
-  alterparam vbase = 0
-  reset
-  run
-  let far = v(leve)[0]
-  if $phase = 1 & far < 0.5
-    set q = q1
-    set qb = qb1
+    if $far > 0.5
+      set k = 12
+    else
+      set k = 1
+    end
+    let nominal = $vrefnv+$k*$lsbv
+    set nominal = "$&nominal"
+    alterparam level = $nominal
+    foreach n 1 2 3 4 5 6
+      alterparam v$n = 0
+    end
+    reset
+    run
   end
   set ok = 1
 
+  * TAP NODE
+  * The tap is read just before the switches open in the sixth evaluation, with VIN on it.
+  let vh = v(vdda)[0]/2
+  meas tran tsample when v($clock)=$&vh $edge=6
+  let tread = tsample-0.4n
+  meas tran vtap find v(tap$k) at=$&tread
+  set level = "$&vtap"
+  alterparam level = $level
+
+  * HISTORIES
+  * Evaluations 1 and 2 decide high and 4 and 5 low, 20 mV from the tap. Evaluation 3 then
+  * searches the trip after high decisions and evaluation 6 the trip after low ones, in the
+  * same runs. Each decision is read 8 ns after its edge, while the SR latch holds.
+  alterparam v1 = 0.02
+  alterparam v2 = 0.02
+  alterparam v4 = -0.02
+  alterparam v5 = -0.02
+
   * SEARCH LIMITS
-  * VIN 50 mV under the tap must give Q low, 50 mV over it Q high.
-  set lo = -0.05
-  set hi = 0.05
-  if $phase = 0
-    let level = v(levn)[0]
-  else
-    let level = v(levp)[0]
-  end
-  set level = "$&level"
-  let vbase = $level+($lo)
-  set vbase = "$&vbase"
-  alterparam vbase = $vbase
+  * 51.2 mV under the tap must give Q low after high decisions, 51.2 mV over it Q high after
+  * low ones.
+  set hlo = -0.0512
+  set hhi = 0.0512
+  set llo = -0.0512
+  set lhi = 0.0512
+  alterparam v3 = $hlo
+  alterparam v6 = $lhi
   reset
   run
   let vh = v(vdda)[0]/2
-  meas tran qlo find v($q) at=29.5n
-  if qlo > vh
+  meas tran qa find v(q$k) at=29n
+  meas tran qb find v(q$k) at=59n
+  if qa > vh
     set ok = 0
   end
-  let vbase = $level+($hi)
-  set vbase = "$&vbase"
-  alterparam vbase = $vbase
-  reset
-  run
-  let vh = v(vdda)[0]/2
-  meas tran qhi find v($q) at=29.5n
-  if qhi < vh
+  if qb < vh
     set ok = 0
   end
 
-  * TRIP POINT
-  * 10 steps over 100 mV leave an interval of 0.098 mV
+  * TRIP POINTS
+  * 10 steps over 102.4 mV leave an interval of 0.1 mV on each search.
   repeat 10
-    let mid = (($lo)+($hi))/2
-    set mid = "$&mid"
-    let vbase = $level+($mid)
-    set vbase = "$&vbase"
-    alterparam vbase = $vbase
+    let hmid = (($hlo)+($hhi))/2
+    let lmid = (($llo)+($lhi))/2
+    set hmid = "$&hmid"
+    set lmid = "$&lmid"
+    alterparam v3 = $hmid
+    alterparam v6 = $lmid
     reset
     run
     let vh = v(vdda)[0]/2
-    meas tran qmid find v($q) at=29.5n
-    if qmid > vh
-      set hi = $mid
+    meas tran qa find v(q$k) at=29n
+    meas tran qb find v(q$k) at=59n
+    if qa > vh
+      set hhi = $hmid
     else
-      set lo = $mid
+      set hlo = $hmid
+    end
+    if qb > vh
+      set lhi = $lmid
+    else
+      set llo = $lmid
     end
   end
+  let after_high = (($hlo)+($hhi))/2
+  let after_low = (($llo)+($lhi))/2
+  let centre = (after_high+after_low)/2
+  let band = 1000*(after_high-after_low)
+  let trip = 1000*centre
 
-  * DECISION AT 2 MV
-  * Q rises after the second edge and falls after the third. The delay is the worse of the two,
-  * to the last crossing of Q or QB; both must then sit at the right rails.
-  let vbase = $level+(($lo)+($hi))/2
-  set vbase = "$&vbase"
-  alterparam vbase = $vbase
-  alterparam overdrive = 0.002
+  * DECISIONS AT 2 MV
+  * From the centre of the band: two low decisions, then high in evaluation 3, high again,
+  * then low in evaluation 5, so each timed decision follows two opposite ones. The delay is
+  * the worse of the two, to the last crossing of Q or QB; both must then sit at the right rails.
+  let down = centre-0.002
+  let up = centre+0.002
+  set down = "$&down"
+  set up = "$&up"
+  alterparam v1 = $down
+  alterparam v2 = $down
+  alterparam v3 = $up
+  alterparam v4 = $up
+  alterparam v5 = $down
+  alterparam v6 = $down
   reset
   run
   let vh = v(vdda)[0]/2
-  meas tran tedge2 when v($clock)=$&vh $edge=2
   meas tran tedge3 when v($clock)=$&vh $edge=3
-  let end2 = tedge2+8n
+  meas tran tedge5 when v($clock)=$&vh $edge=5
   let end3 = tedge3+8n
-  meas tran q2 find v($q) at=$&end2
-  meas tran qb2 find v($qb) at=$&end2
-  meas tran q3 find v($q) at=$&end3
-  meas tran qb3 find v($qb) at=$&end3
-  if q2 < vh
+  let end5 = tedge5+8n
+  meas tran q3 find v(q$k) at=$&end3
+  meas tran qb3 find v(qb$k) at=$&end3
+  meas tran q5 find v(q$k) at=$&end5
+  meas tran qb5 find v(qb$k) at=$&end5
+  if q3 < vh
     set ok = 0
   end
-  if qb2 > vh
+  if qb3 > vh
     set ok = 0
   end
-  if q3 > vh
+  if q5 > vh
     set ok = 0
   end
-  if qb3 < vh
+  if qb5 < vh
     set ok = 0
   end
   * A comparator that decided wrong has no crossing to time, so the crossings are read
@@ -177,38 +222,46 @@ foreach phase 0 1
   let tlast = 0
   let tfirst = 0
   if $ok = 1
-    meas tran tq2last when v($q)=$&vh cross=last from=$&tedge2 to=$&end2
-    meas tran tqb2last when v($qb)=$&vh cross=last from=$&tedge2 to=$&end2
-    meas tran tq3last when v($q)=$&vh cross=last from=$&tedge3 to=$&end3
-    meas tran tqb3last when v($qb)=$&vh cross=last from=$&tedge3 to=$&end3
-    meas tran tq2first when v($q)=$&vh cross=1 from=$&tedge2 to=$&end2
-    meas tran tqb2first when v($qb)=$&vh cross=1 from=$&tedge2 to=$&end2
-    meas tran tq3first when v($q)=$&vh cross=1 from=$&tedge3 to=$&end3
-    meas tran tqb3first when v($qb)=$&vh cross=1 from=$&tedge3 to=$&end3
+    meas tran tq3last when v(q$k)=$&vh cross=last from=$&tedge3 to=$&end3
+    meas tran tqb3last when v(qb$k)=$&vh cross=last from=$&tedge3 to=$&end3
+    meas tran tq5last when v(q$k)=$&vh cross=last from=$&tedge5 to=$&end5
+    meas tran tqb5last when v(qb$k)=$&vh cross=last from=$&tedge5 to=$&end5
+    meas tran tq3first when v(q$k)=$&vh cross=1 from=$&tedge3 to=$&end3
+    meas tran tqb3first when v(qb$k)=$&vh cross=1 from=$&tedge3 to=$&end3
+    meas tran tq5first when v(q$k)=$&vh cross=1 from=$&tedge5 to=$&end5
+    meas tran tqb5first when v(qb$k)=$&vh cross=1 from=$&tedge5 to=$&end5
 
     * later of Q and QB, earlier for the first crossing, then the worse cycle
-    let last2 = (tq2last+tqb2last+abs(tq2last-tqb2last))/2-tedge2
     let last3 = (tq3last+tqb3last+abs(tq3last-tqb3last))/2-tedge3
-    let first2 = (tq2first+tqb2first-abs(tq2first-tqb2first))/2-tedge2
+    let last5 = (tq5last+tqb5last+abs(tq5last-tqb5last))/2-tedge5
     let first3 = (tq3first+tqb3first-abs(tq3first-tqb3first))/2-tedge3
-    let tlast = 1e9*(last2+last3+abs(last2-last3))/2
-    let tfirst = 1e9*(first2+first3+abs(first2-first3))/2
+    let first5 = (tq5first+tqb5first-abs(tq5first-tqb5first))/2-tedge5
+    let tlast = 1e9*(last3+last5+abs(last3-last5))/2
+    let tfirst = 1e9*(first3+first5+abs(first3-first5))/2
   end
-  let trip = 1000*(($lo)+($hi))/2
+  let tapv = 1000*$level
   if $phase = 0
     set t_ntail = "$&tlast"
     set t_ntail_first = "$&tfirst"
     set trip_ntail = "$&trip"
+    set band_ntail = "$&band"
+    set tap_ntail = "$&tapv"
     set ok_ntail = $ok
+    set k_ntail = $k
   else
     set t_ptail = "$&tlast"
     set t_ptail_first = "$&tfirst"
     set trip_ptail = "$&trip"
+    set band_ptail = "$&band"
+    set tap_ptail = "$&tapv"
     set ok_ptail = $ok
+    set k_ptail = $k
   end
 end
 
 * A comparator that never decided right prints a word, which fails the row.
+echo "tap_ntail = $k_ntail"
+echo "tap_ptail = $k_ptail"
 if $ok_ntail = 1
   echo "t_ntail_ns = $t_ntail"
   echo "t_ntail_first_ns = $t_ntail_first"
@@ -223,5 +276,9 @@ else
 end
 echo "trip_ntail_mv = $trip_ntail"
 echo "trip_ptail_mv = $trip_ptail"
+echo "hysteresis_ntail_mv = $band_ntail"
+echo "hysteresis_ptail_mv = $band_ptail"
+echo "tap_node_ntail_mv = $tap_ntail"
+echo "tap_node_ptail_mv = $tap_ptail"
 .endc
 .end
