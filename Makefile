@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table
+.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table couplings
 
 all: netlists cosim layout
 
@@ -90,6 +90,26 @@ bubble-table:
 	mkdir -p build/bubbles
 	iverilog -g2012 -s single_bubbles_tb -o build/bubbles/tb.vvp rtl/pentac_encoder.sv tests/cases/single_bubbles_tb.sv
 	vvp -n build/bubbles/tb.vvp | grep -E '^(#|[01]{31} [0-9]+$$)' > tests/cases/single_bubbles.txt
+
+# LATCH COUPLINGS
+# One variable a drawn cell: its configuration, then the arguments of pentac.couplings.
+# Each --pair is A:B with B the mirror of A, and --mirror maps the input holds without
+# reporting them, since their neighbours (VIN and the tap) differ by design. Net names are
+# the schematic's. Every cell is extracted and measured even when one fails, and the
+# target fails if any did, a missing configuration too.
+COUPLINGS_pentac_slice := signoff/pentac_slice.toml \
+	--pair OUTM12:OUTP12 --pair DM12:DP12 --pair Q12:QB12 --pair XSR12_PQ:XSR12_PQB --mirror HIN12:HREF12 \
+	--pair OUTM13:OUTP13 --pair DM13:DP13 --pair Q13:QB13 --pair XSR13_NQ:XSR13_NQB --mirror HIN13:HREF13
+COUPLINGS_pentac_cmp_tap1 := signoff/pentac_cmp_tap1.toml \
+	--pair OUTM:OUTP --pair DM:DP --pair Q:QB --pair XSR_PQ:XSR_PQB --mirror HIN:HREF
+COUPLINGS_pentac_cmp_tap31 := signoff/pentac_cmp_tap31.toml \
+	--pair OUTM:OUTP --pair DM:DP --pair Q:QB --pair XSR_NQ:XSR_NQB --mirror HIN:HREF
+COUPLING_CELLS = $(sort $(patsubst COUPLINGS_%,%,$(filter COUPLINGS_%,$(.VARIABLES))))
+
+couplings: layout
+	status=0; $(foreach cell,$(COUPLING_CELLS),{ signoff extract $(firstword $(COUPLINGS_$(cell))) $(cell) && \
+		$(PYTHON) -m pentac.couplings build/extracted/$(cell).spice $(wordlist 2,999,$(COUPLINGS_$(cell))); } || status=1;) \
+		exit $$status
 
 # TESTS AND SIGN-OFF
 test: setup

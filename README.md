@@ -117,7 +117,7 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 | `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, the model's command benches (`model_enob.py`, `agreement.py`) with `model_blocks.py` and its block decks (`model_trip.sp`, `model_front.sp`, `model_kick.sp`, `model_noise.sp`), and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
 | `tb/` | the encoder's self-checking Icarus bench |
 | `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck behind the fastest decision in the SDC (`make decide-fast`) |
-| `pentac/` | Python measurements used by the post scripts, the behavioural model (`model.py`), and `command.py`, which runs the model benches' block decks and transistor ramp |
+| `pentac/` | Python measurements used by the post scripts, the behavioural model (`model.py`), `couplings.py`, which compares the extracted coupling of a latch's mirrored nets, and `command.py`, which runs the model benches' block decks and transistor ramp |
 | `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, and planted faults |
 | `doc/` | datasheet, carry report, design notes, the design review table, `plots.py`, which draws the datasheet's plots from a finished run, and the plots |
@@ -141,6 +141,7 @@ make flow            # the encoder's stock OpenROAD flow into build/flow, with i
 make picture         # redraws doc/pentac_slice.png
 make plots           # redraws the datasheet's plots from build/signoff/pentac and build/signoff/headroom_sweep
 make decide-fast     # reruns the fastest slice decision that the encoder's SDC cites
+make couplings       # extracts every drawn cell and prints how far each latch's mirrored nets differ in coupling
 ```
 
 `.ci/run` installs what is missing and calls `make check`.
