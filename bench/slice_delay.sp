@@ -75,7 +75,7 @@ save vdda ck ckb tap1 tap12 tap13 tap31 q1 qb1 q12 qb12 q13 qb13 q31 qb31 leve t
 * Phase 0 is the NMOS tail (tap 13 at range_end 0, tap 31 at range_end 1), phase 1 the PMOS
 * tail (tap 1, then tap 12). The search state is kept in shell variables because every run
 * opens a new plot. The first run, with VIN on the NMOS tap, reads that tap's node.
-run
+tran 50p 60n
 let far = v(leve)[0]
 let lsbv = (v(t32s)[0]-v(t0s)[0])/32
 let vrefnv = v(t0s)[0]
@@ -106,7 +106,7 @@ foreach phase 0 1
       alterparam v$n = 0
     end
     reset
-    run
+    tran 50p 60n
   end
   set ok = 1
 
@@ -128,29 +128,18 @@ foreach phase 0 1
   alterparam v4 = -0.02
   alterparam v5 = -0.02
 
-  * SEARCH LIMITS
-  * 51.2 mV under the tap must give Q low after high decisions, 51.2 mV over it Q high after
-  * low ones.
+  * TRIP POINTS
+  * 10 runs over +-51.2 mV leave an interval of 0.1 mV on each search, and each search must
+  * see both decisions. The searches run at a 50 ps step, which moves the trip by under
+  * 0.1 mV against the 10 ps of the timed run.
   set hlo = -0.0512
   set hhi = 0.0512
   set llo = -0.0512
   set lhi = 0.0512
-  alterparam v3 = $hlo
-  alterparam v6 = $lhi
-  reset
-  run
-  let vh = v(vdda)[0]/2
-  meas tran qa find v(q$k) at=29n
-  meas tran qb find v(q$k) at=59n
-  if qa > vh
-    set ok = 0
-  end
-  if qb < vh
-    set ok = 0
-  end
-
-  * TRIP POINTS
-  * 10 steps over 102.4 mV leave an interval of 0.1 mV on each search.
+  set seen_hh = 0
+  set seen_hl = 0
+  set seen_lh = 0
+  set seen_ll = 0
   repeat 10
     let hmid = (($hlo)+($hhi))/2
     let lmid = (($llo)+($lhi))/2
@@ -159,26 +148,35 @@ foreach phase 0 1
     alterparam v3 = $hmid
     alterparam v6 = $lmid
     reset
-    run
+    tran 50p 60n
     let vh = v(vdda)[0]/2
     meas tran qa find v(q$k) at=29n
     meas tran qb find v(q$k) at=59n
     if qa > vh
       set hhi = $hmid
+      set seen_hh = 1
     else
       set hlo = $hmid
+      set seen_hl = 1
     end
     if qb > vh
       set lhi = $lmid
+      set seen_lh = 1
     else
       set llo = $lmid
+      set seen_ll = 1
     end
+  end
+  if $seen_hh = 0 | $seen_hl = 0 | $seen_lh = 0 | $seen_ll = 0
+    set ok = 0
   end
   let after_high = (($hlo)+($hhi))/2
   let after_low = (($llo)+($lhi))/2
   let centre = (after_high+after_low)/2
   let band = 1000*(after_high-after_low)
   let trip = 1000*centre
+  set band = "$&band"
+  set trip = "$&trip"
 
   * DECISIONS AT 2 MV
   * From the centre of the band: two low decisions, then high in evaluation 3, high again,
@@ -240,20 +238,21 @@ foreach phase 0 1
     let tfirst = 1e9*(first3+first5+abs(first3-first5))/2
   end
   let tapv = 1000*$level
+  set tapv = "$&tapv"
   if $phase = 0
     set t_ntail = "$&tlast"
     set t_ntail_first = "$&tfirst"
-    set trip_ntail = "$&trip"
-    set band_ntail = "$&band"
-    set tap_ntail = "$&tapv"
+    set trip_ntail = $trip
+    set band_ntail = $band
+    set tap_ntail = $tapv
     set ok_ntail = $ok
     set k_ntail = $k
   else
     set t_ptail = "$&tlast"
     set t_ptail_first = "$&tfirst"
-    set trip_ptail = "$&trip"
-    set band_ptail = "$&band"
-    set tap_ptail = "$&tapv"
+    set trip_ptail = $trip
+    set band_ptail = $band
+    set tap_ptail = $tapv
     set ok_ptail = $ok
     set k_ptail = $k
   end
