@@ -26,9 +26,12 @@ spice/pentac_slice.spice spice/pentac_cmp_tap1.spice spice/pentac_cmp_tap31.spic
 
 # LAYOUT
 # klayout.db comes with the Python that $PYTHON_EXE names.
-layout: build/gds/pentac_slice.gds
+# One script draws every cell, each named by its GDS file.
+LAYOUT_CELLS := pentac_slice pentac_cmp_tap1 pentac_cmp_tap31
 
-build/gds/pentac_slice.gds: layout/pentac_slice.py
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/pentac_slice.py spice/sizes.py
 	$(LAYOUT_PYTHON) layout/pentac_slice.py $@
 
 picture: build/gds/pentac_slice.gds
@@ -97,7 +100,7 @@ test: setup
 
 # Every configuration runs even when one fails, and the target fails if any did.
 signoff: all
-	status=0; for config in $(CONFIG) signoff/pentac_slice.toml; do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIG) signoff/pentac_slice.toml signoff/pentac_cmp_tap1.toml signoff/pentac_cmp_tap31.toml; do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 	@echo "Open items (signoff/pending):"

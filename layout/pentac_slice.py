@@ -1,29 +1,36 @@
 import itertools
 import math
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
+import sizes  # noqa: E402
+
 # SIZES
-# Devices as (model, total W, L, fingers). Every pair is split into two-finger units.
-SIZES = {
-    "ptail.pair": ("pfet_01v8_lvt", 24, 0.5, 4),
+# W and L of every graded device come from spice/sizes.py. The drawing adds each one's model
+# and finger count, and the fixed devices of the latch cells as (model, total W, L, fingers).
+# Every pair is split into two-finger units.
+GRADED = {
+    "ptail.pair": ("pfet_01v8_lvt", 4),
+    "ptail.cross": ("pfet_01v8_lvt", 4),
+    "ptail.rail_cross": ("nfet_01v8", 4),
+    "ntail.pair": ("nfet_01v8_lvt", 4),
+    "ntail.cross": ("nfet_01v8", 4),
+    "ntail.rail_cross": ("pfet_01v8", 4),
+    "ntail.equaliser": ("pfet_01v8", 2),  # halves at the two ends of the row
+}
+SWITCH_MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
+SWITCH_SPLIT = 1.0  # switch halves this wide or wider take two fingers
+FIXED = {
     "ptail.tail": ("pfet_01v8_hvt", 4, 0.15, 2),
-    "ptail.cross_p": ("pfet_01v8_lvt", 6, 0.35, 4),
-    "ptail.cross_n": ("nfet_01v8", 2, 0.15, 4),
     "ptail.reset_out": ("nfet_01v8", 0.42, 0.15, 1),
     "ptail.reset_int": ("nfet_01v8", 1, 0.5, 1),
-    "ptail.switch_n": ("nfet_01v8_lvt", 2.8, 0.15, 2),
-    "ptail.switch_p": ("pfet_01v8_lvt", 0.42, 0.35, 1),
-    "ntail.pair": ("nfet_01v8_lvt", 12, 0.6, 4),
     "ntail.tail": ("nfet_01v8", 3, 0.15, 2),
-    "ntail.cross_n": ("nfet_01v8", 16, 0.15, 4),
-    "ntail.cross_p": ("pfet_01v8", 2, 0.15, 4),
     "ntail.reset_out": ("pfet_01v8", 0.5, 0.15, 1),
     "ntail.reset_int": ("pfet_01v8", 0.42, 0.15, 1),
-    "ntail.switch_n": ("nfet_01v8_lvt", 5.2, 0.15, 2),
-    "ntail.switch_p": ("pfet_01v8_lvt", 2, 0.35, 2),
     "nor.pull_up": ("pfet_01v8", 1, 0.15, 1),
     "nor.input": ("nfet_01v8", 0.42, 0.3, 1),
     "nor.feedback": ("nfet_01v8", 1, 0.15, 1),
@@ -33,13 +40,30 @@ SIZES = {
 }
 LADDER_UNIT = (5.73, 3.6, 2)  # res_high_po W, L, units in parallel
 HOLD_SIDE = 10.0  # MIM hold capacitor on each latch input, behind its transmission gate
-TAP_CAPS = {"TAP12": 1, "TAP13": 1}  # 1 pF MIM squares on each tap
+TAP_CAPS = 1  # 1 pF MIM squares on each tap of the slice
 CAP_SIDE = 22.36
 CAP_COLUMNS = 3
-# In the NMOS-tail comparator the OUTM track of the cross-coupled PMOS row runs beside the n-tap
-# rail and the OUTP track does not, which left OUTM about 0.4 fF heavier in the extraction. Its partner's
-# column is lengthened to even the two; trim again from the extraction after the rows change.
-COLUMN_TRIM = {"X13_OUTP": 3.5}  # um added to the top of a column
+
+
+def device_sizes(tap):
+    """The size table of one comparator: its graded devices at that tap, then the fixed ones."""
+    comparator = sizes.comparator(tap)
+    tail = f"{comparator.tail}tail"
+    table = dict(FIXED)
+    graded = {"pair": comparator.pair, "cross": comparator.cross, "rail_cross": comparator.rail_cross,
+              "equaliser": comparator.equaliser}
+    for role, (width, length) in graded.items():
+        key = f"{tail}.{role}"
+        if key in GRADED:
+            model, fingers = GRADED[key]
+            table[key] = (model, width, length, fingers)
+        elif width:
+            raise ValueError(f"tap {tap}: the {tail} latch has no {role} to draw")
+    for kind, width, length in (("n", comparator.switch_nmos, sizes.SWITCH_LENGTH_NMOS),
+                                ("p", comparator.switch_pmos, sizes.SWITCH_LENGTH_PMOS)):
+        table[f"{tail}.switch_{kind}"] = (SWITCH_MODELS[kind], width, length, 1 if width < SWITCH_SPLIT else 2)
+    return table
+
 
 # LAYERS
 LAYERS = {
@@ -119,16 +143,16 @@ def via_stack(drawing, x, y, lowest, highest, size=0.6):
 
 class Row:
     """A row of fingers, poly vertical. Islands alternate diffusion nets and gate nets. An island
-    given as (size, nets) takes another device of the same model, at its own W and L. A flipped
+    given as (key, nets) takes another device of the same model, at its own W and L. A flipped
     row has its gate bank above; a symmetric row gives mirrored gates contacts at equal heights."""
 
-    def __init__(self, size, islands, flipped=False, symmetric=False):
-        model, width, length, fingers = SIZES[size]
+    def __init__(self, table, size, islands, flipped=False, symmetric=False):
+        model, width, length, fingers = table[size]
         self.model, self.flipped, self.symmetric = model, flipped, symmetric
         self.islands, self.heights, self.lengths = [], [], []
         for island in islands:
             key, nets = island if isinstance(island, tuple) else (size, island)
-            other, width, other_length, fingers = SIZES[key]
+            other, width, other_length, fingers = table[key]
             if other != model:
                 raise ValueError(f"{key} cannot share a row with {size}")
             self.islands.append(nets)
@@ -299,28 +323,27 @@ class TapStrip:
 
 # PAIR PATTERNS
 
-def units(size, centroid):
-    """ABBA puts both devices on one centroid. ABAB maps one device onto the other when mirrored,
-    so the two nets see the same wiring; the cross-coupled pairs use it."""
-    fingers = SIZES[size][3]
+def units(size):
+    """Every pair is drawn ABBA, so both devices share one centroid."""
+    fingers = size[3]
     if fingers % 4:
         raise ValueError(f"{size}: a matched pair needs a multiple of 4 fingers")
-    return ("ABBA" if centroid else "ABAB") * (fingers // 4)
+    return "ABBA" * (fingers // 4)
 
 
-def shared_source(size, source, a, b, dummy, centroid=True):
+def shared_source(size, source, a, b, dummy):
     """Pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
     island = [source, dummy, source]
-    for unit in units(size, centroid):
+    for unit in units(size):
         gate, drain = a if unit == "A" else b
         island += [gate, drain, gate, source]
     return [island + [dummy, source]]
 
 
-def split_source(size, a, b, dummy, centroid=True):
+def split_source(size, a, b, dummy):
     """Interdigitated pair whose sources differ. a and b are (source, gate, drain); end dummies are shorted."""
     islands = [[dummy, dummy, dummy]]
-    for unit in units(size, centroid):
+    for unit in units(size):
         source, gate, drain = a if unit == "A" else b
         islands.append([source, gate, drain, gate, source])
     return islands + [[dummy, dummy, dummy]]
@@ -347,61 +370,72 @@ def bank_order(roles, swap=0):
     return [role for role in below + middle + above if role is None or role in roles]
 
 
-def switches(tail, kind):
+def switches(table, tail, kind):
     """Transmission gate halves for both latch inputs, the hold nodes in the middle of two fingers."""
     size, gate = (f"{tail}.switch_n", "SAMPLE") if kind == "n" else (f"{tail}.switch_p", "SAMPLEB")
-    if SIZES[size][3] == 1:
-        return Row(size, [["INP", gate, "HIN"], ["HREF", gate, "INN"]])
-    return Row(size, [["INP", gate, "HIN", gate, "INP"], ["INN", gate, "HREF", gate, "INN"]])
+    if table[size][3] == 1:
+        return Row(table, size, [["INP", gate, "HIN"], ["HREF", gate, "INN"]])
+    return Row(table, size, [["INP", gate, "HIN", gate, "INP"], ["INN", gate, "HREF", gate, "INN"]])
 
 
-def ptail_items(width):
-    # M7 to M10 share the cross-coupled NMOS row, two at each end.
-    cross_n = shared_source("ptail.cross_n", "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS", centroid=False)
+def ptail_items(table, width):
+    # M7 to M10 share the rail cross-coupled NMOS row, two at each end.
+    rail_cross = shared_source(table["ptail.rail_cross"], "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")
+    cross = split_source(table["ptail.cross"], ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")
     return [
         TapStrip("VSS", "p", width),
-        switches("ptail", "n"),
+        switches(table, "ptail", "n"),
         TapStrip("VSS", "p", width),
-        Row("nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
-        Row("nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]], flipped=True, symmetric=True),
-        Row("ptail.cross_n", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])] + cross_n
-            + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
+        Row(table, "nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
+        Row(table, "nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]], flipped=True, symmetric=True),
+        Row(table, "ptail.rail_cross", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])]
+            + rail_cross + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row("nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]], symmetric=True),
-        Row("ptail.cross_p", split_source("ptail.cross_p", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD", centroid=False)),
-        Row("ptail.pair", shared_source("ptail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL"), flipped=True),
+        Row(table, "nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]], symmetric=True),
+        Row(table, "ptail.cross", cross),
+        Row(table, "ptail.pair", shared_source(table["ptail.pair"], "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL"), flipped=True),
         TapStrip("VDD", "n", width),
-        Row("ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
-        switches("ptail", "p"),
+        Row(table, "ptail.tail", [["VDD", "CLK", "TAIL", "CLK", "VDD"]]),
+        switches(table, "ptail", "p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
 
 
-def ntail_items(width):
-    # M7 to M10 share the cross-coupled PMOS row, two at each end.
-    cross_p = shared_source("ntail.cross_p", "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD", centroid=False)
+def ntail_items(table, width):
+    # M7 to M12 share the rail cross-coupled PMOS row. Each equaliser is split into two halves,
+    # one at each end, so the row stays mirrored with the nets of each pair exchanged.
+    rail_cross = shared_source(table["ntail.rail_cross"], "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
+    cross = split_source(table["ntail.cross"], ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")
+    equalisers = [("ntail.equaliser", ["DP", "CLK", "DM"]), ("ntail.equaliser", ["OUTP", "CLK", "OUTM"])]
     return [
         TapStrip("VSS", "p", width),
-        switches("ntail", "n"),
+        switches(table, "ntail", "n"),
         TapStrip("VSS", "p", width),
-        Row("ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
-        Row("ntail.pair", shared_source("ntail.pair", "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
-        Row("ntail.cross_n", split_source("ntail.cross_n", ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS", centroid=False)),
-        Row("nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]], symmetric=True),
+        Row(table, "ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
+        Row(table, "ntail.pair", shared_source(table["ntail.pair"], "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
+        Row(table, "ntail.cross", cross),
+        Row(table, "nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]], symmetric=True),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row("ntail.cross_p", [("ntail.reset_int", ["DM", "CLK", "VDD"]), ("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + cross_p
-            + [("ntail.reset_out", ["VDD", "CLK", "OUTP"]), ("ntail.reset_int", ["VDD", "CLK", "DP"])], flipped=True),
-        Row("nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]], symmetric=True),
-        Row("nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
-        switches("ntail", "p"),
+        Row(table, "ntail.rail_cross", equalisers
+            + [("ntail.reset_int", ["DM", "CLK", "VDD"]), ("ntail.reset_out", ["OUTM", "CLK", "VDD"])] + rail_cross
+            + [("ntail.reset_out", ["VDD", "CLK", "OUTP"]), ("ntail.reset_int", ["VDD", "CLK", "DP"])] + equalisers[::-1],
+            flipped=True),
+        Row(table, "nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]], symmetric=True),
+        Row(table, "nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
+        switches(table, "ntail", "p"),
         TapStrip("VDD", "n", width),
         "end",
     ]
+
+
+def comparator_items(tap, width):
+    table = device_sizes(tap)
+    return (ptail_items if sizes.comparator(tap).tail == "p" else ntail_items)(table, width)
 
 
 class Comparator:
@@ -525,28 +559,45 @@ def capacitor(drawing, x, y, side):
 
 # ASSEMBLY
 
+CELLS = ["pentac_slice", "pentac_cmp_tap1", "pentac_cmp_tap31"]
+
+
+def cell_plan(name):
+    """Comparators of a cell as (tap, net prefix, INN, Q, QB), and whether it holds the ladder."""
+    if name == "pentac_slice":
+        return [(12, "X12", "TAP12", "Q12", "QB12"), (13, "X13", "TAP13", "Q13", "QB13")], True
+    match = re.fullmatch(r"pentac_cmp_tap(\d+)", name)
+    if not match:
+        raise ValueError(f"no layout for {name}")
+    return [(int(match[1]), "X", "VREF", "Q", "QB")], False
+
+
 def cap_rows(comparator, tap):
     """Rows of the cap grid beside one comparator, each one net: the hold capacitors, then the
     tap's squares."""
-    count, rows = TAP_CAPS[tap], []
+    rows = [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)]
+    count = TAP_CAPS if tap else 0
     while count > 0:
         rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
         count -= CAP_COLUMNS
-    return [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)] + rows
+    return rows
 
 
-def build():
-    drawing = Drawing("pentac_slice")
+def build(name):
+    plan, ladder = cell_plan(name)
+    drawing = Drawing(name)
     width = 0.0
-    for items in (ptail_items(0), ntail_items(0)):
-        width = max([width] + [item.width for item in items if not isinstance(item, (str, TapStrip))])
+    for tap, *_ in plan:
+        width = max([width] + [item.width for item in comparator_items(tap, 0) if not isinstance(item, (str, TapStrip))])
     width = snap(width + 1.0)
-    comparators = []
-    for prefix, items, tail_clock in (("X12", ptail_items(width), "CKB"), ("X13", ntail_items(width), "CK")):
-        comparators.append(Comparator(items, {
-            "prefix": prefix, "INP": "VIN", "INN": "TAP" + prefix[1:], "CLK": tail_clock, "Q": "Q" + prefix[1:],
-            "QB": "QB" + prefix[1:], "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": "SMP", "SAMPLEB": "SMPB"}))
-    low, high = comparators
+    comparators, taps = [], []
+    for tap, prefix, inn, q, qb in plan:
+        clock = "CKB" if sizes.comparator(tap).tail == "p" else "CK"
+        comparators.append(Comparator(comparator_items(tap, width), {
+            "prefix": prefix, "INP": "VIN", "INN": inn, "CLK": clock, "Q": q, "QB": qb,
+            "VDD": "VDDA", "VSS": "VSSA", "SAMPLE": "SMP", "SAMPLEB": "SMPB"}))
+        taps.append(inn if ladder else None)
+    inner = tuple(prefix for _, prefix, *_ in plan)
 
     # columns over and beside the rows
     column_x, offset = {}, 0.0
@@ -562,7 +613,7 @@ def build():
     pitch = CAP_SIDE + 2.0
     cap_x = column_x["VSS", "right"] + 1.6
     grid, y = [], 0.0
-    for comparator, tap in ((low, "TAP12"), (high, "TAP13")):
+    for comparator, tap in zip(comparators, taps):
         comparator.place(y)
         rows, base = cap_rows(comparator, tap), comparator.bottom
         busy = comparator.latch_span()
@@ -599,7 +650,7 @@ def build():
             if role in SINGLES:
                 # A net that two roles share, such as a clock, keeps the columns of the first.
                 owner = single_owner.setdefault(net, role)
-                columns = [column_x[owner, "left"], column_x[owner, "right"]] 
+                columns = [column_x[owner, "left"], column_x[owner, "right"]]
                 ends = columns
             else:
                 columns = [column_x[role]]
@@ -625,25 +676,27 @@ def build():
                     spans[key] = both
     column_of = {}
     for (x_col, net), ys in spans.items():
-        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4 + COLUMN_TRIM.get(net, 0.0))
+        drawing.box("met3", x_col - COLUMN / 2, min(ys) - 0.4, x_col + COLUMN / 2, max(ys) + 0.4)
         column_of.setdefault(net, (x_col, min(ys), max(ys)))
 
     # ladder left of the columns, each unit's top head at its tap's strap
-    res_width, res_length, parallel = LADDER_UNIT
-    ladder_x = column_x["VSS", "left"] - 2.0 - parallel * (res_width + 1.0)
     heads = {}
-    for tap in ("TAP12", "TAP13"):
-        bottom = straps[tap] - 1.0 - 0.08 - 2.08 - res_length
-        units = [resistor(drawing, ladder_x + i * (res_width + 1.0), bottom, res_width, res_length) for i in range(parallel)]
-        (_, y_low), (_, y_high) = units[0]
-        span = (ladder_x, ladder_x + parallel * (res_width + 1.0) - 1.0)
-        for layer in ("rpm", "psdm"):
-            drawing.box(layer, span[0] - 0.2, bottom - 0.2, span[1] + 0.2, bottom + res_length + 2 * 2.08 + 0.2)
-        for y in (y_low, y_high):
-            drawing.box("met1", span[0] + 0.02, y - 1.03, span[1] - 0.02, y + 1.03)
-        heads[tap] = ((sum(span) / 2, y_low), (sum(span) / 2, y_high))
-        via_stack(drawing, sum(span) / 2, y_high, 1, 4, size=1.6)
-    drawing.box("met1", heads["TAP12"][1][0] - 1.5, heads["TAP12"][1][1], heads["TAP12"][1][0] + 1.5, heads["TAP13"][0][1])
+    if ladder:
+        res_width, res_length, parallel = LADDER_UNIT
+        ladder_x = column_x["VSS", "left"] - 2.0 - parallel * (res_width + 1.0)
+        for tap in taps:
+            bottom = straps[tap] - 1.0 - 0.08 - 2.08 - res_length
+            units = [resistor(drawing, ladder_x + i * (res_width + 1.0), bottom, res_width, res_length) for i in range(parallel)]
+            (_, y_low), (_, y_high) = units[0]
+            span = (ladder_x, ladder_x + parallel * (res_width + 1.0) - 1.0)
+            for layer in ("rpm", "psdm"):
+                drawing.box(layer, span[0] - 0.2, bottom - 0.2, span[1] + 0.2, bottom + res_length + 2 * 2.08 + 0.2)
+            for y in (y_low, y_high):
+                drawing.box("met1", span[0] + 0.02, y - 1.03, span[1] - 0.02, y + 1.03)
+            heads[tap] = ((sum(span) / 2, y_low), (sum(span) / 2, y_high))
+            via_stack(drawing, sum(span) / 2, y_high, 1, 4, size=1.6)
+        for below, above in zip(taps, taps[1:]):
+            drawing.box("met1", heads[below][1][0] - 1.5, heads[below][1][1], heads[below][1][0] + 1.5, heads[above][0][1])
 
     # caps, their plates and straps
     for comparator, tap, placed in grid:
@@ -660,26 +713,29 @@ def build():
                 drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, y)
         # join the rows of the tap's squares at their left edge
         tap_rows = [base for net, _, _, base, _ in placed if net == tap]
-        drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
+        if tap_rows:
+            drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
 
     # one bottom plate under the whole grid, joined to the VSSA column
     first, last = grid[0][2][0], grid[-1][2][-1]
-    drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0,
-                cap_x + max(count for *_, placed in grid for _, count, *_ in placed) * pitch - 1.0, last[3] + last[2] + 1.0)
+    right = max((count - 1) * pitch + side for *_, placed in grid for _, count, side, *_ in placed)
+    drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0, cap_x + right + 1.0, last[3] + last[2] + 1.0)
 
     # ports: every net that leaves a comparator, on its column
-    drawing.label("met1", "TAP11", *heads["TAP12"][0])
+    if ladder:
+        drawing.label("met1", "TAP11", *heads[taps[0]][0])
     for net, (x_col, y1, y2) in column_of.items():
-        if not net.startswith(("X12", "X13", "TAP")):
+        if not net.startswith(inner + ("TAP",)):
             drawing.label("met3", net, x_col, (y1 + y2) / 2)
     return drawing
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pentac_slice.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing = build()
-    drawing.layout.write(str(out))
+    # The cell is named by the file, so make can build each GDS on its own.
+    outs = [Path(arg) for arg in sys.argv[1:]] or [Path("build/gds") / f"{cell}.gds" for cell in CELLS]
+    for out in outs:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        build(out.stem).layout.write(str(out))
 
 
 if __name__ == "__main__":
