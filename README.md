@@ -72,7 +72,9 @@ the latest comparator. The drawn slice (tap 12 and tap 13
 comparators with their switches, holds, ladder units and tap capacitors) passes the
 kit's KLayout and Magic DRC, matches its schematic in LVS, and decides right in its own
 row at every corner (`signoff run signoff/pentac_slice.toml`, SIGNOFF PASS); its area is
-9381 um2. The layout is in `doc/pentac_slice.png`.
+9713 um2. The layout is in `doc/pentac_slice.png`. The range-end comparators at tap 1 and
+tap 31 are drawn as cells of their own, each with its two holds, and pass in the same way
+(`signoff/pentac_cmp_tap1.toml`, 2900 um2, and `signoff/pentac_cmp_tap31.toml`, 2852 um2).
 
 The project's own rows:
 
@@ -112,13 +114,13 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `pentac_sa_ntail`, `pentac_sa_ptail`, `pentac_sr_nand`, `pentac_sr_nor`, `pentac_cmp_ntail`, `pentac_cmp_ptail` (sampling switches, hold capacitors, latch and SR latch), `pentac_clkgen`, `pentac_slice` (hand-written); `pentac_ladder` and `pentac_core` (typed out by `gen_ladder.py` and `gen_core.py`, which also holds the per-tap pair and switch sizes) |
-| `layout/` | `pentac_slice.py`, the klayout.db script that draws the slice into `build/gds/`, and `render.py`, which draws `doc/pentac_slice.png` |
+| `layout/` | `pentac_slice.py`, the klayout.db script that draws the slice and the tap-1 and tap-31 comparators into `build/gds/` at the sizes of `spice/sizes.py`, and `render.py`, which draws `doc/pentac_slice.png` |
 | `rtl/pentac_encoder.sv` | encoder and the wrapper that d_cosim runs in Icarus |
 | `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, the model's command benches (`model_enob.py`, `agreement.py`) with `model_blocks.py` and its block decks (`model_trip.sp`, `model_front.sp`, `model_kick.sp`, `model_noise.sp`), and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
 | `tb/` | the encoder's self-checking Icarus bench |
 | `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck behind the fastest decision in the SDC (`make decide-fast`) |
 | `pentac/` | Python measurements used by the post scripts, the behavioural model (`model.py`), and `command.py`, which runs the model benches' block decks and transistor ramp |
-| `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, kind analog), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, `pentac_cmp_tap1.toml` and `pentac_cmp_tap31.toml`, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, and planted faults |
 | `doc/` | datasheet, carry report, design notes, the design review table, `plots.py`, which draws the datasheet's plots from a finished run, and the plots |
 
