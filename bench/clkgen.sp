@@ -21,7 +21,8 @@ XGEN clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen
 
 * LOADS
 * Estimates until the array is drawn. Every comparator tail is its own device. One wide
-* device stands for the precharge or discharge gates of a whole phase, and one for each
+* device stands for the precharge or discharge gates of a whole phase (on CK with the NMOS
+* tails' equalisers, 3.84 um a latch), and one for each
 * half of the 62 sampling switches, whose channels sit at mid-scale. Wire is a MIM square
 * at 2 fF/um2: 20 fF at the root and 3 fF a comparator on each line, as in the core.
 XTN1 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -43,7 +44,7 @@ XTN16 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.5
 XTN17 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XTN18 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XTN19 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPRE vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=34.96 l=0.15 ad=10.14 as=10.14 pd=70.5 ps=70.5
+XPRE vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=72.96 l=0.15 ad=21.16 as=21.16 pd=146.5 ps=146.5
 XWCK ck 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 
 XTP1 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -53,8 +53,8 @@ XMPK2 phase_ck phase_ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 * DRIVERS
 * Pull-ups that are off while dark are hvt, because a standard PMOS leaks about 44 nA/um
 * at ff_hot.
-XMNCK CK phase_ck VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58     ; 19 NMOS tails, their precharge gates and wire
-XMPCK CK phase_ck VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMNCK CK phase_ck VSSA VSSA sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58     ; 19 NMOS tails, their precharge gates and wire
+XMPCK CK phase_ck VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 XMNCKB CKB phase_ckb VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ; 12 PMOS tails, their discharge gates and wire
 XMPCKB CKB phase_ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
