@@ -18,10 +18,10 @@ netlists: spice/pentac_ladder.spice spice/pentac_core.spice spice/pentac_slice.s
 spice/pentac_ladder.spice: spice/gen_ladder.py
 	$(PYTHON) spice/gen_ladder.py
 
-spice/pentac_core.spice spice/pentac_sizes.spice: spice/gen_core.py spice/sizes.py
+spice/pentac_core.spice spice/pentac_sizes.spice: spice/gen_core.py spice/sizes.py spice/gen_ladder.py
 	$(PYTHON) spice/gen_core.py
 
-spice/pentac_slice.spice spice/pentac_cmp_tap1.spice spice/pentac_cmp_tap31.spice: spice/gen_drawn.py spice/sizes.py
+spice/pentac_slice.spice spice/pentac_cmp_tap1.spice spice/pentac_cmp_tap31.spice: spice/gen_drawn.py spice/sizes.py spice/gen_ladder.py
 	$(PYTHON) spice/gen_drawn.py
 
 # LAYOUT

@@ -10,13 +10,13 @@ VDD vdda 0 {vdd}
 
 * INPUT AND TAP
 * VIN steps between 20 mV above and below the tap, one decision a cycle. The tap is fed as in
-* the ladder, through its 139 ohm unit of two res_high_po, and held by its 1 pF square.
+* the ladder, through one ladder unit, and held by its 1 pF square.
 VIN vins 0 pwl(0 {tap-overdrive} 6n {tap-overdrive} 6.1n {tap+overdrive} 16n {tap+overdrive}
 + 16.1n {tap-overdrive} 26n {tap-overdrive} 26.1n {tap+overdrive} 36n {tap+overdrive} 36.1n {tap-overdrive})
 RIN vins vin 100
 VTAP taps 0 {tap}
-XRA taps vref 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
-XRB taps vref 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+.include $ROOT/spice/pentac_sizes.spice
+XR taps vref 0 sky130_fd_pr__res_high_po w={ladder_unit_w} l={ladder_unit_l}
 XCT vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * COMPARATOR AND LOAD

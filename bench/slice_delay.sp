@@ -22,6 +22,7 @@ RIN vins vin 100
 
 * LADDER ENDS
 * Every drawn comparator sits at its own tap, between two ladder units fed from 10 ohm sources.
+.include $ROOT/spice/pentac_sizes.spice
 V0 t0s 0 {vrefn}
 R0 t0s tap0 10
 V2 t2s 0 {vrefn+2*lsb}
@@ -39,18 +40,14 @@ R32 t32s tap32 10
 XSLICE vin ck ckb smp smpb tap11 tap12 tap13 q12 qb12 q13 qb13 vdda 0 pentac_slice
 
 * TAP 1 COMPARATOR
-XR1A tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR1B tap0 tap1 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR2A tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR2B tap1 tap2 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR1 tap0 tap1 0 sky130_fd_pr__res_high_po w={ladder_unit_w} l={ladder_unit_l}
+XR2 tap1 tap2 0 sky130_fd_pr__res_high_po w={ladder_unit_w} l={ladder_unit_l}
 XC1 tap1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCMP1 vin tap1 ckb smp smpb q1 qb1 vdda 0 pentac_cmp_tap1
 
 * TAP 31 COMPARATOR
-XR31A tap30 tap31 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR31B tap30 tap31 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR32A tap31 tap32 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR32B tap31 tap32 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR31 tap30 tap31 0 sky130_fd_pr__res_high_po w={ladder_unit_w} l={ladder_unit_l}
+XR32 tap31 tap32 0 sky130_fd_pr__res_high_po w={ladder_unit_w} l={ladder_unit_l}
 XC31 tap31 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCMP31 vin tap31 ck smp smpb q31 qb31 vdda 0 pentac_cmp_tap31
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
+import gen_ladder  # noqa: E402
 import sizes  # noqa: E402
 
 # SIZES
@@ -38,7 +39,7 @@ FIXED = {
     "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
     "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
 }
-LADDER_UNIT = (5.73, 3.6, 2)  # res_high_po W, L, units in parallel
+LADDER_UNIT = (gen_ladder.UNIT_W, gen_ladder.UNIT_L, 1)  # res_high_po W, L, units in parallel
 HOLD_SIDE = 10.0  # MIM hold capacitor on each latch input, behind its transmission gate
 TAP_CAPS = 1  # 1 pF MIM squares on each tap of the slice
 CAP_SIDE = 22.36

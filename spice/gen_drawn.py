@@ -4,6 +4,7 @@ ladder units and tap capacitors) and the range-end comparators at taps 1 and 31.
 
 from pathlib import Path
 
+from gen_ladder import UNIT_L, UNIT_W
 from sizes import SWITCH_LENGTH_NMOS, SWITCH_LENGTH_PMOS, comparator
 
 HERE = Path(__file__).parent
@@ -43,11 +44,9 @@ def slice_cell():
         ".subckt pentac_slice VIN CK CKB SMP SMPB TAP11 TAP12 TAP13 Q12 QB12 Q13 QB13 VDDA VSSA",
         "",
         "* LADDER UNITS",
-        "* Two 5.73/3.6 res_high_po in parallel, the ladder's 139 ohm unit",
     ]
     for tap, low in ((12, "TAP11"), (13, "TAP12")):
-        for half in "AB":
-            lines.append(f"XR{tap}{half} {low} TAP{tap} VSSA sky130_fd_pr__res_high_po w=5.73 l=3.6")
+        lines.append(f"XR{tap} {low} TAP{tap} VSSA sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}")
     lines += ["", "* TAP DECOUPLING", "* One 1 pF square a tap, as in the ladder"]
     for tap in (12, 13):
         lines.append(f"XC{tap} TAP{tap} VSSA sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36")

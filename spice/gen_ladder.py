@@ -4,17 +4,15 @@
 from pathlib import Path
 
 TAPS = 31
-UNIT_L = 3.6             # two 5.73/3.6 in parallel, about 139 ohm a unit with heads
+UNIT_W = 5.73
+UNIT_L = 3.6             # about 277 ohm a unit with heads
 TAP_PF = 1
 
 
 def unit(k):
     low = "LBOT" if k == 1 else f"TAP{k - 1}"
     high = "VREFP" if k == 32 else f"TAP{k}"
-    return [
-        f"XR{k}A {low} {high} VSSA sky130_fd_pr__res_high_po w=5.73 l={UNIT_L}",
-        f"XR{k}B {low} {high} VSSA sky130_fd_pr__res_high_po w=5.73 l={UNIT_L}",
-    ]
+    return [f"XR{k} {low} {high} VSSA sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}"]
 
 
 def decoupling(k):
@@ -29,15 +27,16 @@ def main():
         f".subckt pentac_ladder VREFP VREFN ENA {taps} VSSA",
         "",
         "* POWER SWITCH",
-        "* Sixteen 8 um fingers keep it near 7 ohm at every corner, about 0.07 LSB",
-        "* of gain error on 4.4 kohm. Off, it leaves the ladder floating at VREFP.",
+        "* Sixteen 8 um fingers keep it near 7 ohm at every corner, about 0.03 LSB",
+        "* of gain error on 8.9 kohm. Off, it leaves the ladder floating at VREFP.",
     ]
     for i in range(1, 17):
         lines.append(f"XSW{i} LBOT ENA VREFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 "
                      "ad=2.32 as=2.32 pd=16.58 ps=16.58")
     lines += ["", "* UNITS",
-              "* Two 5.73/3.6 res_high_po in parallel make one unit of about 139 ohm, heads",
-              "* included, for about 4.4 kohm in all."]
+              "* One 5.73/3.6 res_high_po makes a unit of about 277 ohm, heads included,",
+              "* for about 8.9 kohm in all. At 4.4 kohm the ladder took 0.45 mW of the 2.2 mW.",
+              "* The wake-up time grows with it."]
     for k in range(1, 33):
         lines += unit(k)
     lines += ["", "* TAP DECOUPLING",

@@ -5,6 +5,36 @@ from the schematic at the corner named, from the bench named, unless they say th
 are from the extracted slice. The second cut (sampling front end, graded comparators,
 4.4 kohm ladder, new clock generator, drawn slice) comes first, the first cut after it.
 
+## Drawn range ends
+
+- **Hysteresis of the NMOS-tail latch.** The precharge devices alone left OUTM and OUTP
+  about 8 mV apart at the next edge, which tap 31 passed to its input as 7.6 mV of
+  hysteresis. Fix: CK-driven pfet_01v8 1/0.15 equalisers across OUTM-OUTP and DM-DP. On
+  the schematics of the drawn cells the band is -0.2 to 0.1 mV at taps 13 and 31 at
+  ss_cold (slice_delay with `--schematic`), and taps 1 and 12 show 0.1 mV or less.
+- **Skew from the equalisers' gate load.** The 38 equalisers put about 50 fF more on CK,
+  and the CK-CKB skew rose to 47 ps at ss_cold (clkgen). Fix: CK driver from 7/14 to 9/18
+  um; 8.6, 12.3 and 13.5 ps at tt, ss_cold and ff_hot.
+- **Offset at tap 31 with the drain-node wiring.** Adding the extracted DM and DP
+  wiring (8 fF to ground, 2.7 fF to each output, 3 fF between the outputs) to the
+  comparator wrappers raised the tap-31 offset sigma at ss_cold from 4.38 mV to 5.78 mV
+  with the old single-evaluation search (30 samples). Without the equalisers it reads
+  6.27 mV, so they are not the cause. The two-history search gives 5.65 mV. We kept the
+  sizes: the row is met, with less margin than before.
+- **Offset searches with histories.** Two trips in one run, after two high and after two
+  low decisions, need six evaluations (60 ns) where one was enough before. At a 20 ps
+  step a run took 25 s at ss_cold against 5 s. A 100 ps step moved the tap-31 trip by
+  0.1 mV at most against 20 ps, and nine steps over +-25.6 mV (about six sigma) keep the
+  0.1 mV interval, so a run now takes about 10 s.
+- **Systematic trip of the drawn NMOS-tail comparators.** On the extraction the tap-31
+  comparator trips at -16.45 mV at ss_cold and -5.7 mV at tt, against -0.25 mV on its
+  schematic; tap 13 reads -0.65 mV. The coupling report (`make couplings`) shows OUTM
+  4.19 fF to VDDA against 3.18 fF for OUTP, and OUTM-DP 3.14 fF against OUTP-DM 2.72 fF.
+  At tap 31 the pair's gain of 1 to 2 refers these to the input nearly whole.
+- **Delay of the drawn tap-1 comparator.** The extracted tap-1 comparator decides in
+  2.63 ns at ss_cold (first crossing 2.18 ns), against 1.34 ns for its schematic without
+  wiring, with about 14 fF on each latch output and 10 fF on Q and QB.
+
 ## Encoder flow and the model
 
 - **Derate lost after synthesis.** The stock flow writes each step's SDC with
