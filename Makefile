@@ -101,12 +101,12 @@ bubble-table:
 # the schematic's. Every cell is extracted and measured even when one fails, and the
 # target fails if any did, a missing configuration too.
 COUPLINGS_pentac_slice := signoff/pentac_slice.toml \
-	--pair OUTM12:OUTP12 --pair DM12:DP12 --pair Q12:QB12 --pair XSR12_PQ:XSR12_PQB --mirror HIN12:HREF12 \
-	--pair OUTM13:OUTP13 --pair DM13:DP13 --pair Q13:QB13 --pair XSR13_NQ:XSR13_NQB --mirror HIN13:HREF13
+	--pair OUTM12:OUTP12 --pair DM12:DP12 --pair Q12:QB12 --pair XSR12_PQ:XSR12_PQB --mirror HIN12:HREF12 --mirror VIN:TAP12 \
+	--pair OUTM13:OUTP13 --pair DM13:DP13 --pair Q13:QB13 --pair XSR13_NQ:XSR13_NQB --mirror HIN13:HREF13 --mirror VIN:TAP13
 COUPLINGS_pentac_cmp_tap1 := signoff/pentac_cmp_tap1.toml \
-	--pair OUTM:OUTP --pair DM:DP --pair Q:QB --pair XSR_PQ:XSR_PQB --mirror HIN:HREF
+	--pair OUTM:OUTP --pair DM:DP --pair Q:QB --pair XSR_PQ:XSR_PQB --mirror HIN:HREF --mirror VIN:VREF
 COUPLINGS_pentac_cmp_tap31 := signoff/pentac_cmp_tap31.toml \
-	--pair OUTM:OUTP --pair DM:DP --pair Q:QB --pair XSR_NQ:XSR_NQB --mirror HIN:HREF
+	--pair OUTM:OUTP --pair DM:DP --pair Q:QB --pair XSR_NQ:XSR_NQB --mirror HIN:HREF --mirror VIN:VREF
 COUPLING_CELLS = $(sort $(patsubst COUPLINGS_%,%,$(filter COUPLINGS_%,$(.VARIABLES))))
 
 couplings: layout

@@ -80,6 +80,7 @@ GRID = 0.005
 SD_CONTACT = 0.28  # source or drain strip between two gates, one licon column
 SD_END = 0.34
 SD_BARE = 0.28  # series node between two gates, no contact
+SD_MIDDLE = 0.50  # middle strip of a symmetric row
 ISLAND_GAP = 0.6
 STRIPE = 0.29  # met1 over a contacted strip or gate stub
 TRACK = 0.30
@@ -169,9 +170,10 @@ class Row:
             for k, net in enumerate(island):
                 if k % 2 == 0:
                     # The middle strip of a symmetric row is widened so that the two gates beside it
-                    # can take contacts at the same level.
-                    end = k in (0, len(island) - 1) or (symmetric and k == len(island) // 2)
-                    width_here = SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
+                    # can take contacts at the same level, and the tracks split at the axis can reach them.
+                    end = k in (0, len(island) - 1)
+                    middle = symmetric and k == len(island) // 2
+                    width_here = SD_MIDDLE if middle else SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
                     self.strips.append((net, x, x + width_here, self.heights[number]))
                     x += width_here
                 else:
@@ -212,17 +214,6 @@ class Row:
     def pins_top(self):
         return [(net, (a + b) / 2) for net, a, b, _ in self.strips if not net.startswith("~")]
 
-    def stripes(self, origin, low, high):
-        """Length of met1 each net takes from its gate contacts and strips to its tracks."""
-        lengths = {}
-        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
-            if index not in self.ties:
-                lengths[net] = lengths.get(net, 0.0) + origin + level - low[net]
-        for net, a, b, height in self.strips:
-            if not net.startswith("~"):
-                lengths[net] = lengths.get(net, 0.0) + high[net] - origin - height
-        return lengths
-
     def pins_bottom(self):
         return [(net, x) for index, (net, x, *_) in enumerate(self.contacts) if index not in self.ties]
 
@@ -262,8 +253,9 @@ class Row:
                 first = snap((li_low + li_high) / 2 - (mcons - 1) * 0.18)
             for i in range(mcons):
                 drawing.square("mcon", centre, first + i * 0.36, 0.17)
-            drawing.box("met1", centre - STRIPE / 2, first - 0.085 - 0.06, centre + STRIPE / 2, top_bank[0][net] + 0.16)
-            drawing.square("via1", centre, top_bank[0][net], 0.15)
+            track = track_y(top_bank[0], net, centre)
+            drawing.box("met1", centre - STRIPE / 2, first - 0.085 - 0.06, centre + STRIPE / 2, track + 0.16)
+            drawing.square("via1", centre, track, 0.15)
 
         # gates
         for net, x1, x2, island in self.gates:
@@ -284,8 +276,9 @@ class Row:
                 drawing.box("li", min(sx, cx) - 0.085, yc - 0.2, max(sx, cx) + 0.085, yc + 0.2)
                 continue
             drawing.square("mcon", cx, yc, 0.17)
-            drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, bottom_bank[0][net] - 0.16)
-            drawing.square("via1", cx, bottom_bank[0][net], 0.15)
+            track = track_y(bottom_bank[0], net, cx)
+            drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, track - 0.16)
+            drawing.square("via1", cx, track, 0.15)
         if self.contacts:
             drawing.box("npc", x0 + min(c[2] for c in self.contacts) - 0.1, npc_low,
                         x0 + max(c[3] for c in self.contacts) + 0.1, npc_high)
@@ -357,17 +350,61 @@ PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("HIN", "H
 SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
 INNER_PAIRS = [("OUTM", "OUTP"), ("DM", "DP")]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+HOP_X = 0.55  # via2 of a hopper, either side of the axis
+HOP_END = 0.30  # inner end of a hopper's met2
+SPLIT_X = 0.075  # inner end of a shared track, either side of the axis
 
 
-def bank_order(roles, swap=0):
-    """Pairs from the outside in, alternating which member goes below, singles in the middle."""
-    below, above = [], []
-    for i, (a, b) in enumerate(pair for pair in PAIRS if pair[0] in roles or pair[1] in roles):
-        first, second = (a, b) if (i + swap) % 2 == 0 else (b, a)
-        below.append(first)
-        above.insert(0, second)
-    middle = [role for role in SINGLES if role in roles] or [None]
-    return [role for role in below + middle + above if role is None or role in roles]
+def track_y(bank, net, x):
+    return bank[net][1 if x > 0 else 0]
+
+
+def bank_slots(pins):
+    """Tracks of one bank from the row upwards, each a list of the roles it carries, the pairs
+    that cross over at the axis as (hopper, jogger), and the pairs drawn straight.
+
+    The two members of a pair exchange tracks at the axis, so each one's wiring is the other's
+    mirror. A pair whose members stay on their own columns' sides shares one track, split at the
+    axis. A pair that must cross takes two tracks next to each other: the jogger changes track in
+    met2 at the axis and the hopper passes over it in met3. Two crossings can sit next to each
+    other only as a low-bar and high-bar couple, so every second one is followed by a spacer.
+    A row that is not mirrored (the planted fault) can leave a pair with no hopper, and that pair
+    takes two whole tracks."""
+    roles = {net for net, _ in pins}
+    crossings, shared, straight = [], [], []
+    for a, b in PAIRS:
+        if a not in roles and b not in roles:
+            continue
+        if any(x > 0 for net, x in pins if net == a) or any(x < 0 for net, x in pins if net == b):
+            inner = {role: min((abs(x) for net, x in pins if net == role), default=HOP_X) for role in (a, b)}
+            jogger = min(inner, key=inner.get)
+            hopper = b if jogger == a else a
+            if inner[hopper] < HOP_END + 0.155:
+                straight.append((a, b))
+            else:
+                crossings.append((hopper, jogger))
+        else:
+            if min(abs(x) for net, x in pins if net in (a, b)) < SPLIT_X + 0.16:
+                raise ValueError(f"{a} and {b} cannot share a track at the axis")
+            shared.append([a, b])
+    others = shared + [[role] for pair in straight for role in pair] + [[role] for role in SINGLES if role in roles]
+    slots = []
+    for number, (hopper, jogger) in enumerate(crossings):
+        if number and number % 2 == 0:
+            slots.append(others.pop(0) if others else [])
+        slots += [[hopper], [jogger]]
+    return slots + others, crossings, straight
+
+
+def bank_tracks(slots, straight, y):
+    """Left and right track heights of every role in a bank whose first slot is at y."""
+    slot = {role: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, roles in enumerate(slots) for role in roles}
+    tracks = {}
+    for role, track in slot.items():
+        partner = PARTNER.get(role)
+        crossed = partner in slot and not any(role in pair for pair in straight)
+        tracks[role] = (track, slot[partner] if crossed else track)
+    return tracks
 
 
 def switches(table, tail, kind):
@@ -386,14 +423,14 @@ def ptail_items(table, width):
         TapStrip("VSS", "p", width),
         switches(table, "ptail", "n"),
         TapStrip("VSS", "p", width),
-        Row(table, "nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
-        Row(table, "nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]], flipped=True, symmetric=True),
+        Row(table, "nor.feedback", [["Q", "QB", "VSS", "Q", "QB"]], symmetric=True),
+        Row(table, "nor.input", [["Q", "OUTM", "VSS", "OUTP", "QB"]], flipped=True, symmetric=True),
         Row(table, "ptail.rail_cross", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])]
             + rail_cross + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row(table, "nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]], symmetric=True),
+        Row(table, "nor.pull_up", [["Q", "QB", "~PQ", "OUTM", "VDD", "OUTP", "~PQB", "Q", "QB"]], symmetric=True),
         Row(table, "ptail.cross", cross),
         Row(table, "ptail.pair", shared_source(table["ptail.pair"], "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL"), flipped=True),
         TapStrip("VDD", "n", width),
@@ -426,7 +463,7 @@ def ntail_items(table, width):
             + [("ntail.reset_out", ["VDD", "CLK", "OUTP"]), ("ntail.reset_int", ["VDD", "CLK", "DP"])] + equalisers[::-1],
             flipped=True),
         Row(table, "nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]], symmetric=True),
-        Row(table, "nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
+        Row(table, "nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]], symmetric=True),
         switches(table, "ntail", "p"),
         TapStrip("VDD", "n", width),
         "end",
@@ -451,9 +488,9 @@ class Comparator:
 
     def place(self, y):
         """Give every item its height and every bank its tracks, from y upwards."""
-        self.placed, self.tracks, self.wells = [], [], []
+        self.placed, self.banks, self.wells = [], [], []
         self.bottom = y
-        well_start, rows = None, []
+        well_start = None
         for item in self.items:
             if item == "nwell":
                 well_start = y
@@ -464,54 +501,31 @@ class Comparator:
             if isinstance(item, TapStrip):
                 centre = snap(y + item.below)
                 self.placed.append((item, centre, None, None, None))
-                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], []])
+                self.banks.append(({item.net: (centre, centre)}, [], []))
                 y = centre + item.above + ITEM_GAP
                 continue
-            # Each bank can put either member of every pair outside; the banks' heights do not change.
-            y, choices = snap(y), []
-            for swap_low in (0, 1):
-                for swap_high in (0, 1):
-                    low_nets = bank_order({net for net, _ in item.pins_bottom()}, swap_low)
-                    high_nets = bank_order({net for net, _ in item.pins_top()}, swap_high)
-                    low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
-                    origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
-                    base = origin + item.above
-                    high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
-                    lengths = item.stripes(origin, low, high)
-                    excess = [lengths.get(a, 0.0) - lengths.get(b, 0.0) for a, b in PAIRS]
-                    choices.append((excess, low, high, origin, y, base + len(high_nets) * TRACK_PITCH))
-            rows.append((item, choices))
-            self.placed.append(None)
-            y = choices[0][-1] + ITEM_GAP
-        self.top = y - ITEM_GAP
-
-        # The choices that leave the latch pairs' stripe lengths most nearly equal, then the rest.
-        best, best_cost = None, None
-        for picks in itertools.product(range(4), repeat=len(rows)):
-            totals = [sum(rows[r][1][pick][0][p] for r, pick in enumerate(picks)) for p in range(len(PAIRS))]
-            cost = sum(abs(total) * (1.0 if PAIRS[p] in INNER_PAIRS else 0.01) for p, total in enumerate(totals))
-            if best_cost is None or cost < best_cost - 1e-9:
-                best, best_cost = picks, cost
-        slots = iter(index for index, entry in enumerate(self.placed) if entry is None)
-        for (item, choices), pick in zip(rows, best):
-            _, low, high, origin, bottom, top = choices[pick]
-            x0 = snap(-item.width / 2)
+            y, x0 = snap(y), snap(-item.width / 2)
+            pins = [[(net, x0 + x) for net, x in item.pins_bottom()], [(net, x0 + x) for net, x in item.pins_top()]]
+            (low_slots, low_crossings, low_straight), (high_slots, high_crossings, high_straight) = map(bank_slots, pins)
+            low = bank_tracks(low_slots, low_straight, y)
+            origin = snap(y + len(low_slots) * TRACK_PITCH + item.below)
+            base = origin + item.above
+            high = bank_tracks(high_slots, high_straight, base)
+            top = base + len(high_slots) * TRACK_PITCH
             # A flipped row is drawn upright and mirrored about its own middle.
-            mirror = snap(bottom + top) if item.flipped else None
-            self.placed[next(slots)] = (item, origin, (low, bottom), (high, top), mirror)
-            for bank, pins in ((low, item.pins_bottom()), (high, item.pins_top())):
-                for net, track_y in bank.items():
-                    # A pair's tracks also span the mirror of the partner's pins, so both come out equal.
-                    mirrored = [-(x0 + x) for n, x in pins if n == PARTNER.get(net)]
-                    real_y = round(mirror - track_y, 3) if mirror is not None else track_y
-                    self.tracks.append([net, real_y, [x0 + x for n, x in pins if n == net], mirrored])
-        # tracks carry roles until here; name them now
-        for track in self.tracks:
-            track[0] = (track[0], self.net(track[0]))
+            mirror = snap(y + top) if item.flipped else None
+            self.placed.append((item, origin, (low, y), (high, top), mirror))
+            for bank, bank_pins, crossings in ((low, pins[0], low_crossings), (high, pins[1], high_crossings)):
+                if mirror is not None:
+                    bank = {role: tuple(round(mirror - track, 3) for track in tracks) for role, tracks in bank.items()}
+                self.banks.append((bank, bank_pins, crossings))
+            y = top + ITEM_GAP
+        self.top = y - ITEM_GAP
 
     def latch_span(self):
         """Heights that the latch nets' columns cover, with room for a strap's width."""
-        ys = [y for (role, _), y, *_ in self.tracks if role in PARTNER and any(role in pair for pair in INNER_PAIRS)]
+        ys = [track for bank, *_ in self.banks for role, tracks in bank.items()
+              if any(role in pair for pair in INNER_PAIRS) for track in tracks]
         return min(ys) - 1.5, max(ys) + 1.5
 
     def draw(self, drawing):
@@ -558,6 +572,67 @@ def capacitor(drawing, x, y, side):
 
 
 # ASSEMBLY
+
+def draw_bank(drawing, comparator, bank, pins, crossings, column_x, spans, single_owner):
+    """met2 of one bank, with the via2 to every column that it reaches."""
+    bars = {}
+    for number, (hopper, jogger) in enumerate(sorted(crossings, key=lambda pair: min(bank[pair[0]]))):
+        bars[hopper] = "low" if number % 2 == 0 else "high"
+        bars[jogger] = None
+    for role in bank:
+        net = comparator.net(role)
+        if role in SINGLES:
+            # A net that two roles share, such as a clock, keeps the columns of the first.
+            owner = single_owner.setdefault(net, role)
+            columns = [column_x[owner, "left"], column_x[owner, "right"]]
+            y = bank[role][0]
+            drawing.box("met2", columns[0] - 0.2, y - TRACK / 2, columns[1] + 0.2, y + TRACK / 2)
+            for x_col in columns:
+                drawing.square("via2", x_col, y, 0.2)
+                spans.setdefault((x_col, net), []).append(y)
+            continue
+
+        # Each side of a pair member spans its own pins and the mirror of the partner's.
+        partner, x_col = PARTNER[role], column_x[role]
+        sides = {}
+        for sign in (-1, 1):
+            xs = [x for n, x in pins if n == role and x * sign > 0] + [-x for n, x in pins if n == partner and x * sign < 0]
+            if x_col * sign > 0:
+                xs.append(x_col)
+            if xs:
+                sides[sign] = (track_y(bank, role, sign), [abs(x) for x in xs])
+        if len(sides) == 2 and sides[-1][0] == sides[1][0]:
+            y = sides[1][0]
+            drawing.box("met2", -max(sides[-1][1]) - 0.2, y - TRACK / 2, max(sides[1][1]) + 0.2, y + TRACK / 2)
+            sides = {}
+        for sign, (y, xs) in sides.items():
+            outer = max(xs) + 0.2
+            if role not in bars:
+                inner = max(min(xs) - 0.2, SPLIT_X)
+            elif bars[role] is None:
+                inner = -0.15
+            else:
+                inner = HOP_END
+            drawing.box("met2", sign * inner, y - TRACK / 2, sign * outer, y + TRACK / 2)
+        y = track_y(bank, role, x_col)
+        drawing.square("via2", x_col, y, 0.2)
+        spans.setdefault((x_col, net), []).append(y)
+
+        # crossover at the axis
+        if role in bars:
+            y_left, y_right = bank[role]
+            low, high = sorted((y_left, y_right))
+            if bars[role] is None:
+                drawing.box("met2", -0.15, low - TRACK / 2, 0.15, high + TRACK / 2)
+                continue
+            for sign, y in ((-1, y_left), (1, y_right)):
+                drawing.square("via2", sign * HOP_X, y, 0.2)
+            bar = low if bars[role] == "low" else high
+            leg = -HOP_X if (y_left == high) == (bars[role] == "low") else HOP_X
+            drawing.box("met3", -HOP_X - COLUMN / 2, bar - COLUMN / 2, HOP_X + COLUMN / 2, bar + COLUMN / 2)
+            drawing.box("met3", leg - COLUMN / 2, low - COLUMN / 2, leg + COLUMN / 2, high + COLUMN / 2)
+
+
 
 CELLS = ["pentac_slice", "pentac_cmp_tap1", "pentac_cmp_tap31"]
 
@@ -646,19 +721,8 @@ def build(name):
     # tracks and columns
     spans, single_owner = {}, {}
     for comparator in comparators:
-        for (role, net), y, xs, mirrored in comparator.tracks:
-            if role in SINGLES:
-                # A net that two roles share, such as a clock, keeps the columns of the first.
-                owner = single_owner.setdefault(net, role)
-                columns = [column_x[owner, "left"], column_x[owner, "right"]]
-                ends = columns
-            else:
-                columns = [column_x[role]]
-                ends = columns + xs + mirrored
-            drawing.box("met2", min(ends) - 0.2, y - TRACK / 2, max(ends) + 0.2, y + TRACK / 2)
-            for x_col in columns:
-                drawing.square("via2", x_col, y, 0.2)
-                spans.setdefault((x_col, net), []).append(y)
+        for bank, pins, crossings in comparator.banks:
+            draw_bank(drawing, comparator, bank, pins, crossings, column_x, spans, single_owner)
     strap_column = {}
     for comparator, tap, placed in grid:
         for role in ("INN", "HIN", "HREF"):
