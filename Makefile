@@ -96,12 +96,13 @@ bubble-table:
 
 # LATCH COUPLINGS
 # One variable a drawn cell: its configuration, then the arguments of pentac.couplings.
-# Each --pair is A:B with B the mirror of A, and --mirror maps the input holds without
-# reporting them, since their neighbours (VIN and the tap) differ by design. Net names are
-# the schematic's. Every cell is extracted and measured even when one fails, and the
+# Each --pair is A:B with B the mirror of A, and --mirror maps nets without reporting them:
+# the input holds, and VIN with the tap that it is compared against. A net takes one mirror,
+# so in the slice VIN is mapped to TAP13 and the tap-12 rows show VIN and TAP12 apart. Net
+# names are the schematic's. Every cell is extracted and measured even when one fails, and the
 # target fails if any did, a missing configuration too.
 COUPLINGS_pentac_slice := signoff/pentac_slice.toml \
-	--pair OUTM12:OUTP12 --pair DM12:DP12 --pair Q12:QB12 --pair XSR12_PQ:XSR12_PQB --mirror HIN12:HREF12 --mirror VIN:TAP12 \
+	--pair OUTM12:OUTP12 --pair DM12:DP12 --pair Q12:QB12 --pair XSR12_PQ:XSR12_PQB --mirror HIN12:HREF12 \
 	--pair OUTM13:OUTP13 --pair DM13:DP13 --pair Q13:QB13 --pair XSR13_NQ:XSR13_NQB --mirror HIN13:HREF13 --mirror VIN:TAP13
 COUPLINGS_pentac_cmp_tap1 := signoff/pentac_cmp_tap1.toml \
 	--pair OUTM:OUTP --pair DM:DP --pair Q:QB --pair XSR_PQ:XSR_PQB --mirror HIN:HREF --mirror VIN:VREF

@@ -648,12 +648,12 @@ def cell_plan(name):
 
 
 def cap_rows(comparator, tap):
-    """Rows of the cap grid beside one comparator, each one net: the hold capacitors, then the
-    tap's squares."""
-    rows = [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)]
+    """Rows of caps beside one comparator as (net, count, side, sign), sign -1 for the left of the
+    axis. The hold capacitors share the first row, one each side, then come the tap's squares."""
+    rows = [[(comparator.net("HIN"), 1, HOLD_SIDE, -1), (comparator.net("HREF"), 1, HOLD_SIDE, 1)]]
     count = TAP_CAPS if tap else 0
     while count > 0:
-        rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
+        rows.append([(tap, min(CAP_COLUMNS, count), CAP_SIDE, 1)])
         count -= CAP_COLUMNS
     return rows
 
@@ -693,9 +693,10 @@ def build(name):
         rows, base = cap_rows(comparator, tap), comparator.bottom
         busy = comparator.latch_span()
         placed = []
-        for net, count, side in rows:
+        for row in rows:
             # Each strap crosses the comparator below or above the latch nets' columns, and its
             # cap moves up until its side reaches that height.
+            side = max(cap[2] for cap in row)
             low_end, high_end = base + 1.0, base + side - 1.0
             strap = min(max(base + side / 2, low_end), high_end)
             if busy[0] < strap < busy[1]:
@@ -704,7 +705,7 @@ def build(name):
                 else:
                     base = max(base, busy[1] + 1.0 - side)
                     strap = max(base + 1.0, busy[1])
-            placed.append((net, count, side, base, snap(strap)))
+            placed += [(net, count, side, base, snap(strap), sign) for net, count, side, sign in row]
             base += side + 2.0
         grid.append((comparator, tap, placed))
         y = max(comparator.top, base) + 1.0
@@ -715,7 +716,7 @@ def build(name):
     # straps on met4, one a row of caps, at the row's centre
     straps = {}
     for comparator, tap, placed in grid:
-        for net, count, side, base, strap in placed:
+        for net, count, side, base, strap, sign in placed:
             straps.setdefault(net, strap)
 
     # tracks and columns
@@ -747,7 +748,7 @@ def build(name):
     heads = {}
     if ladder:
         res_width, res_length, parallel = LADDER_UNIT
-        ladder_x = column_x["VSS", "left"] - 2.0 - parallel * (res_width + 1.0)
+        ladder_x = -(cap_x + HOLD_SIDE + 1.0) - 2.0 - parallel * (res_width + 1.0)
         for tap in taps:
             bottom = straps[tap] - 1.0 - 0.08 - 2.08 - res_length
             units = [resistor(drawing, ladder_x + i * (res_width + 1.0), bottom, res_width, res_length) for i in range(parallel)]
@@ -764,26 +765,34 @@ def build(name):
 
     # caps, their plates and straps
     for comparator, tap, placed in grid:
-        for net, count, side, base, y in placed:
+        for net, count, side, base, y, sign in placed:
+            near = sign * cap_x
             for k in range(count):
-                capacitor(drawing, cap_x + k * pitch, base, side)
-            drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (count - 1) * pitch + side - 0.2, y + 1.0)
+                x = near + sign * k * pitch
+                capacitor(drawing, min(x, x + sign * side), base, side)
+            drawing.box("met4", near + sign * 0.2, y - 1.0, near + sign * ((count - 1) * pitch + side - 0.2), y + 1.0)
             if y != straps[net]:
                 continue
-            start = heads[tap][1][0] - 0.8 if net == tap else strap_column[net] - 0.5
-            drawing.box("met4", start, y - 0.5, cap_x + 0.5, y + 0.5)
+            start = heads[tap][1][0] - 0.8 if net == tap else strap_column[net] - sign * 0.5
+            drawing.box("met4", start, y - 0.5, near + sign * 0.5, y + 0.5)
             drawing.square("via3", strap_column[net], y, 0.2)
             if net == tap:
                 drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, y)
         # join the rows of the tap's squares at their left edge
-        tap_rows = [base for net, _, _, base, _ in placed if net == tap]
+        tap_rows = [base for net, _, _, base, *_ in placed if net == tap]
         if tap_rows:
             drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
 
-    # one bottom plate under the whole grid, joined to the VSSA column
+    # One bottom plate under the right-hand caps and one under each comparator's left-hand cap,
+    # each joined to its VSSA column.
     first, last = grid[0][2][0], grid[-1][2][-1]
     right = max((count - 1) * pitch + side for *_, placed in grid for _, count, side, *_ in placed)
     drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0, cap_x + right + 1.0, last[3] + last[2] + 1.0)
+    for *_, placed in grid:
+        for net, count, side, base, y, sign in placed:
+            if sign < 0:
+                drawing.box("met3", -(cap_x + (count - 1) * pitch + side + 1.0), base - 1.0,
+                            column_x["VSS", "left"] + COLUMN / 2, base + side + 1.0)
 
     # ports: every net that leaves a comparator, on its column
     if ladder:
