@@ -325,18 +325,27 @@ def units(size):
 
 
 def shared_source(size, source, a, b, dummy):
-    """Pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
+    """Pair on one diffusion, with a dummy finger at each end and one between the halves. a and b
+    are (gate, drain)."""
+    pattern = units(size)
     island = [source, dummy, source]
-    for unit in units(size):
+    for number, unit in enumerate(pattern):
+        if number == len(pattern) // 2:
+            island += [dummy, source]
         gate, drain = a if unit == "A" else b
         island += [gate, drain, gate, source]
     return [island + [dummy, source]]
 
 
 def split_source(size, a, b, dummy):
-    """Interdigitated pair whose sources differ. a and b are (source, gate, drain); end dummies are shorted."""
+    """Interdigitated pair whose sources differ. a and b are (source, gate, drain); dummies are shorted.
+    A dummy also sits between the two halves, so that every unit has a dummy on one side and a unit
+    of the other device on the other."""
+    pattern = units(size)
     islands = [[dummy, dummy, dummy]]
-    for unit in units(size):
+    for number, unit in enumerate(pattern):
+        if number == len(pattern) // 2:
+            islands.append([dummy, dummy, dummy])
         source, gate, drain = a if unit == "A" else b
         islands.append([source, gate, drain, gate, source])
     return islands + [[dummy, dummy, dummy]]
@@ -352,6 +361,7 @@ INNER_PAIRS = [("OUTM", "OUTP"), ("DM", "DP")]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 HOP_X = 0.55  # via2 of a hopper, either side of the axis
 HOP_END = 0.30  # inner end of a hopper's met2
+SPLIT_END = 0.30  # inner end of a single net's met2 where a jogger passes
 SPLIT_X = 0.075  # inner end of a shared track, either side of the axis
 
 
@@ -366,8 +376,10 @@ def bank_slots(pins):
     The two members of a pair exchange tracks at the axis, so each one's wiring is the other's
     mirror. A pair whose members stay on their own columns' sides shares one track, split at the
     axis. A pair that must cross takes two tracks next to each other: the jogger changes track in
-    met2 at the axis and the hopper passes over it in met3. Two crossings can sit next to each
-    other only as a low-bar and high-bar couple, so every second one is followed by a spacer.
+    met2 at the axis and the hopper passes over it in met3. A single net split at the axis, or
+    else a spacer, is placed between the two, which halves the coupling of the pair to itself.
+    Two crossings can sit next to each other only as a low-bar and high-bar couple, so every
+    second one is followed by a spacer.
     A row that is not mirrored (the planted fault) can leave a pair with no hopper, and that pair
     takes two whole tracks."""
     roles = {net for net, _ in pins}
@@ -387,13 +399,16 @@ def bank_slots(pins):
             if min(abs(x) for net, x in pins if net in (a, b)) < SPLIT_X + 0.16:
                 raise ValueError(f"{a} and {b} cannot share a track at the axis")
             shared.append([a, b])
-    others = shared + [[role] for pair in straight for role in pair] + [[role] for role in SINGLES if role in roles]
+    singles = [role for role in SINGLES if role in roles]
+    splittable = [role for role in singles if min(abs(x) for net, x in pins if net == role) >= SPLIT_END + 0.16]
+    split = splittable[:len(crossings)]
+    others = shared + [[role] for pair in straight for role in pair] + [[role] for role in singles if role not in split]
     slots = []
     for number, (hopper, jogger) in enumerate(crossings):
         if number and number % 2 == 0:
             slots.append(others.pop(0) if others else [])
-        slots += [[hopper], [jogger]]
-    return slots + others, crossings, straight
+        slots += [[hopper], [split[number]] if number < len(split) else [], [jogger]]
+    return slots + others, crossings, straight, split
 
 
 def bank_tracks(slots, straight, y):
@@ -501,12 +516,12 @@ class Comparator:
             if isinstance(item, TapStrip):
                 centre = snap(y + item.below)
                 self.placed.append((item, centre, None, None, None))
-                self.banks.append(({item.net: (centre, centre)}, [], []))
+                self.banks.append(({item.net: (centre, centre)}, [], [], []))
                 y = centre + item.above + ITEM_GAP
                 continue
             y, x0 = snap(y), snap(-item.width / 2)
             pins = [[(net, x0 + x) for net, x in item.pins_bottom()], [(net, x0 + x) for net, x in item.pins_top()]]
-            (low_slots, low_crossings, low_straight), (high_slots, high_crossings, high_straight) = map(bank_slots, pins)
+            (low_slots, low_crossings, low_straight, low_split), (high_slots, high_crossings, high_straight, high_split) = map(bank_slots, pins)
             low = bank_tracks(low_slots, low_straight, y)
             origin = snap(y + len(low_slots) * TRACK_PITCH + item.below)
             base = origin + item.above
@@ -515,10 +530,10 @@ class Comparator:
             # A flipped row is drawn upright and mirrored about its own middle.
             mirror = snap(y + top) if item.flipped else None
             self.placed.append((item, origin, (low, y), (high, top), mirror))
-            for bank, bank_pins, crossings in ((low, pins[0], low_crossings), (high, pins[1], high_crossings)):
+            for bank, bank_pins, crossings, split in ((low, pins[0], low_crossings, low_split), (high, pins[1], high_crossings, high_split)):
                 if mirror is not None:
                     bank = {role: tuple(round(mirror - track, 3) for track in tracks) for role, tracks in bank.items()}
-                self.banks.append((bank, bank_pins, crossings))
+                self.banks.append((bank, bank_pins, crossings, split))
             y = top + ITEM_GAP
         self.top = y - ITEM_GAP
 
@@ -573,7 +588,7 @@ def capacitor(drawing, x, y, side):
 
 # ASSEMBLY
 
-def draw_bank(drawing, comparator, bank, pins, crossings, column_x, spans, single_owner):
+def draw_bank(drawing, comparator, bank, pins, crossings, split, column_x, spans, single_owner):
     """met2 of one bank, with the via2 to every column that it reaches."""
     bars = {}
     for number, (hopper, jogger) in enumerate(sorted(crossings, key=lambda pair: min(bank[pair[0]]))):
@@ -586,7 +601,11 @@ def draw_bank(drawing, comparator, bank, pins, crossings, column_x, spans, singl
             owner = single_owner.setdefault(net, role)
             columns = [column_x[owner, "left"], column_x[owner, "right"]]
             y = bank[role][0]
-            drawing.box("met2", columns[0] - 0.2, y - TRACK / 2, columns[1] + 0.2, y + TRACK / 2)
+            if role in split:
+                drawing.box("met2", columns[0] - 0.2, y - TRACK / 2, -SPLIT_END, y + TRACK / 2)
+                drawing.box("met2", SPLIT_END, y - TRACK / 2, columns[1] + 0.2, y + TRACK / 2)
+            else:
+                drawing.box("met2", columns[0] - 0.2, y - TRACK / 2, columns[1] + 0.2, y + TRACK / 2)
             for x_col in columns:
                 drawing.square("via2", x_col, y, 0.2)
                 spans.setdefault((x_col, net), []).append(y)
@@ -722,8 +741,8 @@ def build(name):
     # tracks and columns
     spans, single_owner = {}, {}
     for comparator in comparators:
-        for bank, pins, crossings in comparator.banks:
-            draw_bank(drawing, comparator, bank, pins, crossings, column_x, spans, single_owner)
+        for bank, pins, crossings, split in comparator.banks:
+            draw_bank(drawing, comparator, bank, pins, crossings, split, column_x, spans, single_owner)
     strap_column = {}
     for comparator, tap, placed in grid:
         for role in ("INN", "HIN", "HREF"):
