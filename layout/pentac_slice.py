@@ -369,7 +369,7 @@ def track_y(bank, net, x):
     return bank[net][1 if x > 0 else 0]
 
 
-def bank_slots(pins):
+def bank_slots(pins, hops):
     """Tracks of one bank from the row upwards, each a list of the roles it carries, the pairs
     that cross over at the axis as (hopper, jogger), and the pairs drawn straight.
 
@@ -381,7 +381,8 @@ def bank_slots(pins):
     Two crossings can sit next to each other only as a low-bar and high-bar couple, so every
     second one is followed by a spacer.
     A row that is not mirrored (the planted fault) can leave a pair with no hopper, and that pair
-    takes two whole tracks."""
+    takes two whole tracks. Where either member could hop, they take turns from bank to bank,
+    counted in hops."""
     roles = {net for net, _ in pins}
     crossings, shared, straight = [], [], []
     for a, b in PAIRS:
@@ -390,6 +391,9 @@ def bank_slots(pins):
         if any(x > 0 for net, x in pins if net == a) or any(x < 0 for net, x in pins if net == b):
             inner = {role: min((abs(x) for net, x in pins if net == role), default=HOP_X) for role in (a, b)}
             jogger = min(inner, key=inner.get)
+            if abs(inner[a] - inner[b]) < 1e-6:
+                jogger = (a, b)[hops.get(a, 0) % 2]
+                hops[a] = hops.get(a, 0) + 1
             hopper = b if jogger == a else a
             if inner[hopper] < HOP_END + 0.155:
                 straight.append((a, b))
@@ -503,7 +507,7 @@ class Comparator:
 
     def place(self, y):
         """Give every item its height and every bank its tracks, from y upwards."""
-        self.placed, self.banks, self.wells = [], [], []
+        self.placed, self.banks, self.wells, self.hops = [], [], [], {}
         self.bottom = y
         well_start = None
         for item in self.items:
@@ -521,7 +525,7 @@ class Comparator:
                 continue
             y, x0 = snap(y), snap(-item.width / 2)
             pins = [[(net, x0 + x) for net, x in item.pins_bottom()], [(net, x0 + x) for net, x in item.pins_top()]]
-            (low_slots, low_crossings, low_straight, low_split), (high_slots, high_crossings, high_straight, high_split) = map(bank_slots, pins)
+            (low_slots, low_crossings, low_straight, low_split), (high_slots, high_crossings, high_straight, high_split) = (bank_slots(bank_pins, self.hops) for bank_pins in pins)
             low = bank_tracks(low_slots, low_straight, y)
             origin = snap(y + len(low_slots) * TRACK_PITCH + item.below)
             base = origin + item.above
