@@ -1,4 +1,3 @@
-import itertools
 import math
 import re
 import sys
@@ -317,7 +316,10 @@ class TapStrip:
 # PAIR PATTERNS
 
 def units(size):
-    """Every pair is drawn ABBA, so both devices share one centroid."""
+    """Every pair is drawn ABBA, so both devices share one centroid. The outer units see more of
+    the row's surroundings than the inner ones, so the cross-coupled rows put the other net's
+    units outside (DP and OUTP) than the input pair and the rail row do (DM and OUTM), and the
+    excess of one row cancels the other's."""
     fingers = size[3]
     if fingers % 4:
         raise ValueError(f"{size}: a matched pair needs a multiple of 4 fingers")
@@ -352,8 +354,8 @@ def split_source(size, a, b, dummy):
 
 
 # COMPARATORS
-# Nets by role. The two nets of a pair take mirrored columns over the rows and tracks of equal
-# length, and sit in mirrored places in every bank. Single nets have a column on each side.
+# Nets by role. The two nets of a pair take mirrored columns over the rows, and in every bank
+# each takes the other's track across the axis. Single nets have a column on each side.
 
 PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("HIN", "HREF")]
 SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
@@ -375,14 +377,12 @@ def bank_slots(pins, hops):
 
     The two members of a pair exchange tracks at the axis, so each one's wiring is the other's
     mirror. A pair whose members stay on their own columns' sides shares one track, split at the
-    axis. A pair that must cross takes two tracks next to each other: the jogger changes track in
-    met2 at the axis and the hopper passes over it in met3. A single net split at the axis, or
-    else a spacer, is placed between the two, which halves the coupling of the pair to itself.
+    axis. A pair that must cross takes two tracks, with a single net split at the axis (or else a
+    spacer) between them: the jogger changes track in met2 at the axis and the hopper passes over
+    it in met3. Where either member could hop, they take turns from bank to bank, counted in hops.
     Two crossings can sit next to each other only as a low-bar and high-bar couple, so every
-    second one is followed by a spacer.
-    A row that is not mirrored (the planted fault) can leave a pair with no hopper, and that pair
-    takes two whole tracks. Where either member could hop, they take turns from bank to bank,
-    counted in hops."""
+    second one is followed by a spacer. A row that is not mirrored (the planted fault) can leave
+    a pair with no hopper, and that pair takes two whole tracks."""
     roles = {net for net, _ in pins}
     crossings, shared, straight = [], [], []
     for a, b in PAIRS:
@@ -437,7 +437,7 @@ def switches(table, tail, kind):
 def ptail_items(table, width):
     # M7 to M10 share the rail cross-coupled NMOS row, two at each end.
     rail_cross = shared_source(table["ptail.rail_cross"], "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")
-    cross = split_source(table["ptail.cross"], ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")
+    cross = split_source(table["ptail.cross"], ("DP", "OUTM", "OUTP"), ("DM", "OUTP", "OUTM"), "VDD")
     return [
         TapStrip("VSS", "p", width),
         switches(table, "ptail", "n"),
@@ -464,7 +464,7 @@ def ntail_items(table, width):
     # M7 to M12 share the rail cross-coupled PMOS row. Each equaliser is split into two halves,
     # one at each end, so the row stays mirrored with the nets of each pair exchanged.
     rail_cross = shared_source(table["ntail.rail_cross"], "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
-    cross = split_source(table["ntail.cross"], ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")
+    cross = split_source(table["ntail.cross"], ("DP", "OUTM", "OUTP"), ("DM", "OUTP", "OUTM"), "VSS")
     equalisers = [("ntail.equaliser", ["DP", "CLK", "DM"]), ("ntail.equaliser", ["OUTP", "CLK", "OUTM"])]
     return [
         TapStrip("VSS", "p", width),
