@@ -72,9 +72,9 @@ the latest comparator. The drawn slice (tap 12 and tap 13
 comparators with their switches, holds, ladder units and tap capacitors) passes the
 kit's KLayout and Magic DRC, matches its schematic in LVS, and decides right in its own
 row at every corner (`signoff run signoff/pentac_slice.toml`, SIGNOFF PASS); its area is
-9713 um2. The layout is in `doc/pentac_slice.png`. The range-end comparators at tap 1 and
+10903 um2. The layout is in `doc/pentac_slice.png`. The range-end comparators at tap 1 and
 tap 31 are drawn as cells of their own, each with its two holds, and pass in the same way
-(`signoff/pentac_cmp_tap1.toml`, 2900 um2, and `signoff/pentac_cmp_tap31.toml`, 2852 um2).
+(`signoff/pentac_cmp_tap1.toml`, 3530 um2, and `signoff/pentac_cmp_tap31.toml`, 3514 um2).
 
 The project's own rows:
 

@@ -184,11 +184,23 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   16.0 fF, which moved the tap 13 trip point from -8.25 mV (schematic) to +17.7 mV
   (extracted, tt). Fix: mirrored columns and equal-length tracks (under 0.1 fF apart,
   -5.4 mV).
+- **Offset from unequal neighbours.** Equal totals were not enough. With tracks stacked
+  from the outside in, OUTM saw 1.0 fF more VDDA than OUTP, DM 0.6 fF more VSSA than DP and
+  HIN 2.2 fF more VSSA than HREF (tap 31), and the tap 31 trip read -16 mV at ss_cold. Fix:
+  the two members of a pair exchange tracks at the axis (one changes track in met2, the other
+  hops over it in met3, and they take turns bank by bank), the hold capacitors sit one each
+  side, a dummy sits between the halves of every ABBA pair, and the cross-coupled rows put
+  the other member's units outside. Every neighbour now differs by 0.13 fF at most on
+  OUTM:OUTP and DM:DP in all three cells, and HIN:HREF by 0.07 fF in the tap 1 and tap 31
+  cells. The tap 31 trip reads -3.9 mV at ss_cold, and it decides in 2.46 ns (tap 12 in
+  2.38 ns). The residue comes from the inner and outer units of each ABBA row, which see
+  different surroundings. In the slice the holds still differ by 0.4 fF, because each tap's
+  strap crosses the comparator from the ladder and VIN has no such strap.
 - **Unequal source diffusion.** Merging the two middle units of the separate-source
   cross pair gave DM more diffusion than DP. Fix: separate islands.
 - **Rules met on the way.** Latch-up (LU.2, LU.3): ties at both edges of every well and
   one in the middle of the PMOS well. Via cuts 5 nm short from rounding each edge: the
-  cut centre is snapped to the 5 nm grid. m1.5: 0.29 um metal 1 stripes. rpm.2 between
+  cut centre is snapped to the 5 nm grid. m1.5: 0.26 um metal 1 stripes, with the 0.06 um enclosure along the stripe. rpm.2 between
   parallel units: one rpm shape over both. met3.3c at the notch between bottom plates:
   one bottom plate under the whole capacitor grid.
 - **A 5 mV decision check fails on the schematic too.** The systematic trip offsets
