@@ -196,6 +196,10 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   2.38 ns). The residue comes from the inner and outer units of each ABBA row, which see
   different surroundings. In the slice the holds still differ by 0.4 fF, because each tap's
   strap crosses the comparator from the ladder and VIN has no such strap.
+- **Tap 1 is slower since.** The coupling of OUTM to OUTP in the tap 1 cell rose from 3.2 fF
+  to 4.5 fF (Q to QB from 0.5 to 1.4 fF), and its decision at ss_cold went from 2.63 ns to
+  2.73 ns against 2.5 ns, with the trip at -2.7 mV. Tap 13 reads 2.37 ns and 0 mV. Where the
+  extra coupling sits in the drawing has not been found.
 - **Unequal source diffusion.** Merging the two middle units of the separate-source
   cross pair gave DM more diffusion than DP. Fix: separate islands.
 - **Rules met on the way.** Latch-up (LU.2, LU.3): ties at both edges of every well and
