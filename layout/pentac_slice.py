@@ -1,4 +1,3 @@
-import itertools
 import math
 import re
 import sys
@@ -81,8 +80,9 @@ GRID = 0.005
 SD_CONTACT = 0.28  # source or drain strip between two gates, one licon column
 SD_END = 0.34
 SD_BARE = 0.28  # series node between two gates, no contact
+SD_MIDDLE = 0.50  # middle strip of a symmetric row
 ISLAND_GAP = 0.6
-STRIPE = 0.29  # met1 over a contacted strip or gate stub
+STRIPE = 0.26  # met1 over a contacted strip or gate stub
 TRACK = 0.30
 TRACK_PITCH = 0.46
 COLUMN = 0.34
@@ -170,9 +170,10 @@ class Row:
             for k, net in enumerate(island):
                 if k % 2 == 0:
                     # The middle strip of a symmetric row is widened so that the two gates beside it
-                    # can take contacts at the same level.
-                    end = k in (0, len(island) - 1) or (symmetric and k == len(island) // 2)
-                    width_here = SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
+                    # can take contacts at the same level, and the tracks split at the axis can reach them.
+                    end = k in (0, len(island) - 1)
+                    middle = symmetric and k == len(island) // 2
+                    width_here = SD_MIDDLE if middle else SD_END if end else SD_BARE if net.startswith("~") else SD_CONTACT
                     self.strips.append((net, x, x + width_here, self.heights[number]))
                     x += width_here
                 else:
@@ -213,17 +214,6 @@ class Row:
     def pins_top(self):
         return [(net, (a + b) / 2) for net, a, b, _ in self.strips if not net.startswith("~")]
 
-    def stripes(self, origin, low, high):
-        """Length of met1 each net takes from its gate contacts and strips to its tracks."""
-        lengths = {}
-        for index, (net, centre, x1, x2, level) in enumerate(self.contacts):
-            if index not in self.ties:
-                lengths[net] = lengths.get(net, 0.0) + origin + level - low[net]
-        for net, a, b, height in self.strips:
-            if not net.startswith("~"):
-                lengths[net] = lengths.get(net, 0.0) + high[net] - origin - height
-        return lengths
-
     def pins_bottom(self):
         return [(net, x) for index, (net, x, *_) in enumerate(self.contacts) if index not in self.ties]
 
@@ -263,8 +253,9 @@ class Row:
                 first = snap((li_low + li_high) / 2 - (mcons - 1) * 0.18)
             for i in range(mcons):
                 drawing.square("mcon", centre, first + i * 0.36, 0.17)
-            drawing.box("met1", centre - STRIPE / 2, first - 0.085 - 0.06, centre + STRIPE / 2, top_bank[0][net] + 0.16)
-            drawing.square("via1", centre, top_bank[0][net], 0.15)
+            track = track_y(top_bank[0], net, centre)
+            drawing.box("met1", centre - STRIPE / 2, first - 0.085 - 0.06, centre + STRIPE / 2, track + 0.16)
+            drawing.square("via1", centre, track, 0.15)
 
         # gates
         for net, x1, x2, island in self.gates:
@@ -285,8 +276,9 @@ class Row:
                 drawing.box("li", min(sx, cx) - 0.085, yc - 0.2, max(sx, cx) + 0.085, yc + 0.2)
                 continue
             drawing.square("mcon", cx, yc, 0.17)
-            drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, bottom_bank[0][net] - 0.16)
-            drawing.square("via1", cx, bottom_bank[0][net], 0.15)
+            track = track_y(bottom_bank[0], net, cx)
+            drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, track - 0.16)
+            drawing.square("via1", cx, track, 0.15)
         if self.contacts:
             drawing.box("npc", x0 + min(c[2] for c in self.contacts) - 0.1, npc_low,
                         x0 + max(c[3] for c in self.contacts) + 0.1, npc_high)
@@ -325,7 +317,10 @@ class TapStrip:
 # PAIR PATTERNS
 
 def units(size):
-    """Every pair is drawn ABBA, so both devices share one centroid."""
+    """Every pair is drawn ABBA, so both devices share one centroid. The outer units see more of
+    the row's surroundings than the inner ones, so the cross-coupled rows put the other net's
+    units outside (DP and OUTP) than the input pair and the rail row do (DM and OUTM), and the
+    excess of one row cancels the other's."""
     fingers = size[3]
     if fingers % 4:
         raise ValueError(f"{size}: a matched pair needs a multiple of 4 fingers")
@@ -333,42 +328,103 @@ def units(size):
 
 
 def shared_source(size, source, a, b, dummy):
-    """Pair on one diffusion, with a dummy finger at each end. a and b are (gate, drain)."""
+    """Pair on one diffusion, with a dummy finger at each end and one between the halves. a and b
+    are (gate, drain)."""
+    pattern = units(size)
     island = [source, dummy, source]
-    for unit in units(size):
+    for number, unit in enumerate(pattern):
+        if number == len(pattern) // 2:
+            island += [dummy, source]
         gate, drain = a if unit == "A" else b
         island += [gate, drain, gate, source]
     return [island + [dummy, source]]
 
 
 def split_source(size, a, b, dummy):
-    """Interdigitated pair whose sources differ. a and b are (source, gate, drain); end dummies are shorted."""
+    """Interdigitated pair whose sources differ. a and b are (source, gate, drain); dummies are shorted.
+    A dummy also sits between the two halves, so that every unit has a dummy on one side and a unit
+    of the other device on the other."""
+    pattern = units(size)
     islands = [[dummy, dummy, dummy]]
-    for unit in units(size):
+    for number, unit in enumerate(pattern):
+        if number == len(pattern) // 2:
+            islands.append([dummy, dummy, dummy])
         source, gate, drain = a if unit == "A" else b
         islands.append([source, gate, drain, gate, source])
     return islands + [[dummy, dummy, dummy]]
 
 
 # COMPARATORS
-# Nets by role. The two nets of a pair take mirrored columns over the rows and tracks of equal
-# length, and sit in mirrored places in every bank. Single nets have a column on each side.
+# Nets by role. The two nets of a pair take mirrored columns over the rows, and in every bank
+# each takes the other's track across the axis. Single nets have a column on each side.
 
 PAIRS = [("OUTM", "OUTP"), ("DM", "DP"), ("QB", "Q"), ("INP", "INN"), ("HIN", "HREF")]
 SINGLES = ["CLK", "TAIL", "SAMPLE", "SAMPLEB", "VDD", "VSS"]
 INNER_PAIRS = [("OUTM", "OUTP"), ("DM", "DP")]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+HOP_X = 0.55  # via2 of a hopper, either side of the axis
+HOP_END = 0.30  # inner end of a hopper's met2
+SPLIT_END = 0.30  # inner end of a single net's met2 where a jogger passes
+SPLIT_X = 0.075  # inner end of a shared track, either side of the axis
 
 
-def bank_order(roles, swap=0):
-    """Pairs from the outside in, alternating which member goes below, singles in the middle."""
-    below, above = [], []
-    for i, (a, b) in enumerate(pair for pair in PAIRS if pair[0] in roles or pair[1] in roles):
-        first, second = (a, b) if (i + swap) % 2 == 0 else (b, a)
-        below.append(first)
-        above.insert(0, second)
-    middle = [role for role in SINGLES if role in roles] or [None]
-    return [role for role in below + middle + above if role is None or role in roles]
+def track_y(bank, net, x):
+    return bank[net][1 if x > 0 else 0]
+
+
+def bank_slots(pins, hops):
+    """Tracks of one bank from the row upwards, each a list of the roles it carries, the pairs
+    that cross over at the axis as (hopper, jogger), and the pairs drawn straight.
+
+    The two members of a pair exchange tracks at the axis, so each one's wiring is the other's
+    mirror. A pair whose members stay on their own columns' sides shares one track, split at the
+    axis. A pair that must cross takes two tracks, with a single net split at the axis (or else a
+    spacer) between them: the jogger changes track in met2 at the axis and the hopper passes over
+    it in met3. Where either member could hop, they take turns from bank to bank, counted in hops.
+    Two crossings can sit next to each other only as a low-bar and high-bar couple, so every
+    second one is followed by a spacer. A row that is not mirrored (the planted fault) can leave
+    a pair with no hopper, and that pair takes two whole tracks."""
+    roles = {net for net, _ in pins}
+    crossings, shared, straight = [], [], []
+    for a, b in PAIRS:
+        if a not in roles and b not in roles:
+            continue
+        if any(x > 0 for net, x in pins if net == a) or any(x < 0 for net, x in pins if net == b):
+            inner = {role: min((abs(x) for net, x in pins if net == role), default=HOP_X) for role in (a, b)}
+            jogger = min(inner, key=inner.get)
+            if abs(inner[a] - inner[b]) < 1e-6:
+                jogger = (a, b)[hops.get(a, 0) % 2]
+                hops[a] = hops.get(a, 0) + 1
+            hopper = b if jogger == a else a
+            if inner[hopper] < HOP_END + 0.155:
+                straight.append((a, b))
+            else:
+                crossings.append((hopper, jogger))
+        else:
+            if min(abs(x) for net, x in pins if net in (a, b)) < SPLIT_X + 0.16:
+                raise ValueError(f"{a} and {b} cannot share a track at the axis")
+            shared.append([a, b])
+    singles = [role for role in SINGLES if role in roles]
+    splittable = [role for role in singles if min(abs(x) for net, x in pins if net == role) >= SPLIT_END + 0.16]
+    split = splittable[:len(crossings)]
+    others = shared + [[role] for pair in straight for role in pair] + [[role] for role in singles if role not in split]
+    slots = []
+    for number, (hopper, jogger) in enumerate(crossings):
+        if number and number % 2 == 0:
+            slots.append(others.pop(0) if others else [])
+        slots += [[hopper], [split[number]] if number < len(split) else [], [jogger]]
+    return slots + others, crossings, straight, split
+
+
+def bank_tracks(slots, straight, y):
+    """Left and right track heights of every role in a bank whose first slot is at y."""
+    slot = {role: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, roles in enumerate(slots) for role in roles}
+    tracks = {}
+    for role, track in slot.items():
+        partner = PARTNER.get(role)
+        crossed = partner in slot and not any(role in pair for pair in straight)
+        tracks[role] = (track, slot[partner] if crossed else track)
+    return tracks
 
 
 def switches(table, tail, kind):
@@ -382,19 +438,19 @@ def switches(table, tail, kind):
 def ptail_items(table, width):
     # M7 to M10 share the rail cross-coupled NMOS row, two at each end.
     rail_cross = shared_source(table["ptail.rail_cross"], "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")
-    cross = split_source(table["ptail.cross"], ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VDD")
+    cross = split_source(table["ptail.cross"], ("DP", "OUTM", "OUTP"), ("DM", "OUTP", "OUTM"), "VDD")
     return [
         TapStrip("VSS", "p", width),
         switches(table, "ptail", "n"),
         TapStrip("VSS", "p", width),
-        Row(table, "nor.feedback", [["QB", "Q", "VSS", "QB", "Q"]]),
-        Row(table, "nor.input", [["QB", "OUTP", "VSS", "OUTM", "Q"]], flipped=True, symmetric=True),
+        Row(table, "nor.feedback", [["Q", "QB", "VSS", "Q", "QB"]], symmetric=True),
+        Row(table, "nor.input", [["Q", "OUTM", "VSS", "OUTP", "QB"]], flipped=True, symmetric=True),
         Row(table, "ptail.rail_cross", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])]
             + rail_cross + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),
-        Row(table, "nor.pull_up", [["QB", "Q", "~PQB", "OUTP", "VDD", "OUTM", "~PQ", "QB", "Q"]], symmetric=True),
+        Row(table, "nor.pull_up", [["Q", "QB", "~PQ", "OUTM", "VDD", "OUTP", "~PQB", "Q", "QB"]], symmetric=True),
         Row(table, "ptail.cross", cross),
         Row(table, "ptail.pair", shared_source(table["ptail.pair"], "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL"), flipped=True),
         TapStrip("VDD", "n", width),
@@ -409,7 +465,7 @@ def ntail_items(table, width):
     # M7 to M12 share the rail cross-coupled PMOS row. Each equaliser is split into two halves,
     # one at each end, so the row stays mirrored with the nets of each pair exchanged.
     rail_cross = shared_source(table["ntail.rail_cross"], "VDD", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VDD")
-    cross = split_source(table["ntail.cross"], ("DM", "OUTP", "OUTM"), ("DP", "OUTM", "OUTP"), "VSS")
+    cross = split_source(table["ntail.cross"], ("DP", "OUTM", "OUTP"), ("DM", "OUTP", "OUTM"), "VSS")
     equalisers = [("ntail.equaliser", ["DP", "CLK", "DM"]), ("ntail.equaliser", ["OUTP", "CLK", "OUTM"])]
     return [
         TapStrip("VSS", "p", width),
@@ -427,7 +483,7 @@ def ntail_items(table, width):
             + [("ntail.reset_out", ["VDD", "CLK", "OUTP"]), ("ntail.reset_int", ["VDD", "CLK", "DP"])] + equalisers[::-1],
             flipped=True),
         Row(table, "nand.input", [["Q", "OUTM", "VDD", "OUTP", "QB"]], symmetric=True),
-        Row(table, "nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]]),
+        Row(table, "nand.feedback", [["Q", "QB", "VDD", "Q", "QB"]], symmetric=True),
         switches(table, "ntail", "p"),
         TapStrip("VDD", "n", width),
         "end",
@@ -452,9 +508,9 @@ class Comparator:
 
     def place(self, y):
         """Give every item its height and every bank its tracks, from y upwards."""
-        self.placed, self.tracks, self.wells = [], [], []
+        self.placed, self.banks, self.wells, self.hops = [], [], [], {}
         self.bottom = y
-        well_start, rows = None, []
+        well_start = None
         for item in self.items:
             if item == "nwell":
                 well_start = y
@@ -465,54 +521,31 @@ class Comparator:
             if isinstance(item, TapStrip):
                 centre = snap(y + item.below)
                 self.placed.append((item, centre, None, None, None))
-                self.tracks.append([item.net, centre, [-item.width / 2 + 0.1, item.width / 2 - 0.1], []])
+                self.banks.append(({item.net: (centre, centre)}, [], [], []))
                 y = centre + item.above + ITEM_GAP
                 continue
-            # Each bank can put either member of every pair outside; the banks' heights do not change.
-            y, choices = snap(y), []
-            for swap_low in (0, 1):
-                for swap_high in (0, 1):
-                    low_nets = bank_order({net for net, _ in item.pins_bottom()}, swap_low)
-                    high_nets = bank_order({net for net, _ in item.pins_top()}, swap_high)
-                    low = {net: y + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(low_nets) if net}
-                    origin = snap(y + len(low_nets) * TRACK_PITCH + item.below)
-                    base = origin + item.above
-                    high = {net: base + TRACK_PITCH / 2 + i * TRACK_PITCH for i, net in enumerate(high_nets) if net}
-                    lengths = item.stripes(origin, low, high)
-                    excess = [lengths.get(a, 0.0) - lengths.get(b, 0.0) for a, b in PAIRS]
-                    choices.append((excess, low, high, origin, y, base + len(high_nets) * TRACK_PITCH))
-            rows.append((item, choices))
-            self.placed.append(None)
-            y = choices[0][-1] + ITEM_GAP
-        self.top = y - ITEM_GAP
-
-        # The choices that leave the latch pairs' stripe lengths most nearly equal, then the rest.
-        best, best_cost = None, None
-        for picks in itertools.product(range(4), repeat=len(rows)):
-            totals = [sum(rows[r][1][pick][0][p] for r, pick in enumerate(picks)) for p in range(len(PAIRS))]
-            cost = sum(abs(total) * (1.0 if PAIRS[p] in INNER_PAIRS else 0.01) for p, total in enumerate(totals))
-            if best_cost is None or cost < best_cost - 1e-9:
-                best, best_cost = picks, cost
-        slots = iter(index for index, entry in enumerate(self.placed) if entry is None)
-        for (item, choices), pick in zip(rows, best):
-            _, low, high, origin, bottom, top = choices[pick]
-            x0 = snap(-item.width / 2)
+            y, x0 = snap(y), snap(-item.width / 2)
+            pins = [[(net, x0 + x) for net, x in item.pins_bottom()], [(net, x0 + x) for net, x in item.pins_top()]]
+            (low_slots, low_crossings, low_straight, low_split), (high_slots, high_crossings, high_straight, high_split) = (bank_slots(bank_pins, self.hops) for bank_pins in pins)
+            low = bank_tracks(low_slots, low_straight, y)
+            origin = snap(y + len(low_slots) * TRACK_PITCH + item.below)
+            base = origin + item.above
+            high = bank_tracks(high_slots, high_straight, base)
+            top = base + len(high_slots) * TRACK_PITCH
             # A flipped row is drawn upright and mirrored about its own middle.
-            mirror = snap(bottom + top) if item.flipped else None
-            self.placed[next(slots)] = (item, origin, (low, bottom), (high, top), mirror)
-            for bank, pins in ((low, item.pins_bottom()), (high, item.pins_top())):
-                for net, track_y in bank.items():
-                    # A pair's tracks also span the mirror of the partner's pins, so both come out equal.
-                    mirrored = [-(x0 + x) for n, x in pins if n == PARTNER.get(net)]
-                    real_y = round(mirror - track_y, 3) if mirror is not None else track_y
-                    self.tracks.append([net, real_y, [x0 + x for n, x in pins if n == net], mirrored])
-        # tracks carry roles until here; name them now
-        for track in self.tracks:
-            track[0] = (track[0], self.net(track[0]))
+            mirror = snap(y + top) if item.flipped else None
+            self.placed.append((item, origin, (low, y), (high, top), mirror))
+            for bank, bank_pins, crossings, split in ((low, pins[0], low_crossings, low_split), (high, pins[1], high_crossings, high_split)):
+                if mirror is not None:
+                    bank = {role: tuple(round(mirror - track, 3) for track in tracks) for role, tracks in bank.items()}
+                self.banks.append((bank, bank_pins, crossings, split))
+            y = top + ITEM_GAP
+        self.top = y - ITEM_GAP
 
     def latch_span(self):
         """Heights that the latch nets' columns cover, with room for a strap's width."""
-        ys = [y for (role, _), y, *_ in self.tracks if role in PARTNER and any(role in pair for pair in INNER_PAIRS)]
+        ys = [track for bank, *_ in self.banks for role, tracks in bank.items()
+              if any(role in pair for pair in INNER_PAIRS) for track in tracks]
         return min(ys) - 1.5, max(ys) + 1.5
 
     def draw(self, drawing):
@@ -560,6 +593,71 @@ def capacitor(drawing, x, y, side):
 
 # ASSEMBLY
 
+def draw_bank(drawing, comparator, bank, pins, crossings, split, column_x, spans, single_owner):
+    """met2 of one bank, with the via2 to every column that it reaches."""
+    bars = {}
+    for number, (hopper, jogger) in enumerate(sorted(crossings, key=lambda pair: min(bank[pair[0]]))):
+        bars[hopper] = "low" if number % 2 == 0 else "high"
+        bars[jogger] = None
+    for role in bank:
+        net = comparator.net(role)
+        if role in SINGLES:
+            # A net that two roles share, such as a clock, keeps the columns of the first.
+            owner = single_owner.setdefault(net, role)
+            columns = [column_x[owner, "left"], column_x[owner, "right"]]
+            y = bank[role][0]
+            if role in split:
+                drawing.box("met2", columns[0] - 0.2, y - TRACK / 2, -SPLIT_END, y + TRACK / 2)
+                drawing.box("met2", SPLIT_END, y - TRACK / 2, columns[1] + 0.2, y + TRACK / 2)
+            else:
+                drawing.box("met2", columns[0] - 0.2, y - TRACK / 2, columns[1] + 0.2, y + TRACK / 2)
+            for x_col in columns:
+                drawing.square("via2", x_col, y, 0.2)
+                spans.setdefault((x_col, net), []).append(y)
+            continue
+
+        # Each side of a pair member spans its own pins and the mirror of the partner's.
+        partner, x_col = PARTNER[role], column_x[role]
+        sides = {}
+        for sign in (-1, 1):
+            xs = [x for n, x in pins if n == role and x * sign > 0] + [-x for n, x in pins if n == partner and x * sign < 0]
+            if x_col * sign > 0:
+                xs.append(x_col)
+            if xs:
+                sides[sign] = (track_y(bank, role, sign), [abs(x) for x in xs])
+        if len(sides) == 2 and sides[-1][0] == sides[1][0]:
+            y = sides[1][0]
+            drawing.box("met2", -max(sides[-1][1]) - 0.2, y - TRACK / 2, max(sides[1][1]) + 0.2, y + TRACK / 2)
+            sides = {}
+        for sign, (y, xs) in sides.items():
+            outer = max(xs) + 0.2
+            if role not in bars:
+                inner = max(min(xs) - 0.2, SPLIT_X)
+            elif bars[role] is None:
+                inner = -0.15
+            else:
+                inner = HOP_END
+            drawing.box("met2", sign * inner, y - TRACK / 2, sign * outer, y + TRACK / 2)
+        y = track_y(bank, role, x_col)
+        drawing.square("via2", x_col, y, 0.2)
+        spans.setdefault((x_col, net), []).append(y)
+
+        # crossover at the axis
+        if role in bars:
+            y_left, y_right = bank[role]
+            low, high = sorted((y_left, y_right))
+            if bars[role] is None:
+                drawing.box("met2", -0.15, low - TRACK / 2, 0.15, high + TRACK / 2)
+                continue
+            for sign, y in ((-1, y_left), (1, y_right)):
+                drawing.square("via2", sign * HOP_X, y, 0.2)
+            bar = low if bars[role] == "low" else high
+            leg = -HOP_X if (y_left == high) == (bars[role] == "low") else HOP_X
+            drawing.box("met3", -HOP_X - COLUMN / 2, bar - COLUMN / 2, HOP_X + COLUMN / 2, bar + COLUMN / 2)
+            drawing.box("met3", leg - COLUMN / 2, low - COLUMN / 2, leg + COLUMN / 2, high + COLUMN / 2)
+
+
+
 CELLS = ["pentac_slice", "pentac_cmp_tap1", "pentac_cmp_tap31"]
 
 
@@ -574,12 +672,12 @@ def cell_plan(name):
 
 
 def cap_rows(comparator, tap):
-    """Rows of the cap grid beside one comparator, each one net: the hold capacitors, then the
-    tap's squares."""
-    rows = [(comparator.net("HIN"), 1, HOLD_SIDE), (comparator.net("HREF"), 1, HOLD_SIDE)]
+    """Rows of caps beside one comparator as (net, count, side, sign), sign -1 for the left of the
+    axis. The hold capacitors share the first row, one each side, then come the tap's squares."""
+    rows = [[(comparator.net("HIN"), 1, HOLD_SIDE, -1), (comparator.net("HREF"), 1, HOLD_SIDE, 1)]]
     count = TAP_CAPS if tap else 0
     while count > 0:
-        rows.append((tap, min(CAP_COLUMNS, count), CAP_SIDE))
+        rows.append([(tap, min(CAP_COLUMNS, count), CAP_SIDE, 1)])
         count -= CAP_COLUMNS
     return rows
 
@@ -619,9 +717,10 @@ def build(name):
         rows, base = cap_rows(comparator, tap), comparator.bottom
         busy = comparator.latch_span()
         placed = []
-        for net, count, side in rows:
+        for row in rows:
             # Each strap crosses the comparator below or above the latch nets' columns, and its
             # cap moves up until its side reaches that height.
+            side = max(cap[2] for cap in row)
             low_end, high_end = base + 1.0, base + side - 1.0
             strap = min(max(base + side / 2, low_end), high_end)
             if busy[0] < strap < busy[1]:
@@ -630,7 +729,7 @@ def build(name):
                 else:
                     base = max(base, busy[1] + 1.0 - side)
                     strap = max(base + 1.0, busy[1])
-            placed.append((net, count, side, base, snap(strap)))
+            placed += [(net, count, side, base, snap(strap), sign) for net, count, side, sign in row]
             base += side + 2.0
         grid.append((comparator, tap, placed))
         y = max(comparator.top, base) + 1.0
@@ -641,25 +740,14 @@ def build(name):
     # straps on met4, one a row of caps, at the row's centre
     straps = {}
     for comparator, tap, placed in grid:
-        for net, count, side, base, strap in placed:
+        for net, count, side, base, strap, sign in placed:
             straps.setdefault(net, strap)
 
     # tracks and columns
     spans, single_owner = {}, {}
     for comparator in comparators:
-        for (role, net), y, xs, mirrored in comparator.tracks:
-            if role in SINGLES:
-                # A net that two roles share, such as a clock, keeps the columns of the first.
-                owner = single_owner.setdefault(net, role)
-                columns = [column_x[owner, "left"], column_x[owner, "right"]]
-                ends = columns
-            else:
-                columns = [column_x[role]]
-                ends = columns + xs + mirrored
-            drawing.box("met2", min(ends) - 0.2, y - TRACK / 2, max(ends) + 0.2, y + TRACK / 2)
-            for x_col in columns:
-                drawing.square("via2", x_col, y, 0.2)
-                spans.setdefault((x_col, net), []).append(y)
+        for bank, pins, crossings, split in comparator.banks:
+            draw_bank(drawing, comparator, bank, pins, crossings, split, column_x, spans, single_owner)
     strap_column = {}
     for comparator, tap, placed in grid:
         for role in ("INN", "HIN", "HREF"):
@@ -684,7 +772,7 @@ def build(name):
     heads = {}
     if ladder:
         res_width, res_length, parallel = LADDER_UNIT
-        ladder_x = column_x["VSS", "left"] - 2.0 - parallel * (res_width + 1.0)
+        ladder_x = -(cap_x + HOLD_SIDE + 1.0) - 2.0 - parallel * (res_width + 1.0)
         for tap in taps:
             bottom = straps[tap] - 1.0 - 0.08 - 2.08 - res_length
             units = [resistor(drawing, ladder_x + i * (res_width + 1.0), bottom, res_width, res_length) for i in range(parallel)]
@@ -701,26 +789,34 @@ def build(name):
 
     # caps, their plates and straps
     for comparator, tap, placed in grid:
-        for net, count, side, base, y in placed:
+        for net, count, side, base, y, sign in placed:
+            near = sign * cap_x
             for k in range(count):
-                capacitor(drawing, cap_x + k * pitch, base, side)
-            drawing.box("met4", cap_x + 0.2, y - 1.0, cap_x + (count - 1) * pitch + side - 0.2, y + 1.0)
+                x = near + sign * k * pitch
+                capacitor(drawing, min(x, x + sign * side), base, side)
+            drawing.box("met4", near + sign * 0.2, y - 1.0, near + sign * ((count - 1) * pitch + side - 0.2), y + 1.0)
             if y != straps[net]:
                 continue
-            start = heads[tap][1][0] - 0.8 if net == tap else strap_column[net] - 0.5
-            drawing.box("met4", start, y - 0.5, cap_x + 0.5, y + 0.5)
+            start = heads[tap][1][0] - 0.8 if net == tap else strap_column[net] - sign * 0.5
+            drawing.box("met4", start, y - 0.5, near + sign * 0.5, y + 0.5)
             drawing.square("via3", strap_column[net], y, 0.2)
             if net == tap:
                 drawing.label("met4", tap, column_x["VSS", "left"] - 1.0, y)
         # join the rows of the tap's squares at their left edge
-        tap_rows = [base for net, _, _, base, _ in placed if net == tap]
+        tap_rows = [base for net, _, _, base, *_ in placed if net == tap]
         if tap_rows:
             drawing.box("met4", cap_x + 0.2, tap_rows[0] + 0.2, cap_x + 2.2, tap_rows[-1] + CAP_SIDE - 0.2)
 
-    # one bottom plate under the whole grid, joined to the VSSA column
+    # One bottom plate under the right-hand caps and one under each comparator's left-hand cap,
+    # each joined to its VSSA column.
     first, last = grid[0][2][0], grid[-1][2][-1]
     right = max((count - 1) * pitch + side for *_, placed in grid for _, count, side, *_ in placed)
     drawing.box("met3", column_x["VSS", "right"] - COLUMN / 2, first[3] - 1.0, cap_x + right + 1.0, last[3] + last[2] + 1.0)
+    for *_, placed in grid:
+        for net, count, side, base, y, sign in placed:
+            if sign < 0:
+                drawing.box("met3", -(cap_x + (count - 1) * pitch + side + 1.0), base - 1.0,
+                            column_x["VSS", "left"] + COLUMN / 2, base + side + 1.0)
 
     # ports: every net that leaves a comparator, on its column
     if ladder:
