@@ -24,7 +24,7 @@ VTAP13 taps13 0 {vtap13}
 XRTAP13 taps13 tap13 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP13 tap13 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XN vin13 tap13 ck smp smpb qn qbn vdda 0 pentac_cmp_ntail wsn={switch_nmos(13)} wsp={switch_pmos(13)}
-+ wpair={pair_w(ntap)} lpair={pair_l(ntap)} wcross={cross_w(ntap)} lcross={cross_l(ntap)}
++ wpair={pair_w(ntap)} lpair={pair_l(ntap)} wcross={cross_w(ntap)} lcross={cross_l(ntap)} wtail={tail_w(ntap)}
 XBN1 qn 0 0 vdda vdda qnbuf sky130_fd_sc_hd__buf_2
 XBN2 qbn 0 0 vdda vdda qbnbuf sky130_fd_sc_hd__buf_2
 
@@ -35,7 +35,7 @@ VTAP12 taps12 0 {vtap12}
 XRTAP12 taps12 tap12 0 sky130_fd_pr__res_high_po w=1.41 l=1
 XCTAP12 tap12 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XP vin12 tap12 ckb smp smpb qp qbp vdda 0 pentac_cmp_ptail wsn={switch_nmos(12)} wsp={switch_pmos(12)}
-+ wpair={pair_w(ptap)} lpair={pair_l(ptap)} wcross={cross_w(ptap)} lcross={cross_l(ptap)}
++ wpair={pair_w(ptap)} lpair={pair_l(ptap)} wcross={cross_w(ptap)} lcross={cross_l(ptap)} wtail={tail_w(ptap)}
 XBP1 qp 0 0 vdda vdda qpbuf sky130_fd_sc_hd__buf_2
 XBP2 qbp 0 0 vdda vdda qbpbuf sky130_fd_sc_hd__buf_2
 

@@ -24,7 +24,7 @@ XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * COMPARATOR AND LOAD
 XDUT vin tap ckb smp smpb q qb vdda 0 pentac_cmp_ptail wsn={switch_nmos(tap)} wsp={switch_pmos(tap)}
-+ wpair={pair_w(tap)} lpair={pair_l(tap)} wcross={cross_w(tap)} lcross={cross_l(tap)}
++ wpair={pair_w(tap)} lpair={pair_l(tap)} wcross={cross_w(tap)} lcross={cross_l(tap)} wtail={tail_w(tap)}
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 

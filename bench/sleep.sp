@@ -22,10 +22,10 @@ VLOAD_SRC vload 0 {vdd}
 VHELD held 0 {0.5*(vrefp + vrefn)}
 XGENCOPY clk en ck_copy ckb_copy ckd_copy ena_copy smp_copy smpb_copy vgen 0 pentac_clkgen
 XTNCOPY 0 ck_copy 0 0 sky130_fd_pr__nfet_01v8 w=57 l=0.15 ad=16.53 as=16.53 pd=114.6 ps=114.6
-XPRECOPY vload ck_copy vload vload sky130_fd_pr__pfet_01v8 w=34.96 l=0.15 ad=10.14 as=10.14 pd=70.5 ps=70.5
+XPRECOPY vload ck_copy vload vload sky130_fd_pr__pfet_01v8 w=72.96 l=0.15 ad=21.16 as=21.16 pd=146.5 ps=146.5
 XWCKCOPY ck_copy 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-XTPCOPY vload ckb_copy vload vload sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XDISCOPY 0 ckb_copy 0 0 sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 ad=5.85 as=5.85 pd=40.9 ps=40.9
+XTPCOPY vload ckb_copy vload vload sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XDISCOPY 0 ckb_copy 0 0 sky130_fd_pr__nfet_01v8 w=44.16 l=0.15 ad=12.81 as=12.81 pd=88.9 ps=88.9
 XWCKBCOPY ckb_copy 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 XSWNCOPY held smp_copy held 0 sky130_fd_pr__nfet_01v8_lvt w=124 l=0.15 ad=35.96 as=35.96 pd=248.58 ps=248.58
 XWSMPCOPY smp_copy 0 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5

@@ -21,14 +21,15 @@ GRADED = {
     "ntail.cross": ("nfet_01v8", 4),
     "ntail.rail_cross": ("pfet_01v8", 4),
     "ntail.equaliser": ("pfet_01v8", 2),  # halves at the two ends of the row
+    "ptail.equaliser": ("nfet_01v8", 2),
+    "ptail.tail": ("pfet_01v8_hvt", 2),
+    "ntail.tail": ("nfet_01v8", 2),
 }
 SWITCH_MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 SWITCH_SPLIT = 1.0  # switch halves this wide or wider take two fingers
 FIXED = {
-    "ptail.tail": ("pfet_01v8_hvt", 4, 0.15, 2),
     "ptail.reset_out": ("nfet_01v8", 0.42, 0.15, 1),
     "ptail.reset_int": ("nfet_01v8", 1, 0.5, 1),
-    "ntail.tail": ("nfet_01v8", 3, 0.15, 2),
     "ntail.reset_out": ("pfet_01v8", 0.5, 0.15, 1),
     "ntail.reset_int": ("pfet_01v8", 0.42, 0.15, 1),
     "nor.pull_up": ("pfet_01v8", 1, 0.15, 1),
@@ -51,7 +52,7 @@ def device_sizes(tap):
     tail = f"{comparator.tail}tail"
     table = dict(FIXED)
     graded = {"pair": comparator.pair, "cross": comparator.cross, "rail_cross": comparator.rail_cross,
-              "equaliser": comparator.equaliser}
+              "equaliser": comparator.equaliser, "tail": comparator.tail_switch}
     for role, (width, length) in graded.items():
         key = f"{tail}.{role}"
         if key in GRADED:
@@ -436,17 +437,19 @@ def switches(table, tail, kind):
 
 
 def ptail_items(table, width):
-    # M7 to M10 share the rail cross-coupled NMOS row, two at each end.
+    # M7 to M12 share the rail cross-coupled NMOS row, split as in the NMOS-tail latch.
     rail_cross = shared_source(table["ptail.rail_cross"], "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")
     cross = split_source(table["ptail.cross"], ("DP", "OUTM", "OUTP"), ("DM", "OUTP", "OUTM"), "VDD")
+    equalisers = [("ptail.equaliser", ["DP", "CLK", "DM"]), ("ptail.equaliser", ["OUTP", "CLK", "OUTM"])]
     return [
         TapStrip("VSS", "p", width),
         switches(table, "ptail", "n"),
         TapStrip("VSS", "p", width),
         Row(table, "nor.feedback", [["Q", "QB", "VSS", "Q", "QB"]], symmetric=True),
         Row(table, "nor.input", [["Q", "OUTM", "VSS", "OUTP", "QB"]], flipped=True, symmetric=True),
-        Row(table, "ptail.rail_cross", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])]
-            + rail_cross + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
+        Row(table, "ptail.rail_cross", equalisers
+            + [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])] + rail_cross
+            + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])] + equalisers[::-1]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),

@@ -1,4 +1,4 @@
-.subckt pentac_cmp_ntail VIN VREF CK SMP SMPB Q QB VDDA VSSA wsn=5.2 wsp=2 wpair=24 lpair=0.3 wcross=8 lcross=0.15
+.subckt pentac_cmp_ntail VIN VREF CK SMP SMPB Q QB VDDA VSSA wsn=5.2 wsp=2 wpair=24 lpair=0.3 wcross=8 lcross=0.15 wtail=3
 
 * SAMPLING SWITCHES
 * Closed in reset and opened ahead of the tail, so the pair's channel charge and the
@@ -18,7 +18,7 @@ XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LATCHES
-XSA HIN HREF CK OUTP OUTM DM DP VDDA VSSA pentac_sa_ntail wpair={wpair} lpair={lpair} wcross={wcross} lcross={lcross}
+XSA HIN HREF CK OUTP OUTM DM DP VDDA VSSA pentac_sa_ntail wpair={wpair} lpair={lpair} wcross={wcross} lcross={lcross} wtail={wtail}
 XSR OUTM OUTP Q QB VDDA VSSA pentac_sr_nand
 
 * ESTIMATED WIRE LOAD

@@ -1,4 +1,4 @@
-.subckt pentac_cmp_ptail VIN VREF CKB SMP SMPB Q QB VDDA VSSA wsn=2.8 wsp=0.42 wpair=24 lpair=0.5 wcross=6 lcross=0.35
+.subckt pentac_cmp_ptail VIN VREF CKB SMP SMPB Q QB VDDA VSSA wsn=2.8 wsp=0.42 wpair=24 lpair=0.5 wcross=6 lcross=0.35 wtail=4
 
 * SAMPLING SWITCHES
 * As in the NMOS-tail comparator. At these taps (0.24 V to 0.73 V) the NMOS half carries
@@ -13,7 +13,7 @@ XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LATCHES
-XSA HIN HREF CKB OUTP OUTM DM DP VDDA VSSA pentac_sa_ptail wpair={wpair} lpair={lpair} wcross={wcross} lcross={lcross}
+XSA HIN HREF CKB OUTP OUTM DM DP VDDA VSSA pentac_sa_ptail wpair={wpair} lpair={lpair} wcross={wcross} lcross={lcross} wtail={wtail}
 XSR OUTP OUTM Q QB VDDA VSSA pentac_sr_nor
 
 * ESTIMATED WIRE LOAD

@@ -1,4 +1,4 @@
-.subckt pentac_sa_ntail INP INN CK OUTP OUTM DM DP VDD VSS wpair=24 lpair=0.3 wcross=8 lcross=0.15
+.subckt pentac_sa_ntail INP INN CK OUTP OUTM DM DP VDD VSS wpair=24 lpair=0.3 wcross=8 lcross=0.15 wtail=3
 * INPUT PAIR
 * 7.2 um2 a device gives 2.0 mV sigma (5.456 mV.um), 2.9 mV for the pair. The core grades W/L with
 * the tap (spice/sizes.py): short and wide near tap 13 for current at little overdrive, long near
@@ -8,7 +8,7 @@ XM2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpa
 
 * TAIL
 * triode switch at tap 13, saturated near tap 31
-XMT TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMT TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}
 
 * CROSS-COUPLED PAIRS
 * At tap 31 about 0.9 of the M3-M4 mismatch reaches the input, and the kit scales nfet_01v8

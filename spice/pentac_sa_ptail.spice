@@ -1,4 +1,4 @@
-.subckt pentac_sa_ptail INP INN CKB OUTP OUTM DM DP VDD VSS wpair=24 lpair=0.5 wcross=6 lcross=0.35
+.subckt pentac_sa_ptail INP INN CKB OUTP OUTM DM DP VDD VSS wpair=24 lpair=0.5 wcross=6 lcross=0.35 wtail=4
 * INPUT PAIR
 * 12 um2 a device at every tap gives 3.1 mV sigma (10.89 mV.um), 4.4 mV for the pair. The core
 * grades W/L with the tap: a short, wide pair gives the current needed near tap 12, and a long pair
@@ -7,9 +7,9 @@ XM1 DM INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpa
 XM2 DP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
 
 * TAIL
-* Triode switch at tap 12, saturated near tap 1. High Vt turns it on later in the CKB edge, after
+* Triode switch at tap 12, saturated near tap 1, where the core widens it. High Vt turns it on later in the CKB edge, after
 * M9 and M10 have mostly let go of DM and DP, so less of their mismatch is integrated.
-XMT TAIL CKB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT TAIL CKB VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wtail} l=0.15 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}
 
 * CROSS-COUPLED PAIRS
 * M3 and M4 are lvt so that they conduct once DM and DP pass about 0.7 V, while the input pair
@@ -27,4 +27,10 @@ XM8 OUTP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * input at tap 1 (about 5 mV at 0.42/0.15, where the kit puts 55 mV on each device). 1/0.5 has 7 mV.
 XM9 DM CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* EQUALISERS
+* As in the NMOS-tail latch, they clear the last decision from both node pairs in reset. The
+* wide tail at taps 1 to 4 lowers the latch's gain there and made that trace show.
+XM11 OUTM CKB OUTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 DM CKB DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

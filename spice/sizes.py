@@ -24,17 +24,20 @@ SWITCH_LENGTH_PMOS = 0.35
 # while W/L follows the overdrive. Near the crossover the pairs run with little overdrive and
 # need short, wide devices for current; at the range ends the pair integrates with a gain of 1
 # to 2, so the cross-coupled pair on DM and DP is made wide and the pair long to keep gain.
-#   first tap, pair W, pair L, cross-coupled W, cross-coupled L
+# The PMOS tail is saturated near tap 1, where its width sets the integration time; a wider
+# tail there buys decision time with part of the latch's gain.
+#   first tap, pair W, pair L, cross-coupled W, cross-coupled L, tail W
 PTAIL_GRADES = [
-    (1, 8, 1.5, 6, 0.35),     # 12 um2 a device, 3.1 mV
-    (5, 12, 1.0, 6, 0.35),
-    (9, 24, 0.5, 6, 0.35),
+    (1, 8, 1.5, 6, 0.35, 8),     # 12 um2 a device, 3.1 mV
+    (5, 12, 1.0, 6, 0.35, 4),
+    (9, 24, 0.5, 6, 0.35, 4),
 ]
 NTAIL_GRADES = [
-    (13, 24, 0.3, 8, 0.15),   # 7.2 um2 a device, 2.0 mV
-    (19, 16, 0.45, 12, 0.15),
-    (25, 12, 0.6, 16, 0.15),
+    (13, 24, 0.3, 8, 0.15, 3),   # 7.2 um2 a device, 2.0 mV
+    (19, 16, 0.45, 12, 0.15, 3),
+    (25, 12, 0.6, 16, 0.15, 3),
 ]
+TAIL_LENGTH = 0.15
 
 # Rail-side cross-coupled pair (PMOS on the NMOS tail, NMOS on the PMOS tail). It ends the
 # common-mode swing early, and almost none of its mismatch reaches the input.
@@ -42,8 +45,8 @@ RAIL_CROSS = (2, 0.15)
 
 # Reset equalisers across OUTM-OUTP and DM-DP, on while the latch is in reset. Without them the
 # NMOS-tail outputs still differ by about 8 mV at the next edge, which tap 31's low gain passes
-# to the input as hysteresis. 0 means the tail has none.
-EQUALISER = {"n": (1, 0.15), "p": (0, 0.15)}
+# to the input as hysteresis.
+EQUALISER = {"n": (1, 0.15), "p": (1, 0.15)}
 
 
 @dataclass(frozen=True)
@@ -52,6 +55,7 @@ class Comparator:
     tail: str            # "p" or "n"
     pair: tuple          # W, L
     cross: tuple         # W, L of the pair on DM and DP
+    tail_switch: tuple   # W, L
     rail_cross: tuple
     equaliser: tuple
     switch_nmos: float
@@ -59,12 +63,12 @@ class Comparator:
 
     def params(self):
         """Instance parameters of pentac_cmp_ptail or pentac_cmp_ntail."""
-        return (f"wsn={self.switch_nmos:g} wsp={self.switch_pmos:g} wpair={self.pair[0]:g} lpair={self.pair[1]:g} "
-                f"wcross={self.cross[0]:g} lcross={self.cross[1]:g}")
+        return f"wsn={self.switch_nmos:g} wsp={self.switch_pmos:g} {self.latch_params()}"
 
     def latch_params(self):
         """Instance parameters of pentac_sa_ptail or pentac_sa_ntail."""
-        return f"wpair={self.pair[0]:g} lpair={self.pair[1]:g} wcross={self.cross[0]:g} lcross={self.cross[1]:g}"
+        return (f"wpair={self.pair[0]:g} lpair={self.pair[1]:g} wcross={self.cross[0]:g} lcross={self.cross[1]:g} "
+                f"wtail={self.tail_switch[0]:g}")
 
 
 def grade(grades, k):
@@ -75,9 +79,9 @@ def comparator(k):
     if not 1 <= k <= TAPS:
         raise ValueError(f"no tap {k}")
     tail = "p" if k <= PTAIL_TAPS else "n"
-    _, width, length, cross_width, cross_length = grade(PTAIL_GRADES if tail == "p" else NTAIL_GRADES, k)
-    return Comparator(k, tail, (width, length), (cross_width, cross_length), RAIL_CROSS, EQUALISER[tail],
-                      SWITCH_NMOS[k - 1], SWITCH_PMOS[k - 1])
+    _, width, length, cross_width, cross_length, tail_width = grade(PTAIL_GRADES if tail == "p" else NTAIL_GRADES, k)
+    return Comparator(k, tail, (width, length), (cross_width, cross_length), (tail_width, TAIL_LENGTH), RAIL_CROSS,
+                      EQUALISER[tail], SWITCH_NMOS[k - 1], SWITCH_PMOS[k - 1])
 
 
 COMPARATORS = [comparator(k) for k in range(1, TAPS + 1)]
@@ -92,6 +96,7 @@ def spice_functions():
         "pair_l": lambda c: c.pair[1],
         "cross_w": lambda c: c.cross[0],
         "cross_l": lambda c: c.cross[1],
+        "tail_w": lambda c: c.tail_switch[0],
     }
     lines = []
     for name, value in columns.items():

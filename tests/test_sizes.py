@@ -39,6 +39,7 @@ def test_functions_give_the_table_at_every_tap():
         assert evaluate(table["pair_l"], c.tap) == c.pair[1]
         assert evaluate(table["cross_w"], c.tap) == c.cross[0]
         assert evaluate(table["cross_l"], c.tap) == c.cross[1]
+        assert evaluate(table["tail_w"], c.tap) == c.tail_switch[0]
 
 
 def test_grades_at_the_range_ends():
@@ -58,7 +59,7 @@ def test_constant_gate_area_within_each_tail():
 
 
 def test_params_name_every_size():
-    assert sizes.comparator(31).params() == "wsn=0.42 wsp=2.3 wpair=12 lpair=0.6 wcross=16 lcross=0.15"
+    assert sizes.comparator(31).params() == "wsn=0.42 wsp=2.3 wpair=12 lpair=0.6 wcross=16 lcross=0.15 wtail=3"
 
 
 @pytest.mark.parametrize("tap", [0, 32])
