@@ -22,7 +22,7 @@ XGEN clk en ck ckb ckd ena smp smpb vdda 0 pentac_clkgen
 * LOADS
 * Estimates until the array is drawn. Every comparator tail is its own device. One wide
 * device stands for the precharge or discharge gates of a whole phase with the latches'
-* equalisers (3.84 um a latch on CK, 2 um more a latch on CKB), and one for each
+* equalisers (3.84 um a latch on CK), and one for each
 * half of the 62 sampling switches, whose channels sit at mid-scale. Wire is a MIM square
 * at 2 fF/um2: 20 fF at the root and 3 fF a comparator on each line, as in the core.
 XTN1 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -59,7 +59,7 @@ XTP9 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XTP10 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP11 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP12 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDIS 0 ckb 0 0 sky130_fd_pr__nfet_01v8 w=44.16 l=0.15 ad=12.81 as=12.81 pd=88.9 ps=88.9
+XDIS 0 ckb 0 0 sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 ad=5.85 as=5.85 pd=40.9 ps=40.9
 XWCKB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 VHELD held 0 0.9

@@ -21,7 +21,6 @@ GRADED = {
     "ntail.cross": ("nfet_01v8", 4),
     "ntail.rail_cross": ("pfet_01v8", 4),
     "ntail.equaliser": ("pfet_01v8", 2),  # halves at the two ends of the row
-    "ptail.equaliser": ("nfet_01v8", 2),
     "ptail.tail": ("pfet_01v8_hvt", 2),
     "ntail.tail": ("nfet_01v8", 2),
 }
@@ -437,19 +436,17 @@ def switches(table, tail, kind):
 
 
 def ptail_items(table, width):
-    # M7 to M12 share the rail cross-coupled NMOS row, split as in the NMOS-tail latch.
+    # M7 to M10 share the rail cross-coupled NMOS row, two at each end.
     rail_cross = shared_source(table["ptail.rail_cross"], "VSS", ("OUTP", "OUTM"), ("OUTM", "OUTP"), "VSS")
     cross = split_source(table["ptail.cross"], ("DP", "OUTM", "OUTP"), ("DM", "OUTP", "OUTM"), "VDD")
-    equalisers = [("ptail.equaliser", ["DP", "CLK", "DM"]), ("ptail.equaliser", ["OUTP", "CLK", "OUTM"])]
     return [
         TapStrip("VSS", "p", width),
         switches(table, "ptail", "n"),
         TapStrip("VSS", "p", width),
         Row(table, "nor.feedback", [["Q", "QB", "VSS", "Q", "QB"]], symmetric=True),
         Row(table, "nor.input", [["Q", "OUTM", "VSS", "OUTP", "QB"]], flipped=True, symmetric=True),
-        Row(table, "ptail.rail_cross", equalisers
-            + [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])] + rail_cross
-            + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])] + equalisers[::-1]),
+        Row(table, "ptail.rail_cross", [("ptail.reset_int", ["DM", "CLK", "VSS"]), ("ptail.reset_out", ["OUTM", "CLK", "VSS"])]
+            + rail_cross + [("ptail.reset_out", ["VSS", "CLK", "OUTP"]), ("ptail.reset_int", ["VSS", "CLK", "DP"])]),
         TapStrip("VSS", "p", width),
         "nwell",
         TapStrip("VDD", "n", width),

@@ -56,8 +56,8 @@ XMPK2 phase_ck phase_ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 XMNCK CK phase_ck VSSA VSSA sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58     ; 19 NMOS tails, their precharge gates and wire
 XMPCK CK phase_ck VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-XMNCKB CKB phase_ckb VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; 12 PMOS tails, their discharge gates and wire
-XMPCKB CKB phase_ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNCKB CKB phase_ckb VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58     ; 12 PMOS tails, their discharge gates and wire
+XMPCKB CKB phase_ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
 * CKD is taken from the CK phase with a lighter load per width than CK, so the encoder
 * registers sample the old code before CK launches the next.

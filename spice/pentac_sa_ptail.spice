@@ -27,10 +27,4 @@ XM8 OUTP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * input at tap 1 (about 5 mV at 0.42/0.15, where the kit puts 55 mV on each device). 1/0.5 has 7 mV.
 XM9 DM CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* EQUALISERS
-* As in the NMOS-tail latch, they clear the last decision from both node pairs in reset. The
-* wide tail at taps 1 to 4 lowers the latch's gain there and made that trace show.
-XM11 OUTM CKB OUTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM12 DM CKB DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -45,8 +45,9 @@ RAIL_CROSS = (2, 0.15)
 
 # Reset equalisers across OUTM-OUTP and DM-DP, on while the latch is in reset. Without them the
 # NMOS-tail outputs still differ by about 8 mV at the next edge, which tap 31's low gain passes
-# to the input as hysteresis.
-EQUALISER = {"n": (1, 0.15), "p": (1, 0.15)}
+# to the input as hysteresis. The PMOS-tail latch has none: at tap 1 they moved its hysteresis
+# by 0.1 mV and cost 0.2 ns.
+EQUALISER = {"n": (1, 0.15), "p": (0, 0.15)}
 
 
 @dataclass(frozen=True)
