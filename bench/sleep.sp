@@ -22,7 +22,7 @@ VGEN_SRC vgen 0 {vdd}
 VLOAD_SRC vload 0 {vdd}
 VHELD held 0 {0.5*(vrefp + vrefn)}
 XGENCOPY clk en ck_copy ckb_copy ckd_copy ena_copy smp_copy smpb_copy vgen 0 pentac_clkgen
-XTNCOPY 0 ck_copy 0 0 sky130_fd_pr__nfet_01v8 w=57 l=0.15 ad=16.53 as=16.53 pd=114.6 ps=114.6
+XTNCOPY 0 ck_copy 0 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XPRECOPY vload ck_copy vload vload sky130_fd_pr__pfet_01v8 w=72.96 l=0.15 ad=21.16 as=21.16 pd=146.5 ps=146.5
 XWCKCOPY ck_copy 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 XTPCOPY vload ckb_copy vload vload sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58

@@ -6,12 +6,14 @@ Pentac wake-up from dark with a DC input at three-quarter scale
 .include $ROOT/bench/converter.inc
 
 * PARAMETERS
-* The converter reads 0.2 V and then 1.6 V, goes dark for 200 ns, and wakes
-* with VIN on tap 24. EN rises 2.5 ns into a CLK high phase (en_phase 0) or
-* a low phase (en_phase 1). The run ends 430 ns after EN.
+* The converter reads 0.2 V and then 1.6 V, goes dark for 1 us, and wakes
+* with VIN on tap 24. The dark time lets the 8.9 kohm ladder float up to VREFP,
+* as it does between pulse lines; a shorter one starts the wake-up from taps that
+* have not floated all the way, which reads early. EN rises 2.5 ns into a CLK
+* high phase (en_phase 0) or a low phase (en_phase 1). The run ends 430 ns after EN.
 .param en_phase = 0
 .param phase = {en_phase}
-.param t_wake = {312.5n + 5n*phase}
+.param t_wake = {1112.5n + 5n*phase}
 .param v_wake = {vrefn + 0.75*(vrefp - vrefn)}
 
 * SOURCES

@@ -276,3 +276,135 @@ bench. Its findings and where they stand are below.
        own rows sample_return_smp and sample_return_smpb).
      - clkgen bench at every corner
      - done: the switches close 184 to 356 ps after CK falls at every locked corner and crossing (clkgen)
+
+Review of the drawn slice
+=========================
+
+After the sampling front end, the drawn slice, the model and the encoder flow
+landed, one reader who had no part in them was given the specification, the
+plan and the design as built, and asked to break it. The reader ran
+single-comparator schematic transients, slice_delay on the schematic and the
+extraction, copies of the extracted slice with devices added or resized, and
+the model on made-up parameters. The fixes stand in the plan's section
+"Comparators after the drawn slice". T5 belongs to the model's own work and is
+listed with its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The NMOS-tail latch is not reset by the next edge: 7.6 mV of
+       hysteresis at tap 31 (schematic, ss_cold), so a 2 mV decision after an
+       opposite one goes wrong.
+     - serious
+     - CK-driven pfet_01v8 1/0.15 equalisers across OUTM-OUTP and DM-DP in
+       pentac_sa_ntail; CK driver widened to 9/18 um for their load. The
+       PMOS-tail latch was checked the same way and takes none (design notes).
+     - own rows hysteresis_ntail and hysteresis_ptail (slice_delay, drawn
+       comparators at taps 1, 12, 13, 31, tt and ss_cold); offset benches
+       print the band; clock_skew
+     - STATUS_T1
+   * - T2
+     - Tap 13 decides in 2.97 ns on the extraction, with one NMOS pair size
+       for all 19 taps and no DM, DP or OUTM-OUTP wiring in the estimates.
+     - serious
+     - One size table (spice/sizes.py) for every per-tap size, read by the
+       core, the drawn cells, the layout and the benches; NMOS pair and
+       cross-coupled pair graded at 7.2 um2 a device (24/0.3 and 8/0.15 at
+       taps 13 to 18, 12/0.6 and 16/0.15 at taps 25 to 31); wrappers carry
+       DM, DP and OUTM-OUTP estimates.
+     - row 3 (delay_ntail) at taps 13 and 31 on the extraction; offset rows
+       at both range ends; crossover headroom
+     - STATUS_T2
+   * - T3
+     - The drawn NMOS-tail comparator carries about -9 mV of systematic
+       offset from unequal couplings (OUTM-DP 1.00 fF against OUTP-DM
+       0.71 fF) that equal totals hide.
+     - serious
+     - Pair members exchange tracks at the axis, the holds sit one each
+       side, every pair is ABBA with a dummy between its halves, the column
+       trim is gone; ``make couplings`` prints each mirrored pair's coupling
+       to every neighbour.
+     - own rows trip_ntail and trip_ptail (slice_delay, no mismatch, tt and
+       ss_cold); make couplings
+     - STATUS_T3
+   * - T4
+     - Row 3 was judged partly on a schematic tap-1 comparator and on the
+       tap-13 comparator driven at tap 31, and every trip read 2.7 mV low
+       because the tap node sits below its source.
+     - serious
+     - The tap-1 and tap-31 comparators are drawn leaf cells at their core
+       sizes, each with its own configuration of kind analog; slice_delay
+       times all four drawn comparators on their extraction and reads the
+       trip against each tap node at the sampling instant.
+     - row 3 at taps 1, 12, 13 and 31; signoff/pentac_cmp_tap1.toml and
+       signoff/pentac_cmp_tap31.toml
+     - STATUS_T4
+   * - T5
+     - The model's lag is counted twice and its offsets come from schematic
+       comparators without the drawn systematic offset and hysteresis.
+     - serious
+     - Not built in this change.
+     - model_enob at ss_cold; the model's lag against the sine bench's
+       aperture
+     - open: model_enob still meets 4.5 bits on the old parameters (pending
+       key model_extracted_offsets)
+
+Review of the higher-ohmic ladder
+=================================
+
+The ladder change was reviewed by one reader who had no part in it and was
+given only the specification and the plan with the change. The reader ran
+single-device and ladder-network transients on the kit and worked the rest by
+hand; it simulated no converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - Row 5 meets with about 52 uW of margin (2.148 mW by hand), 20 uW if
+       the power that VREFN takes in is not credited, and the plan's budget
+       table is out of date.
+     - moderate
+     - The ramp bench prints every supply and reference share; the budget
+       follows the measured lines. No further saving was built.
+     - ramp.power_mw at tt with its parts
+     - STATUS_L1
+   * - L2
+     - The sleep window opened 700 ns after EN falls, where the slower
+       ladder still charges its taps (2.6 uA at 500 ns, 0.1 uA at 864 ns at
+       ff_hot in a ladder-network run).
+     - moderate
+     - The sleep bench averages from 1.1 us after EN falls and prints the
+       VREFP drift across the window.
+     - sleep.i_off_ua and sleep.i_vrefp_drift_ua at ff_hot
+     - STATUS_L2
+   * - L3
+     - The wake-up stretch goal (100 ns) is lost, and R x C can grow by only
+       about 14 % before row 4 fails (172 to 186 ns by hand).
+     - minor
+     - Stated in the datasheet; no further increase of the ladder or tap
+       capacitance.
+     - wake.t_wake_ns at ss_cold, both EN phases
+     - STATUS_L3
+   * - L4
+     - After 200 ns dark the taps had not floated to VREFP, so the wake-up
+       read about 18 ns early.
+     - minor
+     - The wake bench stays dark for 1 us before EN rises.
+     - wake bench at ss_cold
+     - STATUS_L4

@@ -59,7 +59,7 @@ def test_constant_gate_area_within_each_tail():
 
 
 def test_params_name_every_size():
-    assert sizes.comparator(31).params() == "wsn=0.42 wsp=2.3 wpair=12 lpair=0.6 wcross=16 lcross=0.15 wtail=3"
+    assert sizes.comparator(31).params() == "wsn=0.42 wsp=2.3 wpair=12 lpair=0.6 wcross=16 lcross=0.15 wtail=4"
 
 
 @pytest.mark.parametrize("tap", [0, 32])

@@ -2,19 +2,23 @@
 
 Failures met while building the converter, with their cause and the fix. Figures are
 from the schematic at the corner named, from the bench named, unless they say they
-are from the extracted slice. The second cut (sampling front end, graded comparators,
-4.4 kohm ladder, new clock generator, drawn slice) comes first, the first cut after it.
+are from the extracted slice. The drawn range ends come first, then the second cut
+(sampling front end, graded comparators, 4.4 kohm ladder, new clock generator, drawn
+slice), then the first cut.
 
 ## Drawn range ends
+
+Figures in this section are from `signoff sim` runs of single benches at one corner,
+made while the change was built; the datasheet carries the CI run's.
 
 - **Hysteresis of the NMOS-tail latch.** The precharge devices alone left OUTM and OUTP
   about 8 mV apart at the next edge, which tap 31 passed to its input as 7.6 mV of
   hysteresis. Fix: CK-driven pfet_01v8 1/0.15 equalisers across OUTM-OUTP and DM-DP. On
   the schematics of the drawn cells the band is -0.2 to 0.1 mV at taps 13 and 31 at
-  ss_cold (slice_delay with `--schematic`), and taps 1 and 12 show 0.1 mV or less.
+  ss_cold (slice_delay with `--schematic`), and on their extraction 0.5 mV at tap 31.
 - **Skew from the equalisers' gate load.** The 38 equalisers put about 50 fF more on CK,
   and the CK-CKB skew rose to 47 ps at ss_cold (clkgen). Fix: CK driver from 7/14 to 9/18
-  um; 8.6, 12.3 and 13.5 ps at tt, ss_cold and ff_hot.
+  um, 8.6 to 13.5 ps over the three corners.
 - **Offset at tap 31 with the drain-node wiring.** Adding the extracted DM and DP
   wiring (8 fF to ground, 2.7 fF to each output, 3 fF between the outputs) to the
   comparator wrappers raised the tap-31 offset sigma at ss_cold from 4.38 mV to 5.78 mV
@@ -26,14 +30,39 @@ are from the extracted slice. The second cut (sampling front end, graded compara
   step a run took 25 s at ss_cold against 5 s. A 100 ps step moved the tap-31 trip by
   0.1 mV at most against 20 ps, and nine steps over +-25.6 mV (about six sigma) keep the
   0.1 mV interval, so a run now takes about 10 s.
-- **Systematic trip of the drawn NMOS-tail comparators.** On the extraction the tap-31
-  comparator trips at -16.45 mV at ss_cold and -5.7 mV at tt, against -0.25 mV on its
-  schematic; tap 13 reads -0.65 mV. The coupling report (`make couplings`) shows OUTM
-  4.19 fF to VDDA against 3.18 fF for OUTP, and OUTM-DP 3.14 fF against OUTP-DM 2.72 fF.
-  At tap 31 the pair's gain of 1 to 2 refers these to the input nearly whole.
-- **Delay of the drawn tap-1 comparator.** The extracted tap-1 comparator decides in
-  2.63 ns at ss_cold (first crossing 2.18 ns), against 1.34 ns for its schematic without
-  wiring, with about 14 fF on each latch output and 10 fF on Q and QB.
+- **Power with the drain-node wiring.** The ramp at tt read 2.367 mW against 2.2 mW once
+  the wrappers carried the DM and DP wiring: VDDA rose from 1.60 mW to 1.83 mW. Fix: one
+  res_high_po 5.73/3.6 a ladder unit in place of two in parallel, about 8.9 kohm in all,
+  which takes the ladder from 0.44 mW to 0.22 mW; 2.148 mW with the encoder. A reader
+  with no part in the change reviewed it on the specification and the plan (L1 to L4 in
+  the review table).
+- **Sleep window for the slower ladder.** With 8.9 kohm the taps were still charging
+  towards VREFP in the old window (760 to 1000 ns): 0.17 uA of VREFP current, 2.638 uA in
+  all at ff_hot. Fix: CLK runs for 160 periods and the average starts 1.1 us after EN
+  falls.
+- **Wake-up from a half-floated ladder.** The wake bench went dark for 200 ns, after which
+  the slower ladder had not floated up to VREFP, so the wake-up started closer to its
+  final taps than after a real pulse-line gap: 114 and 119 ns. Fix: 1 us dark.
+- **Systematic trip of the drawn comparators.** On the first drawing the tap-31
+  comparator tripped at -16.45 mV at ss_cold and -5.7 mV at tt, against -0.25 mV on its
+  schematic. The coupling report (`make couplings`) showed OUTM 4.19 fF to VDDA against
+  3.18 fF for OUTP, and OUTM-DP 3.14 fF against OUTP-DM 2.72 fF. Fix: the members of each
+  pair exchange tracks at the axis, the holds sit one each side, and every pair is ABBA
+  with a dummy between its halves; every neighbour now differs by 0.13 fF at most, and
+  tap 31 trips at -3.8 mV (ss_cold) and -0.7 mV (tt). The rest sits in differences of
+  about 0.1 fF on 15 to 18 fF output nodes, which the gain of 1 to 2 at the range ends
+  refers to the input nearly whole. A tap-31 tail of 2.5 or 2 um in place of 3 um, for
+  more gain, made it worse (-4.65 and -5.2 mV) and slower (2.54 and 2.65 ns).
+- **Delay of the drawn tap-1 comparator.** The extracted tap-1 comparator decided in
+  2.63 ns at ss_cold on the first drawing and 2.73 ns after the coupling redraw, which put
+  4.5 fF between OUTM and OUTP. Cutting its output and SR-output wiring by half in a copy
+  of the extraction gave 2.06 ns, so the wiring sets it. The PMOS tail is saturated at tap
+  1, and its width sets the integration time. Fix: an 8 um tail at taps 1 to 4 (4 um
+  before), 2.37 ns. The tap-1 offset sigma rose from 3.81 to 5.30 mV at tt (30 samples).
+- **Equalisers in the PMOS-tail latch.** With the 8 um tail the tap-1 hysteresis read
+  -1.1 mV at ss_cold. NMOS equalisers across both node pairs moved it to -1.0 mV but cost
+  0.2 ns at taps 1 and 12 (2.57 and 2.61 ns); on DM-DP alone, 2.45 ns and -1.0 mV. We
+  left them out.
 
 ## Encoder flow and the model
 
