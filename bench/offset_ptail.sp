@@ -28,7 +28,7 @@ XDUT vin tap ckb smp smpb q qb vdda 0 pentac_cmp_ptail wsn={switch_nmos(tap)} ws
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 
-.tran 100p 60n
+.tran 200p 60n
 .control
 set num_threads=1
 save vdda q qb
@@ -37,8 +37,8 @@ save vdda q qb
 * Evaluations 1 and 2 decide high and 4 and 5 low. Evaluation 3 searches the trip after high
 * decisions and evaluation 6 the trip after low ones, in the same runs: 9 runs over
 * +-25.6 mV (about six sigma) leave an interval of 0.1 mV on each. Q and QB are read 8 ns
-* after the edge, with the SR latch holding. A 100 ps step moves the trip by 0.1 mV at most
-* against a 20 ps one at tap 31, ss_cold. The search state is kept in shell variables
+* after the edge, with the SR latch holding. A 200 ps step moves the trip by 0.1 mV at most
+* against 100 ps and 20 ps at taps 1 and 31, ss_cold. The search state is kept in shell variables
 * because every run opens a new plot.
 set hlo = -0.0256
 set hhi = 0.0256

@@ -27,13 +27,14 @@ made while the change was built; the datasheet carries the CI run's.
   sizes: the row is met, with less margin than before.
 - **Offset searches with histories.** Two trips in one run, after two high and after two
   low decisions, need six evaluations (60 ns) where one was enough before. At a 20 ps
-  step a run took 25 s at ss_cold against 5 s. A 100 ps step moved the tap-31 trip by
-  0.1 mV at most against 20 ps, and nine steps over +-25.6 mV (about six sigma) keep the
-  0.1 mV interval, so a run now takes about 10 s.
+  step a run took 25 s at ss_cold against 5 s. A 200 ps step moved the trips at taps 1
+  and 31 by 0.1 mV at most against 100 ps and 20 ps, and nine steps over +-25.6 mV (about
+  six sigma) keep the 0.1 mV interval, so a run now takes about 7 s.
 - **Power with the drain-node wiring.** The ramp at tt read 2.367 mW against 2.2 mW once
   the wrappers carried the DM and DP wiring: VDDA rose from 1.60 mW to 1.83 mW. Fix: one
   res_high_po 5.73/3.6 a ladder unit in place of two in parallel, about 8.9 kohm in all,
-  which takes the ladder from 0.44 mW to 0.22 mW; 2.148 mW with the encoder. A reader
+  which takes the ladder from 0.44 mW to 0.22 mW; 2.148 mW with the encoder, and
+  2.158 mW once the tap-1 tail below was widened. A reader
   with no part in the change reviewed it on the specification and the plan (L1 to L4 in
   the review table).
 - **Sleep window for the slower ladder.** With 8.9 kohm the taps were still charging
