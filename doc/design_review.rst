@@ -310,7 +310,7 @@ listed with its status.
      - own rows hysteresis_ntail and hysteresis_ptail (slice_delay, drawn
        comparators at taps 1, 12, 13, 31, tt and ss_cold); offset benches
        print the band; clock_skew
-     - STATUS_T1
+     - NMOS tail met: -0.1 to 0.7 mV at taps 13 and 31, tt and ss_cold (slice_delay, extracted); PMOS tail open at tap 1, -1.1 mV at ss_cold (pending)
    * - T2
      - Tap 13 decides in 2.97 ns on the extraction, with one NMOS pair size
        for all 19 taps and no DM, DP or OUTM-OUTP wiring in the estimates.
@@ -322,7 +322,7 @@ listed with its status.
        DM, DP and OUTM-OUTP estimates.
      - row 3 (delay_ntail) at taps 13 and 31 on the extraction; offset rows
        at both range ends; crossover headroom
-     - STATUS_T2
+     - met: 2.37 ns at tap 13 and 2.40 ns at tap 31 at ss_cold (slice_delay, extracted); offset sigma 5.50 mV at tap 31, ss_cold (30 samples)
    * - T3
      - The drawn NMOS-tail comparator carries about -9 mV of systematic
        offset from unequal couplings (OUTM-DP 1.00 fF against OUTP-DM
@@ -334,7 +334,7 @@ listed with its status.
        to every neighbour.
      - own rows trip_ntail and trip_ptail (slice_delay, no mismatch, tt and
        ss_cold); make couplings
-     - STATUS_T3
+     - open: every neighbour within 0.13 fF (make couplings); tap 31 trips at -3.8 mV and tap 1 at -3.1 mV at ss_cold on the extraction (pending)
    * - T4
      - Row 3 was judged partly on a schematic tap-1 comparator and on the
        tap-13 comparator driven at tap 31, and every trip read 2.7 mV low
@@ -346,7 +346,7 @@ listed with its status.
        trip against each tap node at the sampling instant.
      - row 3 at taps 1, 12, 13 and 31; signoff/pentac_cmp_tap1.toml and
        signoff/pentac_cmp_tap31.toml
-     - STATUS_T4
+     - met: taps 1, 12, 13 and 31 drawn and timed on their extraction, 2.37 to 2.40 ns at ss_cold (slice_delay); both range-end cells SIGNOFF PASS
    * - T5
      - The model's lag is counted twice and its offsets come from schematic
        comparators without the drawn systematic offset and hysteresis.
@@ -383,7 +383,7 @@ hand; it simulated no converter.
      - The ramp bench prints every supply and reference share; the budget
        follows the measured lines. No further saving was built.
      - ramp.power_mw at tt with its parts
-     - STATUS_L1
+     - met with little margin: 2.158 mW at tt (ramp), the ladder's 0.221 mW net
    * - L2
      - The sleep window opened 700 ns after EN falls, where the slower
        ladder still charges its taps (2.6 uA at 500 ns, 0.1 uA at 864 ns at
@@ -392,7 +392,7 @@ hand; it simulated no converter.
      - The sleep bench averages from 1.1 us after EN falls and prints the
        VREFP drift across the window.
      - sleep.i_off_ua and sleep.i_vrefp_drift_ua at ff_hot
-     - STATUS_L2
+     - done: 2.457 uA at ff_hot with 0.003 uA of VREFP drift across the window (sleep)
    * - L3
      - The wake-up stretch goal (100 ns) is lost, and R x C can grow by only
        about 14 % before row 4 fails (172 to 186 ns by hand).
@@ -400,11 +400,11 @@ hand; it simulated no converter.
      - Stated in the datasheet; no further increase of the ladder or tap
        capacitance.
      - wake.t_wake_ns at ss_cold, both EN phases
-     - STATUS_L3
+     - row met, stretch missed: 139 ns at ss_cold, EN in a CLK-high phase (wake)
    * - L4
      - After 200 ns dark the taps had not floated to VREFP, so the wake-up
        read about 18 ns early.
      - minor
      - The wake bench stays dark for 1 us before EN rises.
      - wake bench at ss_cold
-     - STATUS_L4
+     - done: wake bench 1 us dark
