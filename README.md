@@ -3,15 +3,18 @@
 Pentac is a 5-bit, 100 MS/s flash ADC for SKY130 at 1.8 V. It digitises the receive
 channel of a wearable ultrasound bladder monitor after the time-gain amplifier, and it
 goes dark between pulse lines: EN opens the reference ladder and parks every latch in
-reset, and the code is back within 1 LSB of final about 70 ns after EN rises at the
+reset, and the code is back within 1 LSB of final about 140 ns after EN rises at the
 slow, cold corner.
 
-A res_high_po ladder of about 4.4 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
+A res_high_po ladder of about 8.9 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
 taps one LSB (43.75 mV) apart, each with a 1 pF capacitor. Each tap feeds a dynamic
 StrongARM latch and an SR latch. The latches split by tail type: taps 1 to 12 use
-PMOS-tail latches with pfet_01v8_lvt pairs, graded in W/L with the tap at a constant
-gate area, and taps 13 to 31 NMOS-tail latches with nfet_01v8_lvt pairs, so every pair
-keeps gate overdrive at the slow, cold corner. Both inputs of every latch sit behind a
+PMOS-tail latches with pfet_01v8_lvt pairs and taps 13 to 31 NMOS-tail latches with
+nfet_01v8_lvt pairs, so every pair keeps gate overdrive at the slow, cold corner. Each
+tail's pairs are graded in W/L with the tap at a constant gate area, short and wide near
+the crossover for current and long at the range ends for gain, and one table
+(`spice/sizes.py`) holds every per-tap size. The NMOS-tail latches equalise both node
+pairs in reset, so no decision leaves a trace on the next. Both inputs of every latch sit behind a
 lvt transmission gate and a 0.2 pF hold capacitor. The gates open about 0.3 ns before
 the tails fire and close after they turn off, so the pairs' channel charge and the
 regeneration kick come from the hold capacitors and do not reach VIN or the taps while
@@ -113,7 +116,7 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file: `pentac_sa_ntail`, `pentac_sa_ptail`, `pentac_sr_nand`, `pentac_sr_nor`, `pentac_cmp_ntail`, `pentac_cmp_ptail` (sampling switches, hold capacitors, latch and SR latch), `pentac_clkgen`, `pentac_slice` (hand-written); `pentac_ladder` and `pentac_core` (typed out by `gen_ladder.py` and `gen_core.py`, which also holds the per-tap pair and switch sizes) |
+| `spice/` | one block a file, hand-written: `pentac_sa_ntail`, `pentac_sa_ptail`, `pentac_sr_nand`, `pentac_sr_nor`, `pentac_cmp_ntail`, `pentac_cmp_ptail` (sampling switches, hold capacitors, latch, SR latch and wire estimates), `pentac_clkgen`; `sizes.py`, the table of every per-tap size; typed out by scripts: `pentac_ladder` (`gen_ladder.py`), `pentac_core` and the benches' size functions `pentac_sizes.spice` (`gen_core.py`), and the drawn cells' schematics `pentac_slice`, `pentac_cmp_tap1` and `pentac_cmp_tap31` (`gen_drawn.py`) |
 | `layout/` | `pentac_slice.py`, the klayout.db script that draws the slice and the tap-1 and tap-31 comparators into `build/gds/` at the sizes of `spice/sizes.py`, and `render.py`, which draws `doc/pentac_slice.png` |
 | `rtl/pentac_encoder.sv` | encoder and the wrapper that d_cosim runs in Icarus |
 | `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, the model's command benches (`model_enob.py`, `agreement.py`) with `model_blocks.py` and its block decks (`model_trip.sp`, `model_front.sp`, `model_kick.sp`, `model_noise.sp`), and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
@@ -134,8 +137,8 @@ of this workplace. Only a run whose last line reads SIGNOFF PASS is signed off; 
 OPEN means that everything that failed is on the pending list.
 
 ```
-make ramp            # installs the Python package, builds netlists, slice GDS and encoder, runs the ramp at tt
-make check           # the same set-up, pytest, then signoff run on both configurations, then the pending list
+make ramp            # installs the Python package, builds netlists, the drawn cells' GDS and the encoder, runs the ramp at tt
+make check           # the same set-up, pytest, then signoff run on every configuration, then the pending list
 make bench-NAME CORNER=ss_cold   # any other bench at one corner
 make crossings       # design runs at the crossings of the specification's ranges, outside CI
 make headroom-sweep  # crossover overdrive over every tap pair at tt, ss_cold and ff_hot, outside CI
