@@ -322,7 +322,7 @@ listed with its status.
        DM, DP and OUTM-OUTP estimates.
      - row 3 (delay_ntail) at taps 13 and 31 on the extraction; offset rows
        at both range ends; crossover headroom
-     - met: 2.37 ns at tap 13 and 2.40 ns at tap 31 at ss_cold (slice_delay, extracted); offset sigma 5.50 mV at tap 31, ss_cold (30 samples)
+     - met for row 3: 2.38 ns at tap 13 and 2.47 ns at tap 31 at ss_cold (slice_delay, extracted); row 2 met on the NMOS tail (5.84 mV at tap 31, ss_cold) and missed at tap 1 on the PMOS tail (6.19 mV at tt, pending), with the redrawn comparators' wiring in the estimates
    * - T3
      - The drawn NMOS-tail comparator carries about -9 mV of systematic
        offset from unequal couplings (OUTM-DP 1.00 fF against OUTP-DM
@@ -334,7 +334,7 @@ listed with its status.
        to every neighbour.
      - own rows trip_ntail and trip_ptail (slice_delay, no mismatch, tt and
        ss_cold); make couplings
-     - open: every neighbour within 0.13 fF (make couplings); tap 31 trips at -3.8 mV and tap 1 at -3.1 mV at ss_cold on the extraction (pending)
+     - open: every neighbour within 0.13 fF (make couplings); tap 31 trips at -2.3 mV and tap 1 at -3.1 mV at ss_cold on the extraction (pending)
    * - T4
      - Row 3 was judged partly on a schematic tap-1 comparator and on the
        tap-13 comparator driven at tap 31, and every trip read 2.7 mV low
@@ -346,7 +346,7 @@ listed with its status.
        trip against each tap node at the sampling instant.
      - row 3 at taps 1, 12, 13 and 31; signoff/pentac_cmp_tap1.toml and
        signoff/pentac_cmp_tap31.toml
-     - met: taps 1, 12, 13 and 31 drawn and timed on their extraction, 2.37 to 2.40 ns at ss_cold (slice_delay); both range-end cells SIGNOFF PASS
+     - met: taps 1, 12, 13 and 31 drawn and timed on their extraction, 2.37 to 2.47 ns at ss_cold (slice_delay); both range-end cells SIGNOFF PASS
    * - T5
      - The model's lag is counted twice and its offsets come from schematic
        comparators without the drawn systematic offset and hysteresis.
@@ -383,7 +383,7 @@ hand; it simulated no converter.
      - The ramp bench prints every supply and reference share; the budget
        follows the measured lines. No further saving was built.
      - ramp.power_mw at tt with its parts
-     - met with little margin: 2.158 mW at tt (ramp), the ladder's 0.221 mW net
+     - met with little margin: 2.160 mW at tt (ramp), the ladder's 0.221 mW net
    * - L2
      - The sleep window opened 700 ns after EN falls, where the slower
        ladder still charges its taps (2.6 uA at 500 ns, 0.1 uA at 864 ns at

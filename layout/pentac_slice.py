@@ -473,6 +473,7 @@ def ntail_items(table, width):
         TapStrip("VSS", "p", width),
         Row(table, "ntail.tail", [["VSS", "CLK", "TAIL", "CLK", "VSS"]]),
         Row(table, "ntail.pair", shared_source(table["ntail.pair"], "TAIL", ("HIN", "DM"), ("HREF", "DP"), "TAIL")),
+        TapStrip("VSS", "p", width),  # keeps the 24 um cross-coupled pair within 15 um of a tie (LU.2)
         Row(table, "ntail.cross", cross),
         Row(table, "nand.pull_down", [["Q", "QB", "~NQ", "OUTM", "VSS", "OUTP", "~NQB", "Q", "QB"]], symmetric=True),
         TapStrip("VSS", "p", width),

@@ -22,16 +22,20 @@ XSA HIN HREF CK OUTP OUTM DM DP VDDA VSSA pentac_sa_ntail wpair={wpair} lpair={l
 XSR OUTM OUTP Q QB VDDA VSSA pentac_sr_nand
 
 * ESTIMATED WIRE LOAD
-* From the extraction of the drawn slice: about 14 fF on each latch output, 28 fF on each hold
-* node and 8 fF on DM and DP to ground, with 3 fF between OUTM and OUTP and 2.7 fF from each
-* output to the drain node on its side, as MIM squares at 2 fF/um2
-XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-XCWDM DM VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCWDP DP VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCWOUT OUTM OUTP sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
-XCWDOM DM OUTM sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
-XCWDOP DP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
-XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
-XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
+* From the extraction of the drawn comparators of this tail, as MIM squares at 2 fF/um2:
+* 7.6 fF from each latch output and 9.6 fF from DM and DP to the rails and the
+* other nets, 5.3 fF between OUTM and OUTP, 3.6 fF from each drain node to the output on
+* its side and 1.2 fF to the other, 3.7 fF between DM and DP, and 27 fF on each hold
+XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+XCWDM DM VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCWDP DP VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCWOUT OUTM OUTP sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
+XCWDOM DM OUTM sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
+XCWDOP DP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
+XCWDMP DM OUTP sky130_fd_pr__cap_mim_m3_1 w=0.775 l=0.775
+XCWDPM DP OUTM sky130_fd_pr__cap_mim_m3_1 w=0.775 l=0.775
+XCWDD DM DP sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67
+XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67
 .ends

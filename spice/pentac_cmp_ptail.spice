@@ -17,16 +17,20 @@ XSA HIN HREF CKB OUTP OUTM DM DP VDDA VSSA pentac_sa_ptail wpair={wpair} lpair={
 XSR OUTP OUTM Q QB VDDA VSSA pentac_sr_nor
 
 * ESTIMATED WIRE LOAD
-* From the extraction of the drawn slice: about 14 fF on each latch output, 28 fF on each hold
-* node and 8 fF on DM and DP to ground, with 3 fF between OUTM and OUTP and 2.7 fF from each
-* output to the drain node on its side, as MIM squares at 2 fF/um2
-XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-XCWDM DM VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCWDP DP VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCWOUT OUTM OUTP sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
-XCWDOM DM OUTM sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
-XCWDOP DP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
-XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
-XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
+* From the extraction of the drawn comparators of this tail, as MIM squares at 2 fF/um2:
+* 7.7 fF from each latch output and 7.9 fF from DM and DP to the rails and the
+* other nets, 4.6 fF between OUTM and OUTP, 1.75 fF from each drain node to the output on
+* its side and 0.95 fF to the other, 2 fF between DM and DP, and 27.5 fF on each hold
+XCWM OUTM VSSA sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+XCWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+XCWDM DM VSSA sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+XCWDP DP VSSA sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+XCWOUT OUTM OUTP sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+XCWDOM DM OUTM sky130_fd_pr__cap_mim_m3_1 w=0.935 l=0.935
+XCWDOP DP OUTP sky130_fd_pr__cap_mim_m3_1 w=0.935 l=0.935
+XCWDMP DM OUTP sky130_fd_pr__cap_mim_m3_1 w=0.689 l=0.689
+XCWDPM DP OUTM sky130_fd_pr__cap_mim_m3_1 w=0.689 l=0.689
+XCWDD DM DP sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCWHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71
+XCWHREF HREF VSSA sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71
 .ends

@@ -25,8 +25,8 @@ SWITCH_LENGTH_PMOS = 0.35
 # need short, wide devices for current; at the range ends the pair integrates with a gain of 1
 # to 2, so the cross-coupled pair on DM and DP is made wide and the pair long to keep gain.
 # Both tails are saturated at the far end of their range, where the tail's width sets the
-# integration time. A wider tail there bought decision time at taps 1 and 31; at tap 31 it
-# also lowered the offset (5.50 against 5.65 mV sigma at ss_cold).
+# integration time. A wider tail there buys decision time, and at tap 31 it also lowers the
+# offset. At tap 1 the 8 um tail trades offset for the decision time that row 3 needs.
 #   first tap, pair W, pair L, cross-coupled W, cross-coupled L, tail W
 PTAIL_GRADES = [
     (1, 8, 1.5, 6, 0.35, 8),     # 12 um2 a device, 3.1 mV
@@ -36,7 +36,7 @@ PTAIL_GRADES = [
 NTAIL_GRADES = [
     (13, 24, 0.3, 8, 0.15, 3),   # 7.2 um2 a device, 2.0 mV
     (19, 16, 0.45, 12, 0.15, 3),
-    (25, 12, 0.6, 16, 0.15, 4),
+    (25, 12, 0.6, 24, 0.15, 6),
 ]
 TAIL_LENGTH = 0.15
 

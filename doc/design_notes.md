@@ -44,6 +44,22 @@ made while the change was built; the datasheet carries the CI run's.
 - **Wake-up from a half-floated ladder.** The wake bench went dark for 200 ns, after which
   the slower ladder had not floated up to VREFP, so the wake-up started closer to its
   final taps than after a real pulse-line gap: 114 and 119 ns. Fix: 1 us dark.
+- **Offset with the redrawn comparators' wiring.** The wrappers' estimates were then taken
+  from the extraction of the redrawn comparators: besides about 7.6 fF on each output and
+  8 to 10 fF on each drain node, 4.6 to 5.3 fF between OUTM and OUTP, 2 to 3.7 fF between DM
+  and DP, and about 1.2 fF from each drain node to the output on the other side. With them
+  the offset sigma read 7.80 mV at tap 31 (ss_cold) and 6.19 mV at tap 1 (tt), 30 samples.
+  In copies of the wrapper, dropping the cross couplings alone gave 6.36 mV at tap 31, so
+  they set most of it: they feed each drain node's fall back to the far output against the
+  regeneration. Fix at taps 25 to 31: a 24/0.15 cross-coupled pair and a 6 um tail,
+  5.84 mV. Tried there: 16/0.25 (7.17 mV), a 24/0.15 pair with the 4 um tail (6.24 mV), the
+  6 um tail alone (6.99 mV). The taller cross-coupled row broke LU.2, so a substrate tie
+  now runs between the input pair and the cross-coupled pair; the tap-31 comparator then
+  decides in 2.47 ns and trips at -2.3 mV (ss_cold). At tap 1 no size met both row 2 and
+  row 3: a 4 um tail gives 5.71 mV and 2.73 ns, 6 um 6.82 mV and 2.49 ns, 8 um 6.19 mV and
+  2.37 ns, 10 and 12 um 6.53 and 6.37 mV; an 8/0.35 cross-coupled pair, an 8/2 or 10/1.5
+  input pair and 2/0.5 discharge devices gave 6.23 to 6.43 mV with the 8 um tail. We kept
+  the 8 um tail, which meets row 3.
 - **Systematic trip of the drawn comparators.** On the first drawing the tap-31
   comparator tripped at -16.45 mV at ss_cold and -5.7 mV at tt, against -0.25 mV on its
   schematic. The coupling report (`make couplings`) showed OUTM 4.19 fF to VDDA against
