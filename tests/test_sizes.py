@@ -48,7 +48,7 @@ def test_grades_at_the_range_ends():
     assert sizes.comparator(13).pair == (24, 0.3)
     assert sizes.comparator(13).cross == (8, 0.15)
     assert sizes.comparator(31).pair == (12, 0.6)
-    assert sizes.comparator(31).cross == (16, 0.15)
+    assert sizes.comparator(31).cross == (24, 0.15)
     assert sizes.comparator(12).tail == "p" and sizes.comparator(13).tail == "n"
 
 
@@ -59,7 +59,7 @@ def test_constant_gate_area_within_each_tail():
 
 
 def test_params_name_every_size():
-    assert sizes.comparator(31).params() == "wsn=0.42 wsp=2.3 wpair=12 lpair=0.6 wcross=16 lcross=0.15 wtail=4"
+    assert sizes.comparator(31).params() == "wsn=0.42 wsp=2.3 wpair=12 lpair=0.6 wcross=24 lcross=0.15 wtail=6"
 
 
 @pytest.mark.parametrize("tap", [0, 32])
