@@ -2,6 +2,12 @@ trip points of the 31 comparators, one bisection for all
 @HEADER@
 @NETLIST@
 
+* OPTIONS
+* A tenfold gmin (1e-11 S, 18 pA at 1.8 V) lets the operating point of the 31 latches
+* converge at every mismatch sample; at the default, dynamic gmin stepping failed in two of
+* ten samples at ss_cold before true gmin stepping converged.
+.option gmin=1e-11
+
 * CLOCK AND ENABLE
 * The core's clock generator drives all 31 comparators, as in the converter, so each
 * trip point carries the edges that the core gives it. EN is high from the start.

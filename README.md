@@ -178,12 +178,15 @@ pytest 37 seconds, 26.6 minutes in all.
 
 ## Not simulated
 
-- Only the slice (the tap 12 and tap 13 comparators with their switches, holds, ladder
-  units and tap capacitors) is drawn. The rest of the core is the schematic, with wire
-  estimates taken from the slice's extraction on the comparator outputs and hold nodes,
-  and estimates elsewhere. Row 3 is judged on the extracted slice at taps 12 and 13, and
-  at tap 31 with the slice's tap-13 comparator driven at tap 31's voltage. Tap 1 has its
-  own pair size, so its figure comes from a schematic tap-1 comparator in the same bench.
+- Four comparators are drawn: the slice (taps 12 and 13 with their switches, holds,
+  ladder units and tap capacitors) and the range-end cells at taps 1 and 31. The rest of
+  the core is the schematic, with wire estimates taken from the drawn comparators'
+  extraction on the latch nodes and hold nodes, and estimates elsewhere. Row 3, the
+  hysteresis rows and the trip rows are judged on the four drawn comparators' extraction;
+  rows 1, 2, 4, 5 and 6 and the converter rows on the schematic.
+- The extraction is capacitance only. Layout-dependent effects on the devices (well
+  proximity, diffusion length) are not modelled, so mirrored devices of a pair are equal
+  in the extracted netlist.
 - The encoder runs as RTL through d_cosim in every converter bench. Its gate-level
   netlist and parasitics enter only the flow's timing, power and leakage.
 - The process corners sf and fs were not simulated. Mismatch enters the offset benches
