@@ -8,8 +8,8 @@ Pentac powered-down current, CLK running and then stopped high
 * SOURCES
 * The dark state is reached by converting mid-scale for 60 ns. CLK runs for
 * 160 periods and then stays high, the case in which EN must still hold
-* every latch in reset. The 8.9 kohm ladder floats up to VREFP with a time
-* constant near 110 ns at ff_hot, so the averages start 1.1 us after EN falls.
+* every latch in reset. The 9.9 kohm ladder floats up to VREFP with a time
+* constant near 125 ns at ff_hot, so the averages start 1.1 us after EN falls.
 VCLK clk_src 0 pulse({vdd} 0 5n 100p 100p 4.9n 10n 160)
 VIN vsrc 0 {0.5*(vrefp + vrefn)}
 VEN en_src 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)

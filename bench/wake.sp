@@ -7,7 +7,7 @@ Pentac wake-up from dark with a DC input at three-quarter scale
 
 * PARAMETERS
 * The converter reads 0.2 V and then 1.6 V, goes dark for 1 us, and wakes
-* with VIN on tap 24. The dark time lets the 8.9 kohm ladder float up to VREFP,
+* with VIN on tap 24. The dark time lets the 9.9 kohm ladder float up to VREFP,
 * as it does between pulse lines; a shorter one starts the wake-up from taps that
 * have not floated all the way, which reads early. EN rises 2.5 ns into a CLK
 * high phase (en_phase 0) or a low phase (en_phase 1). The run ends 430 ns after EN.

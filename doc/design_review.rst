@@ -310,7 +310,7 @@ listed with its status.
      - own rows hysteresis_ntail and hysteresis_ptail (slice_delay, drawn
        comparators at taps 1, 12, 13, 31, tt and ss_cold); offset benches
        print the band; clock_skew
-     - NMOS tail met: -0.1 to 0.7 mV at taps 13 and 31, tt and ss_cold (slice_delay, extracted); PMOS tail open at tap 1, -1.1 mV at ss_cold (pending)
+     - NMOS tail met: -0.2 to 0.4 mV at taps 13 and 31, tt and ss_cold (slice_delay, extracted, CI run of e30e7e5); PMOS tail open at tap 1, -1.1 mV at ss_cold (pending)
    * - T2
      - Tap 13 decides in 2.97 ns on the extraction, with one NMOS pair size
        for all 19 taps and no DM, DP or OUTM-OUTP wiring in the estimates.
@@ -318,11 +318,11 @@ listed with its status.
      - One size table (spice/sizes.py) for every per-tap size, read by the
        core, the drawn cells, the layout and the benches; NMOS pair and
        cross-coupled pair graded at 7.2 um2 a device (24/0.3 and 8/0.15 at
-       taps 13 to 18, 12/0.6 and 16/0.15 at taps 25 to 31); wrappers carry
+       taps 13 to 18, 12/0.6 and 24/0.15 at taps 28 to 31); wrappers carry
        DM, DP and OUTM-OUTP estimates.
      - row 3 (delay_ntail) at taps 13 and 31 on the extraction; offset rows
        at both range ends; crossover headroom
-     - met for row 3: 2.38 ns at tap 13 and 2.47 ns at tap 31 at ss_cold (slice_delay, extracted); row 2 met on the NMOS tail (5.84 mV at tap 31, ss_cold) and missed at tap 1 on the PMOS tail (6.19 mV at tt, pending), with the redrawn comparators' wiring in the estimates
+     - met for row 3: 2.38 ns at tap 13 and 2.46 ns at tap 31 at ss_cold (slice_delay, extracted, CI run of e30e7e5); row 2 met on the NMOS tail (5.84 mV at tap 31, ss_cold) and missed at tap 1 on the PMOS tail (6.19 mV at tt, pending), with the redrawn comparators' wiring in the estimates
    * - T3
      - The drawn NMOS-tail comparator carries about -9 mV of systematic
        offset from unequal couplings (OUTM-DP 1.00 fF against OUTP-DM
@@ -334,7 +334,7 @@ listed with its status.
        to every neighbour.
      - own rows trip_ntail and trip_ptail (slice_delay, no mismatch, tt and
        ss_cold); make couplings
-     - open: every neighbour within 0.13 fF (make couplings); tap 31 trips at -2.3 mV and tap 1 at -3.1 mV at ss_cold on the extraction (pending)
+     - open: every neighbour within 0.13 fF (make couplings); tap 31 trips at -2.25 mV (ss_cold) and tap 1 at -3.7 mV (tt) on the extraction, taps 12 and 13 within 0.85 mV (CI run of e30e7e5, pending)
    * - T4
      - Row 3 was judged partly on a schematic tap-1 comparator and on the
        tap-13 comparator driven at tap 31, and every trip read 2.7 mV low
@@ -346,7 +346,7 @@ listed with its status.
        trip against each tap node at the sampling instant.
      - row 3 at taps 1, 12, 13 and 31; signoff/pentac_cmp_tap1.toml and
        signoff/pentac_cmp_tap31.toml
-     - met: taps 1, 12, 13 and 31 drawn and timed on their extraction, 2.37 to 2.47 ns at ss_cold (slice_delay); both range-end cells SIGNOFF PASS
+     - met: taps 1, 12, 13 and 31 drawn and timed on their extraction, 2.37 to 2.46 ns at ss_cold (slice_delay, CI run of e30e7e5); both range-end cells SIGNOFF PASS
    * - T5
      - The model's lag is counted twice and its offsets come from schematic
        comparators without the drawn systematic offset and hysteresis.
@@ -354,8 +354,8 @@ listed with its status.
      - Not built in this change.
      - model_enob at ss_cold; the model's lag against the sine bench's
        aperture
-     - open: model_enob still meets 4.5 bits on the old parameters (pending
-       key model_extracted_offsets)
+     - open: model_enob meets 4.5 bits (4.591 worst, CI run of e30e7e5) on
+       schematic trip points (pending key model_extracted_offsets)
 
 Review of the higher-ohmic ladder
 =================================
@@ -383,7 +383,7 @@ hand; it simulated no converter.
      - The ramp bench prints every supply and reference share; the budget
        follows the measured lines. No further saving was built.
      - ramp.power_mw at tt with its parts
-     - met with little margin: 2.160 mW at tt (ramp), the ladder's 0.221 mW net
+     - met with little margin: 2.173 mW at tt (ramp, CI run of e30e7e5), after the unit was lengthened to 4.2 um (about 9.9 kohm, 12 % over the 8.9 kohm reviewed, within the 14 % of L3) to pay for larger cross-coupled pairs at taps 28 to 31
    * - L2
      - The sleep window opened 700 ns after EN falls, where the slower
        ladder still charges its taps (2.6 uA at 500 ns, 0.1 uA at 864 ns at
@@ -392,7 +392,7 @@ hand; it simulated no converter.
      - The sleep bench averages from 1.1 us after EN falls and prints the
        VREFP drift across the window.
      - sleep.i_off_ua and sleep.i_vrefp_drift_ua at ff_hot
-     - done: 2.457 uA at ff_hot with 0.003 uA of VREFP drift across the window (sleep)
+     - done: 2.457 uA at ff_hot with 0.010 uA of VREFP drift across the window (sleep, CI run of e30e7e5)
    * - L3
      - The wake-up stretch goal (100 ns) is lost, and R x C can grow by only
        about 14 % before row 4 fails (172 to 186 ns by hand).
@@ -400,7 +400,7 @@ hand; it simulated no converter.
      - Stated in the datasheet; no further increase of the ladder or tap
        capacitance.
      - wake.t_wake_ns at ss_cold, both EN phases
-     - row met, stretch missed: 139 ns at ss_cold, EN in a CLK-high phase (wake)
+     - row met, stretch missed: 149 and 154 ns at ss_cold, EN in a CLK-high and a CLK-low phase (wake, CI run of e30e7e5)
    * - L4
      - After 200 ns dark the taps had not floated to VREFP, so the wake-up
        read about 18 ns early.

@@ -6,7 +6,7 @@ goes dark between pulse lines: EN opens the reference ladder and parks every lat
 reset, and the code is back within 1 LSB of final about 140 ns after EN rises at the
 slow, cold corner.
 
-A res_high_po ladder of about 8.9 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
+A res_high_po ladder of about 9.9 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
 taps one LSB (43.75 mV) apart, each with a 1 pF capacitor. Each tap feeds a dynamic
 StrongARM latch and an SR latch. The latches split by tail type: taps 1 to 12 use
 PMOS-tail latches with pfet_01v8_lvt pairs and taps 13 to 31 NMOS-tail latches with
@@ -38,65 +38,69 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 ## Results
 
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
-06cbfb9 (26.6 minutes of wall time on 8 cores). The commits after it change the model
-bench's process handling (model_enob rerun at ss_cold, two samples, gave the CI run's
-figures), a plot title and documents. Two later clean-clone `.ci/run` runs gave the same
-figures: of commit 0d08a21 in 28.9 minutes (benches 23.6, faults 3.9, pytest 53 seconds),
-and of commit acadb4f, whose model decks take their clock lines from one place with the
-same element lines, in 26.5 minutes (benches 21.3, faults 3.9, pytest 50 seconds), its
-table of every specification figure equal to that of 0d08a21 line for line. Limits are the specification's. Corners: tt
-(1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures are from
-the schematic with wire estimates, except row 3, which is from the extracted slice
-where the table says so, and the model's rows. The datasheet in `doc/` gives the same
-figures with their parts, timing and plots, and the carry report beside it says what
-changed from the 45 nm design.
+e30e7e5 (35.1 minutes of wall time on 8 cores, over the 30-minute aim; see the design
+notes). The commits after it change comments and documents only. Limits are the
+specification's. Corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff,
+1.98 V, 85 C). Figures are from the schematic with wire estimates, except row 3 and the
+drawn comparators' rows, which are from the extraction of the comparator named, and the
+model's rows. The datasheet in `doc/` gives the same figures with their parts, timing and
+plots, and the carry report beside it says what changed from the 45 nm design.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | 1, codes seen on the 128-cycle ramp | 32 | 32 | 32 | 32 | met |
-| 1, worst DNL on the ramp | 0.5 LSB | 0.5 | 0.5 | 0.5 | met |
-| 2, NMOS-tail offset sigma, tap 13 / tap 31 (30 samples) | 6 mV | 2.64 / 3.03 | 2.52 / 4.38 | | met |
-| 2, PMOS-tail offset sigma, tap 1 / tap 12 (30 samples) | 6 mV | 3.81 / 2.84 | 3.74 / 3.06 | | met |
-| 3, clock to SR output, NMOS tail, tap 13 / tap 31 | 2.5 ns | | 2.97 / wrong decision (extracted) | | missed |
-| 3, clock to SR output, PMOS tail, tap 1 / tap 12 | 2.5 ns | | 2.14 (schematic) / 2.24 (extracted) | | met |
-| 4, wake-up to within 1 LSB, DC at 3/4 scale, EN in either clock phase | 200 ns (stretch 100) | | 69 / 74 | | met, stretch met |
-| 5, average power during the ramp, core and encoder | 2.2 mW | 2.135 | | | met (core 2.045, encoder 0.090 from the flow) |
-| 6, powered-down current, core and encoder leakage | 5 uA | | | 2.467 | met (core 1.681, encoder 0.786 at ff_100C_1v95) |
-| 7, model ENOB, 5 MHz at -0.5 dBFS, 10 samples | 4.5 bits (stretch 4.8) | | 4.587 to 4.666 | | met, stretch missed |
-| crossover overdrive, least of both pairs | 0 mV | | 92 | | met |
+| 1, worst DNL on the ramp | 0.5 LSB | 0.25 | 0.25 | 0.25 | met |
+| 2, NMOS-tail offset sigma, tap 13 / tap 31 (30 samples) | 6 mV | 2.68 / 4.42 | 2.71 / 5.84 | | met |
+| 2, PMOS-tail offset sigma, tap 1 / tap 12 (30 samples) | 6 mV | 6.19 / 3.98 | 5.21 / 3.38 | | missed at tap 1, tt |
+| 3, clock to SR output, NMOS tail, drawn tap 13 / tap 31 (extracted) | 2.5 ns | | 2.38 / 2.46 | | met |
+| 3, clock to SR output, PMOS tail, drawn tap 1 / tap 12 (extracted) | 2.5 ns | | 2.37 / 2.39 | | met |
+| 4, wake-up to within 1 LSB, DC at 3/4 scale, EN in a CLK high / low phase | 200 ns (stretch 100) | | 149 / 154 | | met, stretch missed |
+| 5, average power during the ramp, core and encoder | 2.2 mW | 2.173 | | | met (core 2.083, encoder 0.090 from the flow) |
+| 6, powered-down current, core and encoder leakage | 5 uA | | | 2.457 | met (core 1.671, encoder 0.786 at ff_100C_1v95) |
+| 7, model ENOB, 5 MHz at -0.5 dBFS, 10 samples | 4.5 bits (stretch 4.8) | | 4.591 to 4.668 | | met, stretch missed |
+| crossover overdrive, least of both pairs | 0 mV | | 45 | | met |
 | sine, worst code error | 1 LSB | 1 | 1 | 1 | met |
-| model against the transistor ramp, worst transition | 0.3 LSB | 0.139 | | | met |
+| model against the transistor ramp, worst transition | 0.3 LSB | 0.115 | | | met |
 | encoder bench failures / unknown bits | 0 / 0 | 0 / 0 | | | met (RTL in Icarus) |
 | encoder flow: route violations, setup / hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 2.915 (slow), 0.233 (fast) | | | met |
 
-The sine bench also prints the aperture delay from each comparator's held input: 2.9 ns
-(tt), 3.9 ns (ss_cold) and 2.2 ns (ff_hot), with 0.76 to 0.83 ns between the earliest and
-the latest comparator. The drawn slice (tap 12 and tap 13
-comparators with their switches, holds, ladder units and tap capacitors) passes the
-kit's KLayout and Magic DRC, matches its schematic in LVS, and decides right in its own
-row at every corner (`signoff run signoff/pentac_slice.toml`, SIGNOFF PASS); its area is
-10903 um2. The layout is in `doc/pentac_slice.png`. The range-end comparators at tap 1 and
-tap 31 are drawn as cells of their own, each with its two holds, and pass in the same way
-(`signoff/pentac_cmp_tap1.toml`, 3530 um2, and `signoff/pentac_cmp_tap31.toml`, 3514 um2).
+Row 2 misses at tap 1 at tt because the 8 um tail that gives tap 1 its decision time for
+row 3 lowers the latch's gain there; no size tried met both (design notes). The sine bench
+also prints the aperture delay from each comparator's held input: 2.94 ns (tt), 3.84 ns
+(ss_cold) and 2.21 ns (ff_hot), with 0.75 to 0.81 ns between the earliest and the latest
+comparator.
+
+Four comparators are drawn from the size table: the slice (taps 12 and 13 with their
+switches, holds, ladder units and tap capacitors, 10151 um2) and the range-end cells at
+tap 1 (3651 um2) and tap 31 (3794 um2), each with its two holds. Each passes the kit's
+KLayout and Magic DRC, matches its schematic in LVS, and decides right in its own row at
+every corner (`signoff/pentac_slice.toml`, `signoff/pentac_cmp_tap1.toml`,
+`signoff/pentac_cmp_tap31.toml`, SIGNOFF PASS). The layout is in `doc/pentac_slice.png`.
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| CK to CKB skew | 20 ps | 3.7 | 8.5 | 9.0 |
-| CKD rising minus CK rising | 0 ps | -50 | -71 | -41 |
+| CK to CKB skew | 20 ps | 8.9 | 14.0 | 13.3 |
+| CKD rising minus CK rising | 0 ps | -51 | -70 | -43 |
 | CK with CLK stopped high and EN low | 0.05 V | 0.3 nV | 0.2 nV | 10 nV |
-| SMP / SMPB lead ahead of CK | 150 ps at least | 458 / 448 | 782 / 748 | 348 / 310 |
-| SMP / SMPB return after CK falls | 500 ps | 227 / 235 | 356 / 330 | 169 / 181 |
+| SMP / SMPB lead ahead of CK | 150 ps at least | 471 / 460 | 802 / 767 | 357 / 319 |
+| SMP / SMPB return after CK falls | 500 ps | 228 / 235 | 356 / 330 | 170 / 181 |
 | SMP drop / SMPB level while dark | 0.05 V | 0 / 0.8 uV | 0 / 0.8 uV | 0 / 1.1 uV |
 | worst tap against the ladder's own pins | 0.2 LSB | 0.098 | 0.071 | 0.126 |
-| tap kick less VIN kick, peak over the first 0.3 ns | 0.1 LSB | 0.22 | 0.11 | 0.34 |
-| VIN minus its source, peak over the first 0.3 ns | 0.1 LSB | 0.24 | 0.13 | 0.38 |
-| held input error at the sampling instant | 0.1 LSB | 0.32 | 0.50 | 0.11 |
-| wake-up, EN in a high / low CLK phase | 200 ns | | 69 / 74 | |
+| hysteresis, drawn tap 13 / tap 31 (extracted) | 1 mV | 0 / 0.4 | -0.2 / 0.4 | |
+| hysteresis, drawn tap 1 / tap 12 (extracted) | 1 mV | -0.3 / 0 | -1.1 / -0.3 | |
+| trip without mismatch, drawn tap 13 / tap 31 (extracted) | 2 mV | -0.15 / -0.15 | 0.05 / -2.25 | |
+| trip without mismatch, drawn tap 1 / tap 12 (extracted) | 2 mV | -3.7 / -0.85 | -3.1 / -0.5 | |
+| tap kick less VIN kick, peak over the first 0.3 ns | 0.1 LSB | 0.19 | 0.09 | 0.31 |
+| VIN minus its source, peak over the first 0.3 ns | 0.1 LSB | 0.22 | 0.12 | 0.35 |
+| held input error at the sampling instant | 0.1 LSB | 0.33 | 0.52 | 0.10 |
+| wake-up, EN in a high / low CLK phase | 200 ns | | 149 / 154 | |
 
 The kick rows miss at tap 31, where every switch's PMOS half injects as it opens, and the
-held error after a full-scale step; taps 1, 12 and 13 stay under 0.08 LSB in steady state.
+held error after a full-scale step. The drawn comparators' trip misses at tap 1 and tap 31,
+where a coupling difference of about 0.1 fF on the latch nodes reaches the input at the
+latch's gain of 1 to 2; `make couplings` prints every mirrored pair's differences.
 
 Everything that is missed or not built stands in `signoff/pending` with its reason.
 
@@ -154,27 +158,28 @@ make couplings       # extracts every drawn cell and prints how far each latch's
 ## Testbenches
 
 Wall time is that of one run inside the CI run above, with up to eight runs at once on
-8 cores (one thread a run), so it is an upper bound on the CPU time of the run. In that
-run the specification's benches took 22.2 minutes, the planted faults 3.5 minutes and
-pytest 37 seconds, 26.6 minutes in all.
+8 cores (one thread a run), so it is an upper bound on the CPU time of the run. The runs
+of the specification's configuration add up to about 192 CPU-minutes. In that CI run
+pytest took 53 seconds, the specification's benches about 29 minutes, the planted faults
+4.7 minutes and the three drawn cells' configurations about a minute, 35.1 minutes in all.
 
 | Bench | Purpose | Runs in CI | Wall time of one run |
 |---|---|---|---|
-| `ramp` | 128-cycle ramp from 0.2 V to 1.6 V: codes, DNL brackets, core power; at tt also the encoder's flow and power report | 3 | 952 s at most |
-| `sine` | 64 samples of a 4.6875 MHz sine at -0.5 dBFS: worst code error, aperture delay | 3 | 504 s at most |
-| `wake` | one wake-up from dark a run, EN in either clock phase | 3 | 479 s at most |
-| `sleep` | dark current with CLK running and with CLK stopped high, clock generator share; the encoder's flow and its Liberty leakage | 1 | 544 s |
-| `kickback` | kick on VIN, on the taps and on the held inputs at taps 1, 12, 13, 31 | 3 | 328 s at most |
-| `offset_ntail`, `offset_ptail` | trip point by bisection, 30 mismatch samples at each range end | 240 | 5 s at most |
-| `slice_delay` | clock to SR output at 2 mV from the trip point, on the extracted slice | 2 | 112 s at most |
-| `headroom` | pair overdrive at peak channel current, taps 12 and 13 (or any pair by `sweep`) | 1 | 7 s |
-| `clkgen` | skew, CKD lead, sampling phases, parking, first pulse, power | 3 | 30 s at most |
-| `ladder` | tap accuracy and settling after EN; the planted switch fault reruns it | 3, and 3 with the fault | 6 s |
-| `model_enob` | block benches for the model's parameters, then the model's ENOB on a 4096-sample sine; the planted ladder fault reruns it | 10 samples at ss_cold, and 10 with the fault | 93 s at most |
-| `agreement` | block benches and a 128-cycle transistor ramp at tt, side by side, then the model's transition levels against the ramp's | 1 | 713 s |
+| `ramp` | 128-cycle ramp from 0.2 V to 1.6 V: codes, DNL brackets, core power; at tt also the encoder's flow and power report | 3 | 953 s at most |
+| `sine` | 64 samples of a 4.6875 MHz sine at -0.5 dBFS: worst code error, aperture delay | 3 | 541 s at most |
+| `wake` | one wake-up from 1 us dark a run, EN in either clock phase | 3 | 557 s at most |
+| `sleep` | dark current with CLK running and with CLK stopped high, clock generator share; the encoder's flow and its Liberty leakage | 1 | 704 s |
+| `kickback` | kick on VIN, on the taps and on the held inputs at taps 1, 12, 13, 31 | 3 | 416 s at most |
+| `offset_ntail`, `offset_ptail` | trips after two high and after two low decisions by bisection, offset as the centre of the band, 30 mismatch samples at each range end | 240 | 12 s at most |
+| `slice_delay` | the four drawn comparators on their extraction: trips and hysteresis against each tap node, clock to SR output at 2 mV from the centre | 4 | 134 s at most |
+| `headroom` | pair overdrive at peak channel current, taps 12 and 13 (or any pair by `sweep`) | 1 | 8 s |
+| `clkgen` | skew, CKD lead, sampling phases, parking, first pulse, power | 3 | 53 s at most |
+| `ladder` | tap accuracy and settling after EN; the planted switch fault reruns it | 3, and 3 with the fault | 8 s |
+| `model_enob` | block benches for the model's parameters, then the model's ENOB on a 4096-sample sine; the planted ladder fault reruns it | 10 samples at ss_cold, and 10 with the fault | 123 s at most |
+| `agreement` | block benches and a 128-cycle transistor ramp at tt, side by side, then the model's transition levels against the ramp's | 1 | 828 s |
 | `encoder_bench` | self-checking encoder bench and reset test in Icarus; the planted majority fault reruns it | 1, and 1 with the fault | 1 s |
-| `encoder_flow` | the stock OpenROAD flow on the encoder, route violations, setup and hold slack at the slow and the fast Liberty | 1 | 55 s |
-| `slice_decide` | both slice comparators decide right at 20 mV (analog configuration) | 3 | 6 s at most |
+| `encoder_flow` | the stock OpenROAD flow on the encoder, route violations, setup and hold slack at the slow and the fast Liberty | 1 | 72 s |
+| `slice_decide`, `cmp_tap1_decide`, `cmp_tap31_decide` | each drawn cell decides right at 20 mV (its own configuration of kind analog) | 3 each | under 10 s |
 
 ## Not simulated
 

@@ -8,11 +8,10 @@ latches. A SystemVerilog encoder removes single bubbles and registers the binary
 EN powers the converter down between pulse lines: the ladder opens, every latch is held
 in reset and the encoder is cleared.
 
-Every figure below is from the clean-clone CI run of commit 06cbfb9 (`.ci/run`, which
-runs `signoff run` on `signoff/pentac.toml` and `signoff/pentac_slice.toml`), unless a
-line names another run. The later commits change the model bench's process handling
-(model_enob rerun at ss_cold, two samples, gave the CI run's figures), a plot title and
-documents. Limits are the specification's.
+Every figure below is from the clean-clone CI run of commit e30e7e5 (`.ci/run`, which
+runs `signoff run` on `signoff/pentac.toml` and on the three drawn cells'
+configurations), unless a line names another run. The later commits change comments and
+documents only. Limits are the specification's.
 
 ## Ports
 
@@ -39,44 +38,66 @@ documents. Limits are the specification's.
 
 ## Results
 
-"Schematic" means the schematic with wire estimates from the slice's extraction.
-"Extracted" means the drawn slice (taps 12 and 13 with their switches, holds, ladder
-units and tap capacitors) after extraction. The model takes its kick and noise from the
-extracted slice and the rest of its parameters from schematic block benches at the
-same corner and mismatch sample.
+"Schematic" means the schematic with wire estimates from the drawn comparators'
+extraction. "Extracted" means a drawn comparator after extraction (capacitance only):
+the slice's tap-12 and tap-13 comparators, or the range-end cells at taps 1 and 31. The
+model takes its kick and noise from the extracted slice and the rest of its parameters
+from schematic block benches at the same corner and mismatch sample.
 
 | Row | Limit | Figure | Corner | From | Status |
 |---|---|---|---|---|---|
 | 1, codes seen on a 128-cycle ramp | 32 | 32 | every corner | schematic | met |
-| 1, worst DNL on the ramp | 0.5 LSB | 0.5 LSB | every corner | schematic | met |
-| 2, NMOS-tail offset sigma (30 samples, taps 13 and 31) | 6 mV | 4.38 mV | ss_cold, tap 31 | schematic | met |
-| 2, PMOS-tail offset sigma (30 samples, taps 1 and 12) | 6 mV | 3.81 mV | tt, tap 1 | schematic | met |
-| 3, clock to SR output at 2 mV, NMOS tail | 2.5 ns | 2.97 ns at tap 13, no right decision at tap 31 | ss_cold | extracted | missed |
-| 3, clock to SR output at 2 mV, PMOS tail | 2.5 ns | 2.24 ns | ss_cold, tap 12 | extracted | met |
-| 4, wake-up to within 1 LSB, DC at 3/4 scale | 200 ns (stretch 100 ns) | 69 ns | ss_cold | schematic | met, stretch met |
-| 5, average power during the ramp | 2.2 mW | 2.135 mW | tt | schematic and flow | met |
-| 6, powered-down current | 5 uA | 2.467 uA | ff_hot, encoder at ff_100C_1v95 | schematic and Liberty | met |
-| 7, model ENOB, 5 MHz at -0.5 dBFS (10 samples) | 4.5 bits (stretch 4.8) | 4.587 bits worst | ss_cold | model | met, stretch missed |
-| model against the transistor ramp | 0.3 LSB | 0.139 LSB | tt | model and schematic | met |
-| crossover overdrive, least of both pairs | 0 mV | 92 mV | ss_cold | schematic | met |
+| 1, worst DNL on the ramp | 0.5 LSB | 0.25 LSB | every corner | schematic | met |
+| 2, NMOS-tail offset sigma (30 samples, taps 13 and 31) | 6 mV | 5.84 mV | ss_cold, tap 31 | schematic | met |
+| 2, PMOS-tail offset sigma (30 samples, taps 1 and 12) | 6 mV | 6.19 mV | tt, tap 1 | schematic | missed |
+| 3, clock to SR output at 2 mV, NMOS tail | 2.5 ns | 2.38 ns at tap 13, 2.46 ns at tap 31 | ss_cold | extracted, drawn tap 13 (slice) and tap 31 | met |
+| 3, clock to SR output at 2 mV, PMOS tail | 2.5 ns | 2.37 ns at tap 1, 2.39 ns at tap 12 | ss_cold | extracted, drawn tap 1 and tap 12 (slice) | met |
+| 4, wake-up to within 1 LSB, DC at 3/4 scale | 200 ns (stretch 100 ns) | 149 ns | ss_cold | schematic | met, stretch missed |
+| 5, average power during the ramp | 2.2 mW | 2.173 mW | tt | schematic and flow | met |
+| 6, powered-down current | 5 uA | 2.457 uA | ff_hot, encoder at ff_100C_1v95 | schematic and Liberty | met |
+| 7, model ENOB, 5 MHz at -0.5 dBFS (10 samples) | 4.5 bits (stretch 4.8) | 4.591 bits worst | ss_cold | model | met, stretch missed |
+| model against the transistor ramp | 0.3 LSB | 0.115 LSB | tt | model and schematic | met |
+| crossover overdrive, least of both pairs | 0 mV | 45 mV | ss_cold | schematic | met |
 | worst code error on a 64-sample sine | 1 LSB | 1 LSB | every corner | schematic | met |
 | encoder bench failures, unknown bits after reset | 0, 0 | 0, 0 | RTL in Icarus | RTL | met |
 | encoder flow, route violations | 0 | 0 | stock OpenROAD flow | routed | met |
 | encoder flow, worst setup slack with 5 % derate | 0 ns | 2.915 ns | slow Liberty (ss_n40C_1v60) | routed | met |
 | encoder flow, worst hold slack with 5 % derate | 0 ns | 0.233 ns | fast Liberty (ff_n40C_1v95) | routed | met |
 
-Row 3 misses at the NMOS tail on the extracted slice because about 14 fF of drawn wiring
-sits on each latch output. The project's own kick rows (peak over the first 0.3 ns of evaluation, 0.1 LSB) miss at tap
-31, with 0.11 to 0.50 LSB. Both stand in `signoff/pending` with the three attempts made.
+Row 2 misses at tap 1 at tt. The 8 um tail that gives the tap-1 comparator its decision
+time for row 3 lowers its latch's gain, and no size tried met both rows there. The
+crossover overdrive fell from 92 mV to 45 mV with the wide 24/0.3 NMOS pair at tap 13,
+which draws more tail current. The project's own kick rows (peak over the first 0.3 ns of
+evaluation, 0.1 LSB) miss at tap 31. Each stands in `signoff/pending` with its attempts.
+
+## Drawn comparators
+
+Each drawn comparator is timed, and its trip and hysteresis are found, on its
+extraction without mismatch (slice_delay). The trip is read against the comparator's own
+tap node at the sampling instant, after two high and after two low decisions; the
+hysteresis is the first less the second, and the trip the centre of that band.
+
+| Comparator | Decision at 2 mV, ss_cold | Trip, tt / ss_cold | Hysteresis, tt / ss_cold |
+|---|---|---|---|
+| tap 1, PMOS tail (range-end cell) | 2.37 ns | -3.7 / -3.1 mV | -0.3 / -1.1 mV |
+| tap 12, PMOS tail (slice) | 2.39 ns | -0.85 / -0.5 mV | 0 / -0.3 mV |
+| tap 13, NMOS tail (slice) | 2.38 ns | -0.15 / 0.05 mV | 0 / -0.2 mV |
+| tap 31, NMOS tail (range-end cell) | 2.46 ns | -0.15 / -2.25 mV | 0.4 / 0.4 mV |
+
+The limits are the project's: 2 mV on the trip and 1 mV on the hysteresis. The tap-1 and
+tap-31 trips and the tap-1 hysteresis at ss_cold miss them. Every mirrored net pair
+(OUTM and OUTP, DM and DP, Q and QB, the holds) sees each neighbour within about 0.13 fF
+(`make couplings`), and at the range ends the latch's gain of 1 to 2 refers that to the
+input nearly whole.
 
 ## Timing
 
 | Parameter | Value | Corner, run |
 |---|---|---|
 | Latency | 2 CLK cycles from the sampling edge to DOUT | every corner |
-| Aperture delay, CLK rising to the effective sampling instant, read from each comparator's held input | 2.2 ns (ff_hot), 2.9 ns (tt), 3.9 ns (ss_cold) | sine bench |
-| Aperture spread between the earliest and the latest comparator | 0.76 ns (ff_hot), 0.83 ns (tt), 0.78 ns (ss_cold) | sine bench |
-| Wake-up, EN rising to a code within 1 LSB, EN in a CLK-high or CLK-low phase | 69 ns, 74 ns | ss_cold, wake bench |
+| Aperture delay, CLK rising to the effective sampling instant, read from each comparator's held input | 2.21 ns (ff_hot), 2.94 ns (tt), 3.84 ns (ss_cold) | sine bench |
+| Aperture spread between the earliest and the latest comparator | 0.75 ns (ff_hot), 0.81 ns (tt), 0.75 ns (ss_cold) | sine bench |
+| Wake-up, EN rising to a code within 1 LSB after 1 us dark, EN in a CLK-high or CLK-low phase | 149 ns, 154 ns | ss_cold, wake bench |
 
 The aperture delay is the same for every code to within its spread, so it delays the
 sampled waveform and does not distort it. The first code after EN rises may be lost,
@@ -87,19 +108,21 @@ time.
 
 | Share | tt, converting at 100 MHz | ff_hot, powered down |
 |---|---|---|
-| VDDA | 1.601 mW | 1.669 uA |
+| VDDA | 1.883 mW | 1.665 uA |
 | VDDD (thermometer buffers) | 0.003 mW | 0.004 uA |
-| VREFP | 0.503 mW | 0.009 uA |
-| VREFN | -0.063 mW (taken in) | 0.0001 uA |
+| VREFP | 0.225 mW | 0.002 uA |
+| VREFN | -0.028 mW (taken in) | 0.0001 uA |
 | Encoder, from the flow | 0.090 mW | 0.786 uA |
-| Total | 2.135 mW | 2.467 uA |
+| Total | 2.173 mW | 2.457 uA |
 
 The encoder's power comes from the flow's power report on the routed encoder at
 sky130_fd_sc_hd__tt_025C_1v80 and 100 MHz, with the thermometer activity of the ramp's own
 codes. Its leakage comes from the kit's sky130_fd_sc_hd__ff_100C_1v95 Liberty for every
 instance of the final layout. That corner is 100 C and 1.95 V, hotter than the 85 C corner;
 it is the hottest fast corner of the kit's Liberty. With CLK stopped high the core draws
-1.646 uA, against 1.681 uA with CLK running (sleep bench, ff_hot).
+1.644 uA, against 1.671 uA with CLK running (sleep bench, ff_hot). The average starts
+1.1 us after EN falls, once the ladder has floated to VREFP (0.010 uA of VREFP drift
+across the window).
 
 ## Model
 
@@ -111,19 +134,19 @@ corner and mismatch sample (`bench/model_blocks.py`).
 
 | Figure | Value | Corner, samples |
 |---|---|---|
-| ENOB, 4096 samples of a 5.0049 MHz sine at -0.5 dBFS | 4.587 to 4.666 bits | ss_cold, 10 fixed-seed samples |
-| ENOB without comparator noise | 4.589 bits | ss_cold, worst sample |
-| Comparator noise, input-referred (an estimate from .noise) | 0.25 mV | ss_cold |
-| Worst transition level against the transistor ramp | 0.139 LSB at transition 5 | tt |
-| Mean transition level against the transistor ramp | 0.053 LSB | tt |
+| ENOB, 4096 samples of a 5.0049 MHz sine at -0.5 dBFS | 4.591 to 4.668 bits | ss_cold, 10 fixed-seed samples |
+| Comparator noise, input-referred (an estimate from .noise) | 0.24 mV | ss_cold |
+| Worst transition level against the transistor ramp | 0.115 LSB | tt |
 
 The comparator noise is an estimate from `.noise` on the extracted slice's latches at
 the start of evaluation, weighted by the integration window, plus the sampled 2kT/C of the
 two holds. The model's hold lags spread over 1.7 ns at ss_cold, against the 0.78 ns of
 aperture spread that the sine bench reads on transistors. The two are taken differently
 and were not reconciled, so the model may understate ENOB. The planted ladder fault (one
-unit of twice the length between taps 30 and 31) brings ENOB to 4.32 to 4.58 bits over
-the 10 samples at ss_cold, four of them under the specification's 4.5 bits.
+unit of twice the length between taps 30 and 31) brings ENOB to 4.30 to 4.61 bits over
+the 10 samples at ss_cold, eight of them under the specification's 4.5 bits. The model's
+trip points still come from schematic comparators, without the drawn comparators'
+systematic trip and hysteresis.
 
 ## Encoder
 
@@ -167,9 +190,10 @@ The drawn slice (`layout/render.py`):
 
 ## Not simulated
 
-- Only the slice is drawn. The rest of the core is the schematic with wire estimates
-  taken from the slice's extraction on the comparator outputs and hold nodes, and
-  estimates elsewhere.
+- Four comparators are drawn (taps 1, 12, 13 and 31). The rest of the core is the
+  schematic with wire estimates taken from their extraction on the latch and hold nodes,
+  and estimates elsewhere. The extraction is capacitance only, and layout-dependent
+  device effects are not modelled.
 - The converter benches run without mismatch. Mismatch enters the offset benches
   (30 samples) and the model (10 samples).
 - The encoder runs as RTL through d_cosim in every converter bench. Its gate-level

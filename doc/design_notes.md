@@ -34,10 +34,13 @@ made while the change was built; the datasheet carries the CI run's.
   the wrappers carried the DM and DP wiring: VDDA rose from 1.60 mW to 1.83 mW. Fix: one
   res_high_po 5.73/3.6 a ladder unit in place of two in parallel, about 8.9 kohm in all,
   which takes the ladder from 0.44 mW to 0.22 mW; 2.148 mW with the encoder, and
-  2.158 mW once the tap-1 tail below was widened. A reader
-  with no part in the change reviewed it on the specification and the plan (L1 to L4 in
-  the review table).
-- **Sleep window for the slower ladder.** With 8.9 kohm the taps were still charging
+  2.158 mW once the tap-1 tail below was widened. A reader with no part in the change
+  reviewed it on the specification and the plan (L1 to L4 in the review table). The
+  larger cross-coupled pairs at the top taps (below) took the first clean-clone CI run to
+  2.225 mW. Fix: those pairs at taps 28 to 31 only, and a 5.73/4.2 unit, about 9.9 kohm,
+  2.173 mW (ramp at tt). The review's estimate leaves about 14 % of R x C before row 4
+  fails; the wake bench reads 149 and 154 ns at ss_cold (CI run of e30e7e5).
+- **Sleep window for the slower ladder.** With about 9 kohm the taps were still charging
   towards VREFP in the old window (760 to 1000 ns): 0.17 uA of VREFP current, 2.638 uA in
   all at ff_hot. Fix: CLK runs for 160 periods and the average starts 1.1 us after EN
   falls.
@@ -51,8 +54,8 @@ made while the change was built; the datasheet carries the CI run's.
   the offset sigma read 7.80 mV at tap 31 (ss_cold) and 6.19 mV at tap 1 (tt), 30 samples.
   In copies of the wrapper, dropping the cross couplings alone gave 6.36 mV at tap 31, so
   they set most of it: they feed each drain node's fall back to the far output against the
-  regeneration. Fix at taps 25 to 31: a 24/0.15 cross-coupled pair and a 6 um tail,
-  5.84 mV. Tried there: 16/0.25 (7.17 mV), a 24/0.15 pair with the 4 um tail (6.24 mV), the
+  regeneration. Fix at taps 28 to 31: a 24/0.15 cross-coupled pair and a 6 um tail,
+  5.84 mV at tap 31. Tried there: 16/0.25 (7.17 mV), a 24/0.15 pair with the 4 um tail (6.24 mV), the
   6 um tail alone (6.99 mV). The taller cross-coupled row broke LU.2, so a substrate tie
   now runs between the input pair and the cross-coupled pair; the tap-31 comparator then
   decides in 2.47 ns and trips at -2.3 mV (ss_cold). At tap 1 no size met both row 2 and
@@ -80,6 +83,21 @@ made while the change was built; the datasheet carries the CI run's.
   -1.1 mV at ss_cold. NMOS equalisers across both node pairs moved it to -1.0 mV but cost
   0.2 ns at taps 1 and 12 (2.57 and 2.61 ns); on DM-DP alone, 2.45 ns and -1.0 mV. We
   left them out.
+
+- **Operating point of the model's trip deck.** With the new wire estimates, dynamic gmin
+  stepping failed in two of the ten ss_cold samples of the 31-comparator trip deck before
+  true gmin stepping converged, and the model bench stops on any failed step, so the
+  first clean-clone CI run had no ENOB at those samples, and the planted ladder fault
+  could not be judged. 500 Newton iterations did not help, and gmin stepping switched off
+  left a latch undecided. Fix: gmin of 1e-11 S in that deck; all ten samples run.
+- **CI over its 30 minutes.** The first clean-clone CI run of this change (commit 061f287) took 31.1
+  minutes: the wake runs, with 1 us dark at a 100 ps step limit, came last and ran alone
+  for about 9 minutes. Fix: a 0.5 ns step limit in the wake deck, the same 134.08 ns at
+  ss_cold in 30 % less time. The second run (commit e30e7e5) took 35.1 minutes, with the
+  specification's benches at about 29 and the planted faults at 4.7; this is open. The
+  wake runs come last in the run's order, and the project's both-phase row repeats the
+  specification's EN phase in a run of its own, so the next step is a project row for the
+  low phase alone, which saves one 9-minute wake run.
 
 ## Encoder flow and the model
 
