@@ -294,6 +294,12 @@ made while the change was built; the datasheet carries the CI run's.
   to 4.5 fF (Q to QB from 0.5 to 1.4 fF), and its decision at ss_cold went from 2.63 ns to
   2.73 ns against 2.5 ns, with the trip at -2.7 mV. Tap 13 reads 2.37 ns and 0 mV. Where the
   extra coupling sits in the drawing has not been found.
+- **Planted layout fault after the track exchange.** The faulted pair row is not mirrored,
+  and the new track code refused to draw it, so the fault no longer built. Fix: a pair that
+  is not mirrored gets two whole tracks; the fault builds again and LVS catches it.
+- **Coupling report on the slice.** `make couplings` stopped with "net VIN is in two
+  pairs", because the report takes one mirror a net and VIN faces both TAP12 and TAP13.
+  Fix: the slice's line maps VIN to TAP13 only.
 - **Unequal source diffusion.** Merging the two middle units of the separate-source
   cross pair gave DM more diffusion than DP. Fix: separate islands.
 - **Rules met on the way.** Latch-up (LU.2, LU.3): ties at both edges of every well and
