@@ -37,7 +37,7 @@ is from the schematic.
        share.
      - rows offset_sigma_ntail and offset_sigma_ptail at both range ends, tt
        and ss_cold
-     - met: worst 3.8 mV (PMOS) and 4.4 mV (NMOS, tap 31, ss_cold), 30 samples
+     - NMOS tail met (5.84 mV at tap 31, ss_cold); PMOS tail missed at tap 1 (6.19 mV at tt, pending), 30 samples, with the drawn comparators' wiring in the estimates (CI run of e30e7e5)
    * - R3
      - An undecoupled tap steps about 0.2 V as evaluation starts and recovers
        inside the decision.
@@ -64,14 +64,14 @@ is from the schematic.
        clock phases.
      - wake bench and its post script; planted fault with the ladder switch
        gate inverted
-     - met: 69 to 74 ns at ss_cold over both EN phases; the planted ladder fault now fails its own row ladder_tap_error
+     - met: 149 and 154 ns at ss_cold over both EN phases, after 1 us dark (CI run of e30e7e5); the planted ladder fault fails its own row ladder_tap_error
    * - R6
      - The sleep budget left out the running clock.
      - moderate
      - CLK reaches only the enable latch and one NAND input while dark;
        current averaged over whole clock periods of a transient.
      - sleep bench, CLK running (row) and stopped high (datasheet)
-     - met: 2.467 uA at ff_hot with CLK running, the core's 1.681 uA and the encoder's 0.786 uA of leakage; 1.646 uA from the core with CLK stopped high (CI run of 06cbfb9)
+     - met: 2.457 uA at ff_hot with CLK running, the core's 1.671 uA and the encoder's 0.786 uA of leakage; 1.644 uA from the core with CLK stopped high (CI run of e30e7e5)
    * - R7
      - Overdrive read at the clock edge is negative whatever the devices.
      - moderate
@@ -87,7 +87,7 @@ is from the schematic.
        last crossing of the SR output timed; Q and QB must end right and
        complementary; SR thresholds kept away from the dip.
      - slice_delay bench printing first and last crossings
-     - open: on the extracted slice the NMOS tail reads 2.97 ns at tap 13 and decides wrong at tap 31 at ss_cold; the PMOS tail meets (pending)
+     - met: 2.37 to 2.46 ns at ss_cold on the four drawn comparators' extraction, first and last crossings printed (slice_delay, CI run of e30e7e5)
    * - R9
      - A metastable thermometer bit feeds two one-hot lines and the code can
        jump by 16.
@@ -171,13 +171,13 @@ findings S1 to S5 and where they stand are below.
        was not changed: every size tried missed (design notes).
      - offset rows at both range ends, tt and ss_cold; latch-only mismatch
        runs at taps 1 and 31 (design notes)
-     - met for offset (3.8 mV PMOS, 4.4 mV NMOS worst, 30 samples) and for the PMOS delay (2.24 ns at tap 12 on the extracted slice, 2.14 ns at tap 1); the NMOS delay on the extraction is open (pending)
+     - row 3 met on the extraction at all four range ends (2.37 to 2.46 ns, ss_cold); offset met on the NMOS tail (5.84 mV) and missed at tap 1 on the PMOS tail (6.19 mV at tt, pending), CI run of e30e7e5
    * - S3
      - Row 5 cannot be met with the dummies: 3.01 mW for the core at tt.
      - serious
      - No dummies, 4.4 kohm ladder, clock drivers sized to the tails alone.
      - ramp bench power at tt with its parts printed
-     - met: 2.135 mW at tt, the core's 2.045 mW and the encoder's 0.090 mW from the flow's power report (CI run of 06cbfb9)
+     - met: 2.173 mW at tt, the core's 2.083 mW and the encoder's 0.090 mW from the flow's power report (CI run of e30e7e5)
    * - S4
      - Sleep is standard-Vt PMOS leakage, and the average window caught the
        tap capacitors still charging: 9.5 uA at ff_hot for the core.
@@ -186,7 +186,7 @@ findings S1 to S5 and where they stand are below.
        enable latch that does not toggle with CLK, and an average that
        starts 700 ns after EN falls, once VREFP's current is flat.
      - sleep bench at ff_hot with the clock generator's share
-     - met: 2.467 uA at ff_hot, the core's 1.681 uA and the encoder's 0.786 uA of leakage at ff_100C_1v95 (CI run of 06cbfb9)
+     - met: 2.457 uA at ff_hot, the core's 1.671 uA and the encoder's 0.786 uA of leakage at ff_100C_1v95 (CI run of e30e7e5)
    * - S5
      - CI took 79 minutes on a clean clone, set by a chain of two 1100 s
        wake runs; the offset searches took 96 of about 198 CPU-minutes.
@@ -228,7 +228,7 @@ bench. Its findings and where they stand are below.
        every comparator's held difference and prints the spread.
      - sine bench, aperture_delay_ns and aperture_spread_ns at every corner;
        the model's per-tap lag (model_enob)
-     - done: 0.76 to 0.83 ns of aperture spread over 31 taps on the transistors (sine, every corner, CI run of 06cbfb9); the model carries a lag for each tap, 1.7 ns of spread at ss_cold, not reconciled with the sine bench
+     - done: 0.75 to 0.81 ns of aperture spread over 31 taps on the transistors (sine, every corner, CI run of e30e7e5); the model carries a lag for each tap, 1.7 ns of spread at ss_cold, not reconciled with the sine bench
    * - F2
      - At mid-rail at ss_cold the proposed switch has 31 to 57 mV of
        overdrive and 2.5 to 6.1 kohm, so the hold settles in 1.8 time
@@ -244,7 +244,7 @@ bench. Its findings and where they stand are below.
      - moderate
      - 4 pF MIM on VIN to stiffen it. Bottom-plate sampling was not built.
      - kickback bench, kickback_hold and kickback_vin at every corner
-     - open: kickback_hold 0.11 to 0.50 LSB and kickback_vin 0.13 to 0.38 LSB, worst at tap 31 (pending)
+     - open: kickback_hold 0.10 to 0.52 LSB and kickback_vin 0.12 to 0.35 LSB, worst at tap 31 (CI run of e30e7e5, pending)
    * - F4
      - The power budget does not close: the switch gates cost 0.12 to
        0.20 mW, so row 5 reaches 2.34 mW by hand.
@@ -267,7 +267,7 @@ bench. Its findings and where they stand are below.
      - minor
      - Wake measured instead of estimated.
      - wake bench at ss_cold, both EN phases
-     - done: 69 to 74 ns at ss_cold (wake, both EN phases), inside the 100 ns stretch goal
+     - done: 149 and 154 ns at ss_cold (wake, both EN phases, CI run of e30e7e5); the 100 ns stretch goal is missed since the 9.9 kohm ladder (L3)
    * - F7
      - The closing edge was left open: switches that close before the tails
        turn off dump the whole evaluation shift onto VIN.
