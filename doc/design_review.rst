@@ -253,7 +253,7 @@ bench. Its findings and where they stand are below.
        minimum width; the clock generator prints its own power with all its
        loads.
      - ramp bench power at tt; clkgen power_uw
-     - done: the core draws 2.04 mW at tt (ramp); the clock generator draws 394 uW with all its loads (clkgen, tt), over its 0.25 mW line, which the ladder at 4.4 kohm pays for
+     - done: the core draws 2.08 mW at tt (ramp, CI run of e30e7e5); the clock generator draws 420 uW with all its loads (clkgen, tt, a signoff sim run of this change), over its 0.25 mW line, which the 9.9 kohm ladder pays for
    * - F5
      - The SMP and SMPB drivers' standard PMOS pull-ups leak about 1.6 uA at
        ff_hot while dark.
@@ -275,7 +275,7 @@ bench. Its findings and where they stand are below.
      - The switches close only once CK has fallen (169 to 356 ps after it,
        own rows sample_return_smp and sample_return_smpb).
      - clkgen bench at every corner
-     - done: the switches close 184 to 356 ps after CK falls at every locked corner and crossing (clkgen)
+     - done: the switches close 170 to 356 ps after CK falls at every locked corner (clkgen, CI run of e30e7e5)
 
 Review of the drawn slice
 =========================
