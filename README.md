@@ -39,7 +39,9 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
 e30e7e5 (35.1 minutes of wall time on 8 cores, over the 30-minute aim; see the design
-notes). The commits after it change comments and documents only. Limits are the
+notes). The commits after it change comments, documents and the pending list's wording; a
+clean-clone `.ci/run` of b0ffb0a gave the same value for every row at every corner in
+39.9 minutes. Limits are the
 specification's. Corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff,
 1.98 V, 85 C). Figures are from the schematic with wire estimates, except row 3 and the
 drawn comparators' rows, which are from the extraction of the comparator named, and the
