@@ -51,7 +51,7 @@ class Setting:
 def comparator(k, vin, tap, clock, smp, smpb, q, qb):
     """Instance line of the core's comparator at tap k, with the core's sizes."""
     c = sizes.comparator(k)
-    return f"XCMP{k} {vin} {tap} {clock} {smp} {smpb} {q} {qb} vdda 0 pentac_cmp_{c.tail}tail {c.params()}"
+    return f"XCMP{k} {vin} {tap} {clock} {smp} {smpb} {q} {qb} vdda 0 {c.cell} {c.params()}"
 
 
 def ptail(k):
@@ -473,7 +473,7 @@ def main():
             "tap_v": "schematic pentac_ladder, clock generator and the 31 comparators' switches, holds and parked "
                      "latches (model_front.sp); ladder settled from the operating point, mean of the taps at the "
                      "last three switch openings",
-            "offset_v": "schematic pentac_cmp_ptail and pentac_cmp_ntail at the core's sizes, each with its own "
+            "offset_v": "schematic comparators of each tap's cell (pair flavour) at the core's sizes, each with its own "
                         "100 ohm VIN source, ideal tap behind res_high_po and 1 pF, buf_2 loads, all clocked "
                         f"by the schematic pentac_clkgen with the core's clock wires (model_trip.sp); one bisection for all 31, {SEARCH_STEPS} steps over "
                         f"+-{SEARCH_V * 1e3:g} mV, trip point to 0.2 mV",

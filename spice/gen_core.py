@@ -45,7 +45,7 @@ def main():
     for c in COMPARATORS:
         clock = "CKB" if c.tail == "p" else "CK"
         lines.append(f"XCMP{c.tap} VIN TAP{c.tap} {clock} SMP SMPB Q{c.tap} QB{c.tap} VDDA VSSA "
-                     f"pentac_cmp_{c.tail}tail {c.params()}")
+                     f"{c.cell} {c.params()}")
     lines += ["", "* THERMOMETER BUFFERS"]
     for k in range(1, TAPS + 1):
         lines.append(f"XBUF{k} Q{k} VSSD VSSD VDDD VDDD T{k} sky130_fd_sc_hd__buf_2")

@@ -33,7 +33,7 @@ def comparator_lines(k, suffix, vin, vref, q, qb):
         device(f"XSW{suffix}RP", vref, "SMPB", href, "VDDA", "pfet_01v8_lvt", c.switch_pmos, SWITCH_LENGTH_PMOS),
         f"XCH{suffix}IN {hin} VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         f"XCH{suffix}REF {href} VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-        f"XSA{suffix} {hin} {href} {clock} {outp} {outm} {dm} {dp} VDDA VSSA pentac_sa_{c.tail}tail {c.latch_params()}",
+        f"XSA{suffix} {hin} {href} {clock} {outp} {outm} {dm} {dp} VDDA VSSA {c.latch} {c.latch_params()}",
         f"XSR{suffix} {set_first[0]} {set_first[1]} {q} {qb} VDDA VSSA {latch}",
     ]
 

@@ -20,24 +20,24 @@ SWITCH_LENGTH_NMOS = 0.15
 SWITCH_LENGTH_PMOS = 0.35
 
 # LATCH GRADES
-# Both input pairs keep a constant gate area along their tail's range, so the offset stays put
-# while W/L follows the overdrive. Near the crossover the pairs run with little overdrive and
-# need short, wide devices for current; at the range ends the pair integrates with a gain of 1
-# to 2, so the cross-coupled pair on DM and DP is made wide and the pair long to keep gain.
-# Both tails are saturated at the far end of their range, where the tail's width sets the
-# integration time. A wider tail there buys decision time, and at tap 31 it also lowers the
-# offset. At tap 1 the 8 um tail trades offset for the decision time that row 3 needs.
-#   first tap, pair W, pair L, cross-coupled W, cross-coupled L, tail W
+# Both input pairs keep their gate area along the tail's range, so the offset stays put while
+# W/L follows the overdrive. Near the crossover the pairs are lvt, run with little overdrive and
+# need short, wide devices for current. Towards each range end the input leaves an lvt pair most
+# of the supply as overdrive and a gain of 1 to 2, which passes the latch devices' mismatch and
+# the drawn couplings to the input nearly whole, so there the pair is standard Vt, running at a
+# lower overdrive and a higher gm/Id. Both tails are saturated at the far end of their range,
+# where the tail's width sets the integration time.
+#   first tap, pair W, pair L, cross-coupled W, cross-coupled L, tail W, pair Vt
 PTAIL_GRADES = [
-    (1, 8, 1.5, 6, 0.35, 8),     # 12 um2 a device, 3.1 mV
-    (5, 12, 1.0, 6, 0.35, 4),
-    (9, 24, 0.5, 6, 0.35, 4),
+    (1, 24, 0.5, 6, 0.35, 8, "svt"),    # 12 um2 a device, 3.1 mV
+    (5, 12, 1.0, 6, 0.35, 4, "lvt"),    # standard Vt has no overdrive left from tap 6
+    (9, 24, 0.5, 6, 0.35, 4, "lvt"),
 ]
 NTAIL_GRADES = [
-    (13, 24, 0.3, 8, 0.15, 3),   # 7.2 um2 a device, 2.0 mV
-    (19, 16, 0.45, 12, 0.15, 3),
-    (25, 12, 0.6, 16, 0.15, 4),
-    (28, 12, 0.6, 24, 0.15, 6),
+    (13, 24, 0.3, 8, 0.15, 3, "lvt"),   # 7.2 um2 a device, 2.0 mV
+    (19, 16, 0.45, 12, 0.15, 3, "svt"),
+    (25, 12, 0.6, 16, 0.15, 4, "svt"),
+    (28, 12, 0.6, 24, 0.15, 6, "svt"),
 ]
 TAIL_LENGTH = 0.15
 
@@ -56,6 +56,7 @@ EQUALISER = {"n": (1, 0.15), "p": (0, 0.15)}
 class Comparator:
     tap: int
     tail: str            # "p" or "n"
+    vt: str              # input pair, "lvt" or "svt"
     pair: tuple          # W, L
     cross: tuple         # W, L of the pair on DM and DP
     tail_switch: tuple   # W, L
@@ -64,12 +65,22 @@ class Comparator:
     switch_nmos: float
     switch_pmos: float
 
+    @property
+    def cell(self):
+        """Comparator subcircuit: pentac_cmp_ptail, pentac_cmp_ntail or their _svt cells."""
+        return f"pentac_cmp_{self.tail}tail" + ("_svt" if self.vt == "svt" else "")
+
+    @property
+    def latch(self):
+        """Latch subcircuit: pentac_sa_ptail, pentac_sa_ntail or their _svt cells."""
+        return f"pentac_sa_{self.tail}tail" + ("_svt" if self.vt == "svt" else "")
+
     def params(self):
-        """Instance parameters of pentac_cmp_ptail or pentac_cmp_ntail."""
+        """Instance parameters of the comparator cell."""
         return f"wsn={self.switch_nmos:g} wsp={self.switch_pmos:g} {self.latch_params()}"
 
     def latch_params(self):
-        """Instance parameters of pentac_sa_ptail or pentac_sa_ntail."""
+        """Instance parameters of the latch cell."""
         return (f"wpair={self.pair[0]:g} lpair={self.pair[1]:g} wcross={self.cross[0]:g} lcross={self.cross[1]:g} "
                 f"wtail={self.tail_switch[0]:g}")
 
@@ -82,8 +93,8 @@ def comparator(k):
     if not 1 <= k <= TAPS:
         raise ValueError(f"no tap {k}")
     tail = "p" if k <= PTAIL_TAPS else "n"
-    _, width, length, cross_width, cross_length, tail_width = grade(PTAIL_GRADES if tail == "p" else NTAIL_GRADES, k)
-    return Comparator(k, tail, (width, length), (cross_width, cross_length), (tail_width, TAIL_LENGTH), RAIL_CROSS,
+    _, width, length, cross_width, cross_length, tail_width, vt = grade(PTAIL_GRADES if tail == "p" else NTAIL_GRADES, k)
+    return Comparator(k, tail, vt, (width, length), (cross_width, cross_length), (tail_width, TAIL_LENGTH), RAIL_CROSS,
                       EQUALISER[tail], SWITCH_NMOS[k - 1], SWITCH_PMOS[k - 1])
 
 
@@ -100,6 +111,7 @@ def spice_functions():
         "cross_w": lambda c: c.cross[0],
         "cross_l": lambda c: c.cross[1],
         "tail_w": lambda c: c.tail_switch[0],
+        "pair_svt": lambda c: int(c.vt == "svt"),
     }
     lines = []
     for name, value in columns.items():
@@ -114,4 +126,8 @@ def spice_functions():
         for last, size in reversed(runs[:-1]):
             chain = f"(tap < {last + 0.5:g} ? {size:g} : {chain})"
         lines.append(f".func {name}(tap) {{{chain}}}")
+
+    # innermost standard-Vt tap of each tail, where its overdrive is least
+    inner = {tail: [c.tap for c in COMPARATORS if c.tail == tail and c.vt == "svt"] for tail in "pn"}
+    lines.append(f".param svt_inner_ptail={max(inner['p'])} svt_inner_ntail={min(inner['n'])}")
     return lines

@@ -1,8 +1,8 @@
-offset and hysteresis of the NMOS-tail comparator
-.param range_end=0
-.param tap={13+18*range_end}
+offset and hysteresis of one comparator
+* bench/offset.py writes dut.spice from the size table: the tap, the comparator cell of the
+* tap's pair flavour with its sizes, and its clock node.
+.include dut.spice
 .param vtap={vrefn+tap*(vrefp-vrefn)/32}
-.include $ROOT/spice/pentac_sizes.spice
 
 * INPUT LEVELS
 * VIN is vtap+v1 in the first evaluation, vtap+v2 in the second, and so on.
@@ -20,15 +20,13 @@ VIN vins 0 pwl(0 {vtap+v1} 6.5n {vtap+v1} 6.6n {vtap+v2} 16.5n {vtap+v2} 16.6n {
 RIN vins vin 100
 VTAP taps 0 {vtap}
 XRTAP taps tap 0 sky130_fd_pr__res_high_po w=1.41 l=1
-XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w={tap_cap_side} l={tap_cap_side}
 
 * COMPARATOR AND LOAD
-XDUT vin tap ck smp smpb q qb vdda 0 pentac_cmp_ntail wsn={switch_nmos(tap)} wsp={switch_pmos(tap)}
-+ wpair={pair_w(tap)} lpair={pair_l(tap)} wcross={cross_w(tap)} lcross={cross_l(tap)} wtail={tail_w(tap)}
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 
-.tran 200p 60n
+.tran 200p 60n 0 {max_step}
 .control
 set num_threads=1
 save vdda q qb

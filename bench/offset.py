@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "spice"))
+
+import sizes  # noqa: E402
+from pentac.command import Ngspice, command_deck  # noqa: E402
+from pentac.table import MeasureError  # noqa: E402
+
+# Range ends of each tail and the side of the tap's decoupling square
+RANGE_ENDS = {"p": (1, sizes.PTAIL_TAPS), "n": (sizes.PTAIL_TAPS + 1, sizes.TAPS)}
+TAP_CAP_SIDE = {"p": 50, "n": 31.6}
+FIGURE = re.compile(r"^(offset_mv|hysteresis_mv) = (\S+)\s*$", re.M)
+
+
+def dut(tail, range_end, max_step_ps):
+    """Tap, comparator of the tap's flavour with its sizes, and the run's time step."""
+    tap = RANGE_ENDS[tail][range_end]
+    c = sizes.comparator(tap)
+    clock = "ckb" if tail == "p" else "ck"
+    return "\n".join([
+        f"* tap {tap}, {c.vt} pair",
+        f".param tap={tap} tap_cap_side={TAP_CAP_SIDE[tail]} max_step={max_step_ps}p",
+        f"XDUT vin tap {clock} smp smpb q qb vdda 0 {c.cell} {c.params()}",
+        "",
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset and hysteresis of a range-end comparator.")
+    parser.add_argument("--tail", choices="pn", required=True)
+    parser.add_argument("--max-step-ps", type=float, default=20)
+    options = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        range_end = int(os.environ["SIGNOFF_RANGE_END"])
+        if range_end not in (0, 1):
+            raise ValueError(range_end)
+    except (KeyError, ValueError) as error:
+        print(f"error: offset: SIGNOFF_DIR and SIGNOFF_RANGE_END (0 or 1) must be set ({error})", file=sys.stderr)
+        return 1
+
+    (folder / "dut.spice").write_text(dut(options.tail, range_end, options.max_step_ps))
+    try:
+        log = Ngspice(command_deck(ROOT / "bench" / "offset.sp", folder), folder, "offset").result()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figures = FIGURE.findall(log)
+    if not figures:
+        print("error: offset: the search printed no figure", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

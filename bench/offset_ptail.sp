@@ -1,99 +1,0 @@
-offset and hysteresis of the PMOS-tail comparator
-.param range_end=0
-.param tap={1+11*range_end}
-.param vtap={vrefn+tap*(vrefp-vrefn)/32}
-.include $ROOT/spice/pentac_sizes.spice
-
-* INPUT LEVELS
-* VIN is vtap+v1 in the first evaluation, vtap+v2 in the second, and so on.
-.param v1=0.02 v2=0.02 v3=0 v4=-0.02 v5=-0.02 v6=0
-
-* SUPPLY AND CLOCKS
-.param t_edge=1n
-VDD vdda 0 {vdd}
-.include $ROOT/bench/comparator_clocks.inc
-
-* INPUT AND TAP
-* Each level is set 5.5 ns after an edge, once the switches have closed again.
-VIN vins 0 pwl(0 {vtap+v1} 6.5n {vtap+v1} 6.6n {vtap+v2} 16.5n {vtap+v2} 16.6n {vtap+v3}
-+ 26.5n {vtap+v3} 26.6n {vtap+v4} 36.5n {vtap+v4} 36.6n {vtap+v5} 46.5n {vtap+v5} 46.6n {vtap+v6})
-RIN vins vin 100
-VTAP taps 0 {vtap}
-XRTAP taps tap 0 sky130_fd_pr__res_high_po w=1.41 l=1
-XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* COMPARATOR AND LOAD
-XDUT vin tap ckb smp smpb q qb vdda 0 pentac_cmp_ptail wsn={switch_nmos(tap)} wsp={switch_pmos(tap)}
-+ wpair={pair_w(tap)} lpair={pair_l(tap)} wcross={cross_w(tap)} lcross={cross_l(tap)} wtail={tail_w(tap)}
-XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
-XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
-
-.tran 200p 60n
-.control
-set num_threads=1
-save vdda q qb
-
-* BISECTION
-* Evaluations 1 and 2 decide high and 4 and 5 low. Evaluation 3 searches the trip after high
-* decisions and evaluation 6 the trip after low ones, in the same runs: 9 runs over
-* +-25.6 mV (about six sigma) leave an interval of 0.1 mV on each. Q and QB are read 8 ns
-* after the edge, with the SR latch holding. A 200 ps step moves the trip by 0.1 mV at most
-* against 100 ps and 20 ps at taps 1 and 31, ss_cold. The search state is kept in shell variables
-* because every run opens a new plot.
-set hlo = -0.0256
-set hhi = 0.0256
-set llo = -0.0256
-set lhi = 0.0256
-set seen_high_after_high = 0
-set seen_low_after_high = 0
-set seen_high_after_low = 0
-set seen_low_after_low = 0
-set complementary = 1
-repeat 9
-  let hmid = (($hlo)+($hhi))/2
-  let lmid = (($llo)+($lhi))/2
-  set hmid = "$&hmid"
-  set lmid = "$&lmid"
-  alterparam v3 = $hmid
-  alterparam v6 = $lmid
-  reset
-  run
-  let vh = v(vdda)[0]/2
-  meas tran qa find v(q) at=29n
-  meas tran qba find v(qb) at=29n
-  meas tran ql find v(q) at=59n
-  meas tran qbl find v(qb) at=59n
-  if abs(qa-qba) < vh | abs(ql-qbl) < vh
-    set complementary = 0
-  end
-  if qa > vh
-    set hhi = $hmid
-    set seen_high_after_high = 1
-  else
-    set hlo = $hmid
-    set seen_low_after_high = 1
-  end
-  if ql > vh
-    set lhi = $lmid
-    set seen_high_after_low = 1
-  else
-    set llo = $lmid
-    set seen_low_after_low = 1
-  end
-end
-
-* A search that never saw both decisions has no toggle inside the range, and prints a word.
-* The offset is the centre of the band between the two trips.
-let seen = $seen_high_after_high & $seen_low_after_high & $seen_high_after_low & $seen_low_after_low
-if seen & $complementary = 1
-  let after_high = (($hlo)+($hhi))/2
-  let after_low = (($llo)+($lhi))/2
-  let offset = 500*(after_high+after_low)
-  let band = 1000*(after_high-after_low)
-  echo "offset_mv = $&offset"
-  echo "hysteresis_mv = $&band"
-else
-  echo "offset_mv = no_toggle_in_search_range"
-end
-.endc
-.end
