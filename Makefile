@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table couplings
+.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table couplings offset-second-draw
 
 all: netlists cosim layout
 
@@ -74,6 +74,12 @@ crossings: all
 headroom-sweep: all
 	signoff sim $(CONFIG) headroom -j 2 --corner tt,ss_cold,ff_hot --at sweep=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19 \
 		--out build/signoff/headroom_sweep
+
+# Both offset rows on another draw of 30 mismatch samples, to check that a sizing change is
+# not fitted to the draw that CI uses.
+offset-second-draw: all
+	signoff sim $(CONFIG) offset_ntail offset_ptail -j 8 --corner tt,ss_cold --seed 2 \
+		--out build/signoff/offset_second_draw
 
 # Fastest decision of the slice at ff_hot, drawn and schematic, which sets the encoder's
 # minimum input delay in flow/pentac_encoder.sdc. The deck runs in a copy of the slice's

@@ -32,6 +32,14 @@ def dut(tail, range_end, max_step_ps):
     ])
 
 
+def figures(log):
+    """The search's figures as printed by the deck; a log without the offset is no result."""
+    found = FIGURE.findall(log)
+    if "offset_mv" not in dict(found):
+        raise MeasureError("the search printed no offset")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset and hysteresis of a range-end comparator.")
     parser.add_argument("--tail", choices="pn", required=True)
@@ -39,9 +47,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        range_end = int(os.environ["SIGNOFF_RANGE_END"])
-        if range_end not in (0, 1):
-            raise ValueError(range_end)
+        value = float(os.environ["SIGNOFF_RANGE_END"])
+        if value not in (0, 1):
+            raise ValueError(value)
+        range_end = int(value)
     except (KeyError, ValueError) as error:
         print(f"error: offset: SIGNOFF_DIR and SIGNOFF_RANGE_END (0 or 1) must be set ({error})", file=sys.stderr)
         return 1
@@ -49,15 +58,11 @@ def main(argv=None):
     (folder / "dut.spice").write_text(dut(options.tail, range_end, options.max_step_ps))
     try:
         log = Ngspice(command_deck(ROOT / "bench" / "offset.sp", folder), folder, "offset").result()
+        for name, value in figures(log):
+            print(f"{name} = {value}")
     except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"error: offset: {error}", file=sys.stderr)
         return 1
-    figures = FIGURE.findall(log)
-    if not figures:
-        print("error: offset: the search printed no figure", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
     return 0
 
 
