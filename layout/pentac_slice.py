@@ -12,12 +12,17 @@ import sizes  # noqa: E402
 # SIZES
 # W and L of every graded device come from spice/sizes.py. The drawing adds each one's model
 # and finger count, and the fixed devices of the latch cells as (model, total W, L, fingers).
-# Every pair is split into two-finger units.
+# Every pair is split into two-finger units. The input pair's model follows the tap's Vt
+# flavour in the size table, so a standard-Vt pair is drawn without lvtn.
+PAIR_MODELS = {
+    ("p", "lvt"): "pfet_01v8_lvt", ("p", "svt"): "pfet_01v8",
+    ("n", "lvt"): "nfet_01v8_lvt", ("n", "svt"): "nfet_01v8",
+}
 GRADED = {
-    "ptail.pair": ("pfet_01v8_lvt", 4),
+    "ptail.pair": (None, 4),  # model by flavour
     "ptail.cross": ("pfet_01v8_lvt", 4),
     "ptail.rail_cross": ("nfet_01v8", 4),
-    "ntail.pair": ("nfet_01v8_lvt", 4),
+    "ntail.pair": (None, 4),  # model by flavour
     "ntail.cross": ("nfet_01v8", 4),
     "ntail.rail_cross": ("pfet_01v8", 4),
     "ntail.equaliser": ("pfet_01v8", 2),  # halves at the two ends of the row
@@ -56,7 +61,7 @@ def device_sizes(tap):
         key = f"{tail}.{role}"
         if key in GRADED:
             model, fingers = GRADED[key]
-            table[key] = (model, width, length, fingers)
+            table[key] = (model or PAIR_MODELS[comparator.tail, comparator.vt], width, length, fingers)
         elif width:
             raise ValueError(f"tap {tap}: the {tail} latch has no {role} to draw")
     for kind, width, length in (("n", comparator.switch_nmos, sizes.SWITCH_LENGTH_NMOS),
