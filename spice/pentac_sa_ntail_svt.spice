@@ -1,9 +1,10 @@
 .subckt pentac_sa_ntail_svt INP INN CK OUTP OUTM DM DP VDD VSS wpair=12 lpair=0.6 wcross=24 lcross=0.15 wtail=6
 * INPUT PAIR
-* Standard Vt at the top of the range, where a gate above 1.2 V leaves an lvt pair most of the
-* supply as overdrive and an integration gain of 1 to 2. nfet_01v8 keeps a lower overdrive and a
-* higher gm/Id there, so the cross-coupled pair's mismatch and the drawn couplings reach the input
-* divided down. 12/0.6 is 7.2 um2 a device, 2.4 mV sigma for the pair.
+* Standard Vt from tap 19 (1.03 V) up, where the gate leaves an lvt pair most of the supply as
+* overdrive and an integration gain of 1 to 2. nfet_01v8 keeps a lower overdrive and a higher
+* gm/Id there, so the cross-coupled pair's mismatch and the drawn couplings reach the input
+* divided down. The core grades W/L at 7.2 um2 a device (spice/sizes.py); defaults are the
+* tap-31 sizes, 12/0.6.
 XM1 DM INP TAIL VSS sky130_fd_pr__nfet_01v8 w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
 XM2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8 w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
 

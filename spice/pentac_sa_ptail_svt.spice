@@ -1,10 +1,10 @@
 .subckt pentac_sa_ptail_svt INP INN CKB OUTP OUTM DM DP VDD VSS wpair=24 lpair=0.5 wcross=6 lcross=0.35 wtail=8
 * INPUT PAIR
-* Standard Vt at the low end of the range (taps 1 to 4), where a 0.24 V to 0.38 V gate leaves
-* an lvt pair most of the supply as overdrive and an integration gain of 1 to 2. pfet_01v8
-* runs there at about 0.1 V to 0.17 V of overdrive (ss, 1.62 V, -20 C) and a gm/Id near 10, so
-* the latch devices' mismatch and the drawn couplings are divided down before regeneration.
-* 24/0.5 keeps the lvt pair's 12 um2 a device, 3.1 mV sigma, and gives the current at tap 4.
+* Standard Vt at taps 1 and 2, where a 0.24 V or 0.29 V gate leaves an lvt pair most of the
+* supply as overdrive and an integration gain of 1 to 2. pfet_01v8 runs there at about 0.1 V
+* to 0.2 V of overdrive (ss, 1.62 V, -20 C) with a higher gm/Id, so the latch devices' mismatch
+* and the drawn couplings are divided down before regeneration. Further in, the decision at
+* 2 mV takes over 2.5 ns at ss_cold. 24/0.5 keeps the lvt pair's 12 um2 a device.
 XM1 DM INP TAIL VDD sky130_fd_pr__pfet_01v8 w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
 XM2 DP INN TAIL VDD sky130_fd_pr__pfet_01v8 w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
 

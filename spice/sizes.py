@@ -30,7 +30,8 @@ SWITCH_LENGTH_PMOS = 0.35
 #   first tap, pair W, pair L, cross-coupled W, cross-coupled L, tail W, pair Vt
 PTAIL_GRADES = [
     (1, 24, 0.5, 6, 0.35, 8, "svt"),    # 12 um2 a device, 3.1 mV
-    (5, 12, 1.0, 6, 0.35, 4, "lvt"),    # standard Vt has no overdrive left from tap 6
+    (3, 8, 1.5, 6, 0.35, 8, "lvt"),     # standard Vt takes 2.53 ns at tap 3 and 3.18 ns at tap 4
+    (5, 12, 1.0, 6, 0.35, 4, "lvt"),
     (9, 24, 0.5, 6, 0.35, 4, "lvt"),
 ]
 NTAIL_GRADES = [

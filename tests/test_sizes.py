@@ -69,7 +69,7 @@ def test_standard_vt_at_the_range_ends_only():
 
 def test_innermost_standard_vt_taps():
     line = [line for line in sizes.spice_functions() if line.startswith(".param")][0]
-    assert line == ".param svt_inner_ptail=4 svt_inner_ntail=19"
+    assert line == ".param svt_inner_ptail=2 svt_inner_ntail=19"
 
 
 def test_constant_gate_area_within_each_tail():
