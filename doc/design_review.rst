@@ -408,3 +408,139 @@ hand; it simulated no converter.
      - The wake bench stays dark for 1 us before EN rises.
      - wake bench at ss_cold
      - done: wake bench 1 us dark
+
+Review of the range-end comparators
+===================================
+
+After the range-end comparators were drawn, one reader who had no part in them
+was given the specification, the plan and the design as built, and asked to
+break it. The reader ran the offset and slice_delay benches in a clone, copies
+of the latch cells and of the drawn cells' extraction with only the pair's model
+changed, and single samples of the searches at 20, 10 and 5 ps. The fixes stand
+in the plan's section "Range-end pairs".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - Row 2 misses at tap 1 (6.19 mV at tt): the lvt 8/1.5 pair runs at
+       0.58 V of overdrive at 0.244 V and passes the latch devices' mismatch
+       to the input nearly whole; no lvt size met rows 2 and 3 together.
+     - serious
+     - Standard-Vt pfet_01v8 24/0.5 pair at the low range end, in a latch
+       cell of its own (pentac_sa_ptail_svt).
+     - offset_ptail at range_end 0, tt and ss_cold; slice_delay on the
+       redrawn tap-1 cell
+     - STATUS_U1
+   * - U2
+     - Row 2 at tap 31 held only on CI's draw (5.84 mV, 6.10 mV on another).
+     - serious
+     - Standard-Vt nfet_01v8 pair from tap 19 up (12/0.6 at tap 31), in a
+       latch cell of its own (pentac_sa_ntail_svt); both offset rows rerun on
+       a second draw by make offset-second-draw.
+     - offset_ntail at range_end 1, tt and ss_cold; the second draw outside CI
+     - STATUS_U2
+   * - U3
+     - The drawn range-end comparators missed their trip (-3.7 mV at tap 1,
+       -2.25 mV at tap 31) and hysteresis (-1.1 mV at tap 1) rows.
+     - serious
+     - The pairs of U1 and U2, redrawn without lvtn.
+     - trip and hysteresis rows on the four drawn comparators, tt, ss_cold
+       and ff_hot
+     - STATUS_U3
+   * - U4
+     - The offset searches ran at a 200 ps step, not converged at tt (single
+       trips moved by up to 9.35 mV, false hysteresis up to 16 mV).
+     - serious
+     - STEP_FIX
+     - make step-check, at tt, ss_cold and ff_hot
+     - STATUS_U4
+   * - U5
+     - Rows met by a few percent: row 5 by 27 uW, row 7 by 2 %, row 3 by 1.6
+       to 5 %.
+     - moderate
+     - POWER_FIX
+     - ramp bench at tt with its power by block
+     - STATUS_U5
+
+Review of the standard-Vt range ends
+====================================
+
+The threshold grading was reviewed before it was built by one reader who had no
+part in it and was given only the specification and the plan with the change.
+The reader ran DC operating points of single devices at ss, 1.62 V, -20 C, tt
+and ff, 1.98 V, 85 C, and transients of a hand-written latch of each tail with
+sampling switches and 0.2 pF holds; no Monte Carlo, no SR latch and no drawn
+cell. The latch sizes were the reader's own, so its latch figures are trends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - At tap 31 nfet_01v8 12/0.6 still runs at 822 mV of overdrive and a
+       gm/Id of 1.9 against 927 mV and 1.6 for lvt (DC, ss_cold), so a
+       10 mV step on one cross-coupled device moved the reader's trip by
+       11.4 mV against 17.0 mV; about 5.3 mV of offset was estimated.
+     - serious
+     - None beyond the plan: the tail is saturated at the top taps (6 um
+       at 28 to 31), which limits the current, and the row is measured.
+     - offset_ntail at range_end 1, tt and ss_cold, both draws
+     - STATUS_V1
+   * - V2
+     - The standard-Vt pair's gain comes from the lower current its overdrive
+       allows, not from the device itself (equal gm at equal current), so at
+       ff, 1.98 V, 85 C the pair is back at a gm/Id near 2.2 at tap 1.
+     - minor
+     - The trip and hysteresis rows of the drawn comparators also run at
+       ff_hot.
+     - trip and hysteresis rows at ff_hot
+     - STATUS_V2
+   * - V3
+     - Speed ends the PMOS standard-Vt region before overdrive does: the
+       reader's latch took 1.42 ns at tap 4 and 1.99 ns at tap 5 without the
+       SR latch, and row 3 times only the range ends.
+     - moderate
+     - Standard-Vt PMOS pairs at taps 1 and 2 only: with our latch and wiring
+       estimates a pfet_01v8 pair took 3.18 ns at tap 4 and 2.53 ns at tap 3
+       (schematic, ss_cold). A bench times the innermost standard-Vt tap of
+       each tail.
+     - inner_delay rows svt_delay_ptail and svt_delay_ntail at ss_cold
+     - STATUS_V3
+   * - V4
+     - The floating gates move by 50 to 70 mV in the first 0.3 ns at the
+       PMOS taps, so an overdrive read with the gate held at the tap reads
+       about 20 mV high.
+     - minor
+     - None needed: the headroom bench reads Vgs of the pair's own device,
+       whose gate is the hold node, at peak tail current.
+     - svt_overdrive_ntail and svt_overdrive_ptail at ss_cold
+     - STATUS_V4
+   * - V5
+     - A true sigma of 5 mV gives a 30-sample sigma over 6 mV with about 6 %
+       probability, so row 2 sized for 5 mV fails one of its figures often.
+     - moderate
+     - Sized for about 4.3 mV or less at every range end, and checked on a
+       second draw.
+     - offset rows, CI's draw and the second draw
+     - STATUS_V5
+   * - V6
+     - The step check cannot resolve its own 0.1 mV tolerance at the
+       searches' 0.1 mV interval.
+     - minor
+     - V6_FIX
+     - make step-check
+     - STATUS_V6

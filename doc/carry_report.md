@@ -51,15 +51,22 @@ The 45 nm design switches from PMOS-tail to NMOS-tail latches at 0.5 V, half its
 supply, from the headroom equations of section II.B.
 
 - At 1.8 V, standard pfet_01v8 has a threshold of 1.14 V at ss and -20 C, so a PMOS-tail
-  latch with standard devices dies above about 0.35 V. Every PMOS pair is therefore
-  pfet_01v8_lvt (0.67 V there), and every NMOS pair nfet_01v8_lvt.
+  latch with standard devices dies above about 0.35 V. The PMOS pairs near the crossover
+  are therefore pfet_01v8_lvt (0.67 V there), and so are the NMOS pairs (nfet_01v8_lvt).
+- The pair's threshold is graded with the tap as well as its W/L. At the range ends an lvt
+  pair runs with most of the supply as overdrive, integrates with a gain of 1 to 2 and
+  passes the latch devices' mismatch and the drawn couplings to the input nearly whole.
+  There the pairs are standard Vt, in latch cells of their own: pfet_01v8 24/0.5 at taps 1
+  and 2, nfet_01v8 from tap 19 to 31. The 45 nm design has one threshold for every pair.
+  The PMOS boundary is set by speed (a pfet_01v8 pair needs 2.53 ns at tap 3 at ss_cold),
+  the NMOS one by the overdrive left at tap 19.
 - The crossover sits between tap 12 (0.725 V) and tap 13 (0.769 V). The headroom bench
   reads the least gate overdrive of both pairs at the instant of peak channel current,
   92 mV at ss_cold, and the sweep over every tap pair keeps at least that much at tt,
   ss_cold and ff_hot.
-- The PMOS pair is graded with the tap at a constant 12 um2 of gate (8/1.5 at taps 1 to
-  4, 12/1.0 at 5 to 8, 24/0.5 at 9 to 12), because at tap 1 a wide pair acts as a closed
-  switch and leaves the decision to the cross-coupled devices. The PMOS cross-coupled
+- The PMOS pair is graded with the tap at a constant 12 um2 of gate (24/0.5 standard Vt at
+  taps 1 and 2, lvt 8/1.5 at taps 3 and 4, 12/1.0 at 5 to 8, 24/0.5 at 9 to 12), because near the low end a wide lvt pair acts as a
+  closed switch and leaves the decision to the cross-coupled devices. The PMOS cross-coupled
   pair is pfet_01v8_lvt so that it turns on while the pair still integrates.
 - Tails are sized for about 50 mV of drop. The PMOS tail is pfet_01v8_hvt, which leaks
   less while dark.

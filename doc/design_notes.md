@@ -2,9 +2,55 @@
 
 Failures met while building the converter, with their cause and the fix. Figures are
 from the schematic at the corner named, from the bench named, unless they say they
-are from the extracted slice. The drawn range ends come first, then the second cut
+are from the extracted slice. The standard-Vt range ends come first, then the drawn range
+ends, then the second cut
 (sampling front end, graded comparators, 4.4 kohm ladder, new clock generator, drawn
 slice), then the first cut.
+
+## Standard-Vt range ends
+
+Figures in this section are from `signoff sim` runs of single benches at one corner,
+made while the change was built; the datasheet carries the CI run's.
+
+- **Offset at the range ends.** On lvt pairs, tap 1 read 6.19 mV at tt and tap 31 held
+  6 mV only on CI's draw (6.10 mV on another), because there the pair runs with most of
+  the supply as overdrive and integrates with a gain of 1 to 2. Fix: standard-Vt pairs,
+  pfet_01v8 24/0.5 at taps 1 and 2 and nfet_01v8 from tap 19 up (12/0.6 at tap 31), each
+  flavour a latch and a comparator cell of its own. Offset sigma, 30 samples, 20 ps step
+  limit:
+
+  | Range end | CI's draw, tt / ss_cold (mV) | second draw (`--seed 2`), tt / ss_cold (mV) |
+  |---|---|---|
+  | tap 1, pfet_01v8 | 2.84 / 2.51 | 3.77 / 3.16 |
+  | tap 12, lvt | 3.96 / 4.19 | 3.91 / 3.58 |
+  | tap 13, lvt | 2.76 / 2.75 | 3.97 / 4.02 |
+  | tap 31, nfet_01v8 | 3.16 / 4.10 | 3.29 / 4.25 |
+
+  The second draw is `make offset-second-draw`. Every range end stays under 4.3 mV on
+  both draws, where a 30-sample sigma over 6 mV would take a true sigma about 40 % above
+  the figure.
+- **Standard-Vt PMOS pairs too far in.** With pfet_01v8 at taps 1 to 4, the tap-4
+  comparator decided at 2 mV in 3.18 ns at ss_cold and tap 3 in 2.53 ns (schematic with
+  wire estimates, the drawn cells' search on copies of slice_delay). The pair's overdrive
+  at tap 4 is still 88 mV at peak tail current, so speed and not headroom sets the
+  boundary. Fix: standard Vt at taps 1 and 2 only (2.12 ns at tap 2) and the lvt 8/1.5
+  pair with the 8 um tail at taps 3 and 4 (2.11 ns at tap 3). The inner_delay bench now
+  times the innermost standard-Vt comparator of each tail at ss_cold: 2.12 ns at tap 2 and
+  1.56 ns at tap 19.
+- **Overdrive at the standard-Vt boundary.** At peak tail current at ss_cold the
+  standard-Vt pairs keep 132 mV at tap 2 and 162 mV at tap 19 (headroom bench, projects
+  rows svt_overdrive_ptail and svt_overdrive_ntail), against 45 mV at the crossover.
+- **Offset benches and two cells a tail.** The range ends of a tail are now different
+  cells, and ngspice's netlist `.if` on a size-table function broke the kit's parameter
+  evaluation. The offset benches are therefore command benches (`bench/offset.py`) that
+  type the comparator of the tap's flavour from the size table into the deck's include.
+- **Drawn range ends on standard-Vt pairs.** The layout script took every pair's model
+  from a fixed lvt table, so the new pairs would have been drawn under lvtn and failed
+  LVS. Fix: the pair's model follows the size table's flavour. The redrawn tap-1 cell
+  (3547 um2) decides in 2.05 ns at ss_cold against 2.37 ns, trips at -0.5 mV (tt) and
+  -0.35 mV (ss_cold) against -3.7 and -3.1 mV, with -0.8 mV of hysteresis at ss_cold; the
+  tap-31 cell trips at -1.15 mV at ss_cold against -2.25 mV (slice_delay on the
+  extraction).
 
 ## Drawn range ends
 
