@@ -38,7 +38,7 @@ made while the change was built; the datasheet carries the CI run's.
   times the innermost standard-Vt comparator of each tail at ss_cold: 2.12 ns at tap 2 and
   1.56 ns at tap 19.
 - **Overdrive at the standard-Vt boundary.** At peak tail current at ss_cold the
-  standard-Vt pairs keep 132 mV at tap 2 and 162 mV at tap 19 (headroom bench, projects
+  standard-Vt pairs keep 132 mV at tap 2 and 162 mV at tap 19 (headroom bench, project
   rows svt_overdrive_ptail and svt_overdrive_ntail), against 45 mV at the crossover.
 - **Offset benches and two cells a tail.** The range ends of a tail are now different
   cells, and ngspice's netlist `.if` on a size-table function broke the kit's parameter
