@@ -13,12 +13,13 @@ setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 # NETLISTS
-netlists: spice/pentac_ladder.spice spice/pentac_core.spice spice/pentac_slice.spice
+netlists: spice/pentac_ladder.spice spice/pentac_core.spice spice/pentac_slice.spice bench/ramp_core.inc
 
 spice/pentac_ladder.spice: spice/gen_ladder.py
 	$(PYTHON) spice/gen_ladder.py
 
-spice/pentac_core.spice spice/pentac_sizes.spice: spice/gen_core.py spice/sizes.py spice/gen_ladder.py
+spice/pentac_core.spice spice/pentac_sizes.spice bench/ramp_core.inc: spice/gen_core.py spice/sizes.py spice/gen_ladder.py \
+		spice/flatten.py spice/pentac_clkgen.spice $(wildcard spice/pentac_cmp_[np]tail*.spice)
 	$(PYTHON) spice/gen_core.py
 
 spice/pentac_slice.spice spice/pentac_cmp_tap1.spice spice/pentac_cmp_tap31.spice: spice/gen_drawn.py spice/sizes.py spice/gen_ladder.py

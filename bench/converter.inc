@@ -19,8 +19,6 @@ XCLKDRV2 clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
 XENDRV1 en_src 0 0 vbench vbench en_b sky130_fd_sc_hd__inv_2
 XENDRV2 en_b 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
 
-* CONVERTER
-XCORE vin vrefp vrefn clk en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ckd ena vdda 0 vddd 0 pentac_core
+* ENCODER
 XENC t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ckd ena d0 d1 d2 d3 d4 vddd 0 pentac_encoder_cosim

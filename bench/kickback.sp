@@ -4,6 +4,7 @@ Pentac kickback on the taps and on VIN
 .include $ROOT/spice/pentac_core.spice
 .include $ROOT/bench/encoder_cosim.inc
 .include $ROOT/bench/converter.inc
+.include $ROOT/bench/core.inc
 
 * PARAMETERS
 .param lsb = {(vrefp - vrefn)/32}

@@ -1,7 +1,9 @@
-Pentac 128-cycle ramp, codes, DNL and power
+Pentac 128-cycle ramp, codes, DNL and power by block
 
 * INCLUDE
-.include $ROOT/spice/pentac_core.spice
+* The core comes lifted out of its subcircuits, with ammeters from .probe on the
+* supply pins of its blocks (spice/gen_core.py).
+.include $ROOT/bench/ramp_core.inc
 .include $ROOT/bench/encoder_cosim.inc
 .include $ROOT/bench/converter.inc
 
@@ -30,9 +32,23 @@ let i_vdda = -i(vdda_src)
 let i_vddd = -i(vddd_src)
 let i_vrefp = -i(vrefp_src)
 let i_vrefn = -i(vrefn_src)
+
+* VDDA BY BLOCK
+* Each comparator's share is its latch and the wells of its two PMOS switches.
+let i_clkgen = i(xcore.xclock:vdda)
+set blocks = ( i_clkgen )
+let tap = 1
+while tap <= 31
+  set k = "$&tap"
+  let i_cmp$k = i(xcore.xcmp{$k}.xsa:vdd) + i(xcore.xcmp{$k}.xswip:b) + i(xcore.xcmp{$k}.xswrp:b)
+  let i_sr$k = i(xcore.xcmp{$k}.xsr:vdd)
+  set blocks = ( $blocks i_cmp$k i_sr$k )
+  let tap = tap + 1
+end
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ramp.txt vin vsrc ck en d0 d1 d2 d3 d4 i_vdda i_vddd i_vrefp i_vrefn
+wrdata ramp.txt vin vsrc ck en d0 d1 d2 d3 d4 i_vdda i_vddd i_vrefp i_vrefn $blocks
 .endc
 .end

@@ -3,7 +3,9 @@ import sys
 from pathlib import Path
 
 # Run from the project root without an installed package.
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "spice"))
 
 import numpy as np
 
@@ -11,21 +13,26 @@ from pentac import encoder, post
 from pentac.measure import (
     CODES,
     OUTPUTS,
+    PARTS_TOLERANCE,
+    block_columns,
     code_density_levels,
     dnl_abs_max,
+    power_by_block,
     read_codes,
     rising_edges,
     sample_edges,
     source_power,
 )
 from pentac.table import MeasureError, read_table
+from sizes import PTAIL_TAPS, TAPS  # noqa: E402
 
 SOURCES = ("i_vdda", "i_vddd", "i_vrefp", "i_vrefn")
 
 
 def measure(options, setup):
     rails = setup.rails
-    table = read_table(setup.directory / "ramp.txt", ["vin", "vsrc", "ck", "en", *OUTPUTS, *SOURCES])
+    table = read_table(setup.directory / "ramp.txt",
+                       ["vin", "vsrc", "ck", "en", *OUTPUTS, *SOURCES, *block_columns(TAPS)])
     t = table["time"]
     samples_per_lsb = options.samples_per_lsb or options.samples / CODES
     if samples_per_lsb <= 0:
@@ -41,9 +48,10 @@ def measure(options, setup):
 
     # POWER
     # Whole clock periods only, from the first sample's edge to the edge after the last.
+    start, stop = edges[samples[0]], edges[samples[-1] + 1]
     voltages = {"i_vdda": rails.vdd, "i_vddd": rails.vdd, "i_vrefp": rails.vrefp, "i_vrefn": rails.vrefn}
-    power = source_power(t, {name: table[name] for name in SOURCES}, voltages,
-                         edges[samples[0]], edges[samples[-1] + 1])
+    power = source_power(t, {name: table[name] for name in SOURCES}, voltages, start, stop)
+    blocks = power_by_block(t, table, rails, range(1, PTAIL_TAPS + 1), TAPS, start, stop)
 
     # LEVELS FOR THE MODEL
     levels = code_density_levels(codes, held)
@@ -61,6 +69,16 @@ def measure(options, setup):
     post.emit("power_core_mw", sum(power.values()) * 1e3)
     for name in SOURCES:
         post.emit(f"power_{name[2:]}_mw", power[name] * 1e3)
+
+    # BLOCKS
+    post.note(f"core power by block; the VDDA blocks must account for all but {PARTS_TOLERANCE:.1%} of VDDA")
+    for name in ("ptail", "ntail", "sr", "clkgen", "ladder", "buffers"):
+        post.emit(f"power_{name}_mw", getattr(blocks, name) * 1e3)
+    post.emit("power_parts_gap_mw", blocks.gap * 1e3)
+    with open(setup.directory / "ramp_power.txt", "w") as stream:
+        stream.write("tap comparator_uw sr_uw\n")
+        for k in range(1, TAPS + 1):
+            stream.write(f"{k} {blocks.comparators[k] * 1e6:.4f} {blocks.latches[k] * 1e6:.4f}\n")
 
     # ENCODER
     # The row is set at one corner, where the encoder's routed netlist is run through the

@@ -4,6 +4,7 @@ Pentac 64-sample sine, worst code error
 .include $ROOT/spice/pentac_core.spice
 .include $ROOT/bench/encoder_cosim.inc
 .include $ROOT/bench/converter.inc
+.include $ROOT/bench/core.inc
 
 * PARAMETERS
 * 4.6875 MHz is 3 cycles in 64 samples at 100 MS/s; the small phase keeps

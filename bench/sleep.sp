@@ -4,6 +4,7 @@ Pentac powered-down current, CLK running and then stopped high
 .include $ROOT/spice/pentac_core.spice
 .include $ROOT/bench/encoder_cosim.inc
 .include $ROOT/bench/converter.inc
+.include $ROOT/bench/core.inc
 
 * SOURCES
 * The dark state is reached by converting mid-scale for 60 ns. CLK runs for

@@ -4,6 +4,7 @@ Pentac wake-up from dark with a DC input at three-quarter scale
 .include $ROOT/spice/pentac_core.spice
 .include $ROOT/bench/encoder_cosim.inc
 .include $ROOT/bench/converter.inc
+.include $ROOT/bench/core.inc
 
 * PARAMETERS
 * The converter reads 0.2 V and then 1.6 V, goes dark for 1 us, and wakes

@@ -140,6 +140,56 @@ def source_power(t, currents, voltages, start, stop):
     return {name: voltages[name] * window_mean(t, currents[name], start, stop) for name in currents}
 
 
+# POWER BY BLOCK
+
+PARTS_TOLERANCE = 1e-3  # largest VDDA power that the blocks may leave unaccounted, as a fraction
+
+
+def block_columns(taps):
+    """Columns of the VDDA current into each block: clock generator, then each
+    tap's comparator and SR latch."""
+    return ["i_clkgen", *(f"i_{part}{k}" for k in range(1, taps + 1) for part in ("cmp", "sr"))]
+
+
+@dataclass(frozen=True)
+class BlockPower:
+    ptail: float  # comparators of the PMOS tails, W
+    ntail: float
+    sr: float  # SR latches
+    clkgen: float
+    ladder: float  # VREFP and VREFN
+    buffers: float  # VDDD, the thermometer buffers
+    gap: float  # VDDA less its blocks
+    comparators: dict  # tap: W
+    latches: dict  # tap: W
+
+    @property
+    def parts(self):
+        return self.ptail + self.ntail + self.sr + self.clkgen + self.ladder + self.buffers
+
+
+def power_by_block(t, table, rails, ptail_taps, taps, start, stop):
+    """Average power of each block over [start, stop] from the supply currents
+    of the record (positive when delivered). Fails when the VDDA blocks leave
+    more than PARTS_TOLERANCE of the VDDA power unaccounted."""
+    def mean_power(name, volts):
+        return volts * window_mean(t, table[name], start, stop)
+
+    comparators = {k: mean_power(f"i_cmp{k}", rails.vdd) for k in range(1, taps + 1)}
+    latches = {k: mean_power(f"i_sr{k}", rails.vdd) for k in range(1, taps + 1)}
+    clkgen = mean_power("i_clkgen", rails.vdd)
+    vdda = mean_power("i_vdda", rails.vdd)
+    ptail = sum(comparators[k] for k in ptail_taps)
+    ntail = sum(power for k, power in comparators.items() if k not in ptail_taps)
+    sr = sum(latches.values())
+    gap = vdda - (clkgen + ptail + ntail + sr)
+    if not abs(gap) <= PARTS_TOLERANCE * abs(vdda):
+        raise MeasureError(f"the VDDA blocks add up to {(vdda - gap) * 1e3:.4f} mW of {vdda * 1e3:.4f} mW")
+    return BlockPower(ptail, ntail, sr, clkgen,
+                      mean_power("i_vrefp", rails.vrefp) + mean_power("i_vrefn", rails.vrefn),
+                      mean_power("i_vddd", rails.vdd), gap, comparators, latches)
+
+
 # SINE
 
 def ideal_codes(inputs, rails):

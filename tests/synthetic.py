@@ -1,6 +1,6 @@
 import numpy as np
 
-from pentac.measure import Rails
+from pentac.measure import Rails, block_columns
 
 RAILS = Rails(vdd=1.8, vrefp=1.6, vrefn=0.2)
 LSB = RAILS.lsb
@@ -9,6 +9,7 @@ HIGH = 7e-9  # an unequal duty cycle, so that reading on falling edges gives oth
 RISE = 200e-12  # wider than two grid steps, so that crossings interpolate exactly
 DELAY = 1e-9  # DOUT changes this long after its clock edge
 BITS = ("d0", "d1", "d2", "d3", "d4")
+TAPS = 31
 
 
 def grid(stop, step=50e-12, spread=0.3, seed=1):
@@ -45,7 +46,7 @@ def ideal_levels():
     return RAILS.vrefn + np.arange(1, 32) * LSB
 
 
-def ramp_record(codes_for=None, phase=0.125, samples=128, first=300e-9, latency=2, currents=None):
+def ramp_record(codes_for=None, phase=0.125, samples=128, first=300e-9, latency=2, currents=None, blocks=None):
     """A ramp bench record: vsrc steps 1/4 LSB a cycle from vrefn + phase LSB."""
     count = samples + latency + 3
     t = grid(first + (count + 1) * PERIOD, step=100e-12)
@@ -59,6 +60,12 @@ def ramp_record(codes_for=None, phase=0.125, samples=128, first=300e-9, latency=
     record |= code_bits(t, edges, codes, latency)
     for name in ("i_vdda", "i_vddd", "i_vrefp", "i_vrefn"):
         record[name] = np.zeros_like(t) if currents is None else currents[name](t)
+    # Unless blocks are given, the clock generator takes all of VDDA.
+    for name in block_columns(TAPS):
+        record[name] = np.zeros_like(t)
+    record["i_clkgen"] = record["i_vdda"].copy()
+    for name, current in (blocks or {}).items():
+        record[name] = current(t)
     return record, edges, codes[:samples]
 
 

@@ -319,6 +319,6 @@ def test_ramp_deck(tmp_path, monkeypatch):
     assert deck[0].startswith("Pentac 128-cycle ramp")
     assert deck[1:3] == [f'.include "{tmp_path}/header.spice"', f'.include "{tmp_path}/cells.spice"']
     text = "\n".join(deck)
-    assert "$ROOT" not in text and ".subckt pentac_core" in text and "XCORE" in text
+    assert "$ROOT" not in text and "\nxcore.xclock " in text and ".probe i(xcore.xclock,9)" in text
     assert 'sim_args=["./pentac_encoder.vvp"]' in text
     assert (tmp_path / "pentac_encoder.vvp").resolve() == ROOT / "build" / "cosim" / "pentac_encoder.vvp"

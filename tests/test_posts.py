@@ -116,6 +116,62 @@ def test_ramp_power_by_source(run, first, second, watts):
     assert figures["power_core_mw"] == pytest.approx(total * 1e3, rel=1e-6)
 
 
+
+def block_currents(extra=0.0):
+    """Each comparator k takes k uA and its SR latch (32 - k) / 10 uA, so both
+    tails and the latches differ; VDDA carries them, the clock generator and extra."""
+    blocks = {"i_clkgen": constant(0.25e-3)}
+    for k in range(1, 32):
+        blocks[f"i_cmp{k}"] = constant(k * 1e-6)
+        blocks[f"i_sr{k}"] = constant((32 - k) * 0.1e-6)
+    # A spike on one comparator before the first sample lies outside the window.
+    blocks["i_cmp5"] = lambda t: 5e-6 + np.where((t > 250e-9) & (t < 260e-9), 0.1, 0.0)
+    vdda = lambda t: sum(current(t) for current in blocks.values()) * (1 + extra)
+    sources = {"i_vdda": vdda, "i_vddd": constant(0.05e-3), "i_vrefp": constant(0.14e-3), "i_vrefn": constant(-0.14e-3)}
+    return sources, blocks
+
+
+def test_ramp_power_by_block(run):
+    sources, blocks = block_currents()
+    record, _, _ = ramp_record(currents=sources, blocks=blocks)
+    code, figures, _ = run("ramp_post", {"ramp.txt": record}, *RAMP_OPTIONS)
+    assert code == 0
+    assert figures["power_ptail_mw"] == pytest.approx(1.8 * 78e-3, rel=1e-6)
+    assert figures["power_ntail_mw"] == pytest.approx(1.8 * 418e-3, rel=1e-6)
+    assert figures["power_sr_mw"] == pytest.approx(1.8 * 49.6e-3, rel=1e-6)
+    assert figures["power_clkgen_mw"] == pytest.approx(0.45, rel=1e-6)
+    assert figures["power_ladder_mw"] == pytest.approx(1.4 * 0.14, rel=1e-6)
+    assert figures["power_buffers_mw"] == pytest.approx(0.09, rel=1e-6)
+    assert abs(figures["power_parts_gap_mw"]) < 1e-9
+    parts = sum(figures[f"power_{name}_mw"] for name in ("ptail", "ntail", "sr", "clkgen", "ladder", "buffers"))
+    assert parts == pytest.approx(figures["power_core_mw"], rel=1e-6)
+
+    taps = read_table(run.folder / "ramp_power.txt", ["comparator_uw", "sr_uw"], index="tap")
+    assert taps["comparator_uw"][[0, 30]] == pytest.approx([1.8, 55.8], abs=1e-3)
+    assert taps["sr_uw"][[0, 30]] == pytest.approx([5.58, 0.18], abs=1e-3)
+
+
+@pytest.mark.parametrize("extra, fails", [(0.0005, False), (0.01, True), (-0.01, True)])
+def test_ramp_parts_must_add_up(run, extra, fails):
+    sources, blocks = block_currents(extra)
+    record, _, _ = ramp_record(currents=sources, blocks=blocks)
+    code, figures, err = run("ramp_post", {"ramp.txt": record}, *RAMP_OPTIONS)
+    assert code == int(fails)
+    if fails:
+        assert "VDDA blocks" in err
+    else:
+        vdda = 1.8 * (0.25 + 0.496 + 0.0496) * (1 + extra)
+        assert figures["power_parts_gap_mw"] == pytest.approx(vdda * extra / (1 + extra), rel=1e-4)
+
+
+def test_ramp_needs_every_block(run):
+    record, _, _ = ramp_record()
+    del record["i_sr7"]
+    code, figures, err = run("ramp_post", {"ramp.txt": record}, *RAMP_OPTIONS)
+    assert code == 1
+    assert figures == {}
+    assert "i_sr7" in err
+
 def test_ramp_missing_code(run):
     levels = ideal_levels()
     levels[19] = levels[20]
