@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table couplings offset-second-draw
+.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table couplings offset-second-draw step-check
 
 all: netlists cosim layout
 
@@ -32,7 +32,7 @@ LAYOUT_CELLS := pentac_slice pentac_cmp_tap1 pentac_cmp_tap31
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/pentac_slice.py spice/sizes.py
+build/gds/%.gds: layout/pentac_slice.py spice/sizes.py spice/gen_ladder.py
 	$(LAYOUT_PYTHON) layout/pentac_slice.py $@
 
 picture: build/gds/pentac_slice.gds
@@ -92,6 +92,14 @@ decide-fast: all
 	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --out build/signoff/decide_fast
 	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --schematic \
 		--out build/signoff/decide_fast_schematic
+
+# TIME STEPS
+# Each search and timed decision at 5 ps and at its candidate settings (step limit and
+# reltol), at tt, ss_cold and ff_hot, into build/signoff/step_check, then the table against
+# 5 ps. SEED draws other samples, and STEP_CHECK="--report" reprints the table from the
+# runs there are.
+step-check: all
+	$(PYTHON) bench/step_check.py $(if $(SEED),--seed $(SEED)) $(STEP_CHECK)
 
 # ENCODER TABLE FOR THE MODEL TESTS
 # DOUT of the RTL for every single-bubble thermometer code; tests/test_model.py

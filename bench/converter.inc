@@ -1,4 +1,11 @@
 
+* SOLVER AND STEP CONTROL
+* KLU solves the core's matrix faster than Sparse 1.3, to the same waveforms. The encoder's
+* d_cosim makes ngspice lower trtol from 7 to 1 for the whole circuit; every deck sets
+* xtrtol=7 in its .control, the truncation control of every bench without XSPICE, under its
+* maximum step (see the design notes, "Time steps of the benches").
+.option klu
+
 * SUPPLIES AND REFERENCES
 VDDA_SRC vdda 0 {vdd}
 VDDD_SRC vddd 0 {vdd}

@@ -1,11 +1,14 @@
 * Phase 0 times the NMOS-tail comparator at tap search_ntap, phase 1 the PMOS-tail one at
 * search_ptap; the deck names their nodes tapK, qK and qbK. The search state is kept in shell
-* variables because every run opens a new plot. The first run, with VIN on the NMOS tap,
-* reads that tap's node.
-tran 50p 60n
+* variables because every run opens a new plot, and the searches' count is set before the
+* loop, because ngspice reads a repeat count inside a loop when the loop begins. The first
+* run, with VIN on the NMOS tap, reads that tap's node.
+run
 let lsbv = search_lsb
 let vrefnv = search_vrefn
 set lsbv = "$&lsbv"
+let runs = search_runs
+set runs = "$&runs"
 set vrefnv = "$&vrefnv"
 foreach phase 0 1
   if $phase = 0
@@ -25,7 +28,7 @@ foreach phase 0 1
       alterparam v$n = 0
     end
     reset
-    tran 50p 60n
+    run
   end
   set ok = 1
 
@@ -48,9 +51,9 @@ foreach phase 0 1
   alterparam v5 = -0.02
 
   * TRIP POINTS
-  * 10 runs over +-51.2 mV leave an interval of 0.1 mV on each search, and each search must
-  * see both decisions. The searches run at a 50 ps step, which moves the trip by under
-  * 0.1 mV against the 10 ps of the timed run.
+  * The deck's search_steps runs over +-51.2 mV: 10 leave an interval of 0.1 mV on each
+  * search, and make step-check runs 13 to resolve its own tolerance. Each search must see
+  * both decisions.
   set hlo = -0.0512
   set hhi = 0.0512
   set llo = -0.0512
@@ -59,7 +62,7 @@ foreach phase 0 1
   set seen_hl = 0
   set seen_lh = 0
   set seen_ll = 0
-  repeat 10
+  repeat $runs
     let hmid = (($hlo)+($hhi))/2
     let lmid = (($llo)+($lhi))/2
     set hmid = "$&hmid"
@@ -67,7 +70,7 @@ foreach phase 0 1
     alterparam v3 = $hmid
     alterparam v6 = $lmid
     reset
-    tran 50p 60n
+    run
     let vh = v(vdda)[0]/2
     meas tran qa find v(q$k) at=29n
     meas tran qb find v(q$k) at=59n

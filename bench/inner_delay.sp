@@ -53,7 +53,14 @@ XB2 qb2 0 0 vdda vdda qb2buf sky130_fd_sc_hd__buf_2
 XB3 q19 0 0 vdda vdda q19buf sky130_fd_sc_hd__buf_2
 XB4 qb19 0 0 vdda vdda qb19buf sky130_fd_sc_hd__buf_2
 
-.tran 10p 60n
+* TIME STEP
+* Every run, searches and timed decisions alike, is held to max_step_ps internally, with a
+* coarse print step. The latch's trip moves with the step, so make step-check compares it
+* against 5 ps at tt, ss_cold and ff_hot. The searches run search_steps bisections.
+.param max_step_ps=20
+.param search_steps=10
+.csparam search_runs={search_steps}
+.tran 200p 60n 0 {max_step_ps*1e-12}
 .control
 set num_threads=1
 save vdda ck ckb tap2 tap19 q2 qb2 q19 qb19

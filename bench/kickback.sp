@@ -22,6 +22,7 @@ VIN vsrc 0 pwl(0 {vrefn + lsb} 97n {vrefn + lsb} 97.2n {vrefn + 12*lsb}
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 let ck = v(xcore.ck)
 let tap1 = v(xcore.tap1)

@@ -122,8 +122,11 @@ def rows(log, word, width):
 
 SEARCH_V = 0.0256        # either side of the tap, over 5 sigma of the worst pair
 SEARCH_STEPS = 8         # 0.2 mV left
+TRIP_MAX_STEP_PS = 40    # with TRIP_RELTOL, checked against 5 ps by make step-check
+TRIP_RELTOL = 1e-3       # ngspice's default
 
-def trip_deck(setting):
+
+def trip_deck(setting, max_step_ps=TRIP_MAX_STEP_PS, steps=SEARCH_STEPS, reltol=TRIP_RELTOL):
     lines = []
     for k in range(1, TAPS + 1):
         lines += [
@@ -144,7 +147,7 @@ def trip_deck(setting):
                 SAVES=" ".join(f"q{k} qb{k}" for k in taps),
                 TAPS=" ".join(str(k) for k in taps),
                 TAPVOLTS=" ".join(f"{setting.tap(k):.6f}" for k in taps),
-                STEPS=SEARCH_STEPS, SEARCH_MV=f"{SEARCH_V * 1e3:g}",
+                STEPS=steps, SEARCH_MV=f"{SEARCH_V * 1e3:g}", MAX_STEP=f"{max_step_ps:g}p", RELTOL=f"{reltol:g}",
                 LOWS=" ".join(f"{-SEARCH_V:g}" for _ in taps),
                 HIGHS=" ".join(f"{SEARCH_V:g}" for _ in taps),
                 ZEROS=" ".join("0" for _ in taps),
@@ -426,9 +429,25 @@ def noise(setting, integration):
 def main():
     parser = argparse.ArgumentParser(description="block simulations that set the model's parameters")
     parser.add_argument("--out", type=Path, required=True, help="folder for the decks, logs and parameters.json")
+    parser.add_argument("--trip-only", action="store_true",
+                        help="run the trip search alone and print each tap's trip (mV), for make step-check")
+    parser.add_argument("--trip-max-step-ps", type=float, default=TRIP_MAX_STEP_PS)
+    parser.add_argument("--trip-reltol", type=float, default=TRIP_RELTOL)
+    parser.add_argument("--search-steps", type=int, default=SEARCH_STEPS)
     options = parser.parse_args()
     options.out.mkdir(parents=True, exist_ok=True)
     setting = Setting(options.out.resolve())
+
+    if options.trip_only:
+        try:
+            offsets = trip_points(Run(setting, trip_deck(setting, options.trip_max_step_ps, options.search_steps,
+                                                      options.trip_reltol)).log())
+        except BlockError as error:
+            print(f"model_blocks: {error}", file=sys.stderr)
+            return 1
+        for k, offset in enumerate(offsets, 1):
+            print(f"trip_tap{k}_mv = {offset * 1e3:.4f}")
+        return 0
 
     # The three long decks run side by side, and beside the short ones, so that a model run
     # takes about as long as its longest deck. Each is one ngspice thread.

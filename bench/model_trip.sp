@@ -7,6 +7,9 @@ trip points of the 31 comparators, one bisection for all
 * converge at every mismatch sample; at the default, dynamic gmin stepping failed in two of
 * ten samples at ss_cold before true gmin stepping converged.
 .option gmin=1e-11
+* The trips move with the step control, which make step-check holds to 0.1 mV of a 5 ps run
+* (model_blocks.TRIP_MAX_STEP_PS and TRIP_RELTOL).
+.option reltol=@RELTOL@
 
 * CLOCK AND ENABLE
 * The core's clock generator drives all 31 comparators, as in the converter, so each
@@ -49,7 +52,7 @@ repeat @STEPS@
     let vin = $vt[$k] + ($lo[$k] + $hi[$k])/2
     alter vin$k dc = $&vin
   end
-  tran 40p 6.8n
+  tran 100p 6.8n 0 @MAX_STEP@
   let vh = v(vdda)[0]/2
   meas tran t_ck when v(ck)=$&vh rise=1
   let t_read = t_ck + 4.5n

@@ -16,18 +16,22 @@ from pentac.table import MeasureError  # noqa: E402
 # Range ends of each tail and the side of the tap's decoupling square
 RANGE_ENDS = {"p": (1, sizes.PTAIL_TAPS), "n": (sizes.PTAIL_TAPS + 1, sizes.TAPS)}
 TAP_CAP_SIDE = {"p": 50, "n": 31.6}
+MAX_STEP_PS = 200        # with RELTOL, checked against 5 ps by make step-check
+RELTOL = 1e-5            # ngspice's default 1e-3 needs a 10 ps step for the same trips
+SEARCH_STEPS = 9         # bisection runs over +-25.6 mV, 0.1 mV left
 FIGURE = re.compile(r"^(offset_mv|hysteresis_mv) = (\S+)\s*$", re.M)
 
 
-def dut(tail, range_end, max_step_ps):
-    """Tap, comparator of the tap's flavour with its sizes, and the run's time step."""
+def dut(tail, range_end, max_step_ps, search_steps=SEARCH_STEPS, reltol=RELTOL):
+    """Tap, comparator of the tap's flavour with its sizes, the run's step control and its search."""
     tap = RANGE_ENDS[tail][range_end]
     c = sizes.comparator(tap)
     clock = "ckb" if tail == "p" else "ck"
     return "\n".join([
         f"* tap {tap}, {c.vt} pair",
-        f".param tap={tap} tap_cap_side={TAP_CAP_SIDE[tail]} max_step={max_step_ps}p",
+        f".param tap={tap} tap_cap_side={TAP_CAP_SIDE[tail]} max_step={max_step_ps}p search_steps={search_steps}",
         f"XDUT vin tap {clock} smp smpb q qb vdda 0 {c.cell} {c.params()}",
+        f".option reltol={reltol:g}",
         "",
     ])
 
@@ -43,7 +47,9 @@ def figures(log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset and hysteresis of a range-end comparator.")
     parser.add_argument("--tail", choices="pn", required=True)
-    parser.add_argument("--max-step-ps", type=float, default=20)
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS)
+    parser.add_argument("--search-steps", type=int, default=SEARCH_STEPS)
+    parser.add_argument("--reltol", type=float, default=RELTOL)
     options = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -55,7 +61,7 @@ def main(argv=None):
         print(f"error: offset: SIGNOFF_DIR and SIGNOFF_RANGE_END (0 or 1) must be set ({error})", file=sys.stderr)
         return 1
 
-    (folder / "dut.spice").write_text(dut(options.tail, range_end, options.max_step_ps))
+    (folder / "dut.spice").write_text(dut(options.tail, range_end, options.max_step_ps, options.search_steps, options.reltol))
     try:
         log = Ngspice(command_deck(ROOT / "bench" / "offset.sp", folder), folder, "offset").result()
         for name, value in figures(log):

@@ -26,6 +26,7 @@ XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w={tap_cap_side} l={tap_cap_side}
 XBQ q 0 0 vdda vdda qbuf sky130_fd_sc_hd__buf_2
 XBQB qb 0 0 vdda vdda qbbuf sky130_fd_sc_hd__buf_2
 
+.csparam search_runs={search_steps}
 .tran 200p 60n 0 {max_step}
 .control
 set num_threads=1
@@ -33,11 +34,13 @@ save vdda q qb
 
 * BISECTION
 * Evaluations 1 and 2 decide high and 4 and 5 low. Evaluation 3 searches the trip after high
-* decisions and evaluation 6 the trip after low ones, in the same runs: 9 runs over
-* +-25.6 mV (about six sigma) leave an interval of 0.1 mV on each. Q and QB are read 8 ns
-* after the edge, with the SR latch holding. A 200 ps step moves the trip by 0.1 mV at most
-* against 100 ps and 20 ps at taps 1 and 31, ss_cold. The search state is kept in shell variables
-* because every run opens a new plot.
+* decisions and evaluation 6 the trip after low ones, in the same runs: the 9 runs of
+* bench/offset.py's SEARCH_STEPS over +-25.6 mV (about six sigma) leave an interval of 0.1 mV
+* on each, and make step-check runs 12 to resolve its own tolerance. Q and QB are read 8 ns
+* after the edge, with the SR latch holding. The trip moves with the step control, by up to
+* 9 mV at a 200 ps step and tt at ngspice's default reltol, so the run takes bench/offset.py's
+* MAX_STEP_PS and RELTOL, which make step-check holds to 0.1 mV of a 5 ps run. The search
+* state is kept in shell variables because every run opens a new plot.
 set hlo = -0.0256
 set hhi = 0.0256
 set llo = -0.0256
@@ -47,7 +50,9 @@ set seen_low_after_high = 0
 set seen_high_after_low = 0
 set seen_low_after_low = 0
 set complementary = 1
-repeat 9
+let runs = search_runs
+set runs = "$&runs"
+repeat $runs
   let hmid = (($hlo)+($hhi))/2
   let lmid = (($llo)+($lhi))/2
   set hmid = "$&hmid"

@@ -26,6 +26,7 @@ VCLK clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 let ck = v(xcore.ck)
 let i_vdda = -i(vdda_src)

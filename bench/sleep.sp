@@ -42,6 +42,7 @@ XWCKDCOPY ckd_copy 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 let ck = v(xcore.ck)
 let ckb = v(xcore.ckb)

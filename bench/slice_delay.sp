@@ -67,7 +67,14 @@ XB6 qb13 0 0 vdda vdda qb13buf sky130_fd_sc_hd__buf_2
 XB7 q31 0 0 vdda vdda q31buf sky130_fd_sc_hd__buf_2
 XB8 qb31 0 0 vdda vdda qb31buf sky130_fd_sc_hd__buf_2
 
-.tran 10p 60n
+* TIME STEP
+* Every run, searches and timed decisions alike, is held to max_step_ps internally, with a
+* coarse print step. The latch's trip moves with the step, so make step-check compares it
+* against 5 ps at tt, ss_cold and ff_hot. The searches run search_steps bisections.
+.param max_step_ps=20
+.param search_steps=10
+.csparam search_runs={search_steps}
+.tran 200p 60n 0 {max_step_ps*1e-12}
 .control
 set num_threads=1
 save vdda ck ckb tap1 tap12 tap13 tap31 q1 qb1 q12 qb12 q13 qb13 q31 qb31

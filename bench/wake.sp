@@ -29,6 +29,7 @@ VEN en_src 0 pwl(0 {vdd} 110n {vdd} 110.1n 0 {t_wake} 0 {t_wake + 0.1n} {vdd})
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 let ck = v(xcore.ck)
 set wr_singlescale

@@ -5,7 +5,7 @@ from pathlib import Path
 
 TAPS = 31
 UNIT_W = 5.73
-UNIT_L = 4.2             # about 311 ohm a unit with heads
+UNIT_L = 5.4             # about 380 ohm a unit with heads
 TAP_PF = 1
 
 
@@ -28,15 +28,15 @@ def main():
         "",
         "* POWER SWITCH",
         "* Sixteen 8 um fingers keep it near 7 ohm at every corner, about 0.02 LSB",
-        "* of gain error on 9.9 kohm. Off, it leaves the ladder floating at VREFP.",
+        "* of gain error on 12 kohm. Off, it leaves the ladder floating at VREFP.",
     ]
     for i in range(1, 17):
         lines.append(f"XSW{i} LBOT ENA VREFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 "
                      "ad=2.32 as=2.32 pd=16.58 ps=16.58")
     lines += ["", "* UNITS",
-              "* One 5.73/4.2 res_high_po makes a unit of about 311 ohm, heads included,",
-              "* for about 9.9 kohm in all. At 4.4 kohm the ladder took 0.45 mW of the 2.2 mW.",
-              "* The wake-up time grows with it."]
+              "* One 5.73/5.4 res_high_po makes a unit of about 380 ohm, heads included,",
+              "* for about 12.1 kohm in all and 0.16 mW at tt. The wake-up time grows with it,",
+              "* 179 ns at ss_cold against 149 ns with 9.9 kohm."]
     for k in range(1, 33):
         lines += unit(k)
     lines += ["", "* TAP DECOUPLING",

@@ -69,8 +69,8 @@ XMPCKD CKD phase_ck VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=
 * they stay open for the whole evaluation.
 XMNO1 open_n gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMNO2 open_n CK VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPO1 open_mid gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPO2 open_n CK open_mid VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; CK last, nearest the output, because it arrives last on the return
+XMPO1 open_mid gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPO2 open_n CK open_mid VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     ; CK last, nearest the output, because it arrives last on the return
 
 XMNSB SMPB open_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; 62 PMOS switch gates (230 fF) and wire
 XMPSB SMPB open_n VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -38,7 +38,7 @@ NTAIL_GRADES = [
     (13, 24, 0.3, 8, 0.15, 3, "lvt"),   # 7.2 um2 a device, 2.0 mV
     (19, 16, 0.45, 12, 0.15, 3, "svt"),
     (25, 12, 0.6, 16, 0.15, 4, "svt"),
-    (28, 12, 0.6, 24, 0.15, 6, "svt"),
+    (30, 12, 0.6, 24, 0.15, 6, "svt"),  # 16/4 here took tap 30 to 4.55 mV at ss_cold, 10 uW more a tap
 ]
 TAIL_LENGTH = 0.15
 

@@ -24,6 +24,8 @@ def test_range_ends_take_their_own_cell(tail, range_end, tap, cell):
     assert instance.split()[10] == cell
     assert instance.split()[3] == ("ckb" if tail == "p" else "ck")
     assert "max_step=20p" in text
+    assert ".option reltol=1e-05" in text
+    assert "search_steps=9" in text
 
 
 def test_figures_as_printed():

@@ -6,14 +6,16 @@ goes dark between pulse lines: EN opens the reference ladder and parks every lat
 reset, and the code is back within 1 LSB of final about 140 ns after EN rises at the
 slow, cold corner.
 
-A res_high_po ladder of about 9.9 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
+A res_high_po ladder of about 12.1 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
 taps one LSB (43.75 mV) apart, each with a 1 pF capacitor. Each tap feeds a dynamic
 StrongARM latch and an SR latch. The latches split by tail type: taps 1 to 12 use
-PMOS-tail latches with pfet_01v8_lvt pairs and taps 13 to 31 NMOS-tail latches with
-nfet_01v8_lvt pairs, so every pair keeps gate overdrive at the slow, cold corner. Each
-tail's pairs are graded in W/L with the tap at a constant gate area, short and wide near
-the crossover for current and long at the range ends for gain, and one table
-(`spice/sizes.py`) holds every per-tap size. The NMOS-tail latches equalise both node
+PMOS-tail latches and taps 13 to 31 NMOS-tail latches, so every pair keeps gate overdrive
+at the slow, cold corner. Each tail's pairs are graded in W/L with the tap at a constant
+gate area, short and wide near the crossover for current and long towards the range ends
+for gain, and graded in threshold too: lvt near the crossover, standard Vt where an lvt
+pair would run with most of the supply as overdrive (pfet_01v8 at taps 1 and 2, nfet_01v8
+from tap 19 up). Each flavour is a latch cell of its own, and one table (`spice/sizes.py`)
+holds every per-tap size and flavour. The NMOS-tail latches equalise both node
 pairs in reset, so no decision leaves a trace on the next. Both inputs of every latch sit behind a
 lvt transmission gate and a 0.2 pF hold capacitor. The gates open about 0.3 ns before
 the tails fire and close after they turn off, so the pairs' channel charge and the
@@ -74,7 +76,7 @@ comparator.
 
 Four comparators are drawn from the size table: the slice (taps 12 and 13 with their
 switches, holds, ladder units and tap capacitors, 10151 um2) and the range-end cells at
-tap 1 (3651 um2) and tap 31 (3794 um2), each with its two holds. Each passes the kit's
+tap 1 (3547 um2) and tap 31 (3794 um2), each with its two holds. Each passes the kit's
 KLayout and Magic DRC, matches its schematic in LVS, and decides right in its own row at
 every corner (`signoff/pentac_slice.toml`, `signoff/pentac_cmp_tap1.toml`,
 `signoff/pentac_cmp_tap31.toml`, SIGNOFF PASS). The layout is in `doc/pentac_slice.png`.
@@ -122,10 +124,10 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file, hand-written: `pentac_sa_ntail`, `pentac_sa_ptail`, `pentac_sr_nand`, `pentac_sr_nor`, `pentac_cmp_ntail`, `pentac_cmp_ptail` (sampling switches, hold capacitors, latch, SR latch and wire estimates), `pentac_clkgen`; `sizes.py`, the table of every per-tap size; typed out by scripts: `pentac_ladder` (`gen_ladder.py`), `pentac_core` and the benches' size functions `pentac_sizes.spice` (`gen_core.py`), and the drawn cells' schematics `pentac_slice`, `pentac_cmp_tap1` and `pentac_cmp_tap31` (`gen_drawn.py`) |
+| `spice/` | one block a file, hand-written: the latches `pentac_sa_ntail`, `pentac_sa_ptail` (lvt pairs) and `pentac_sa_ntail_svt`, `pentac_sa_ptail_svt` (standard-Vt pairs), `pentac_sr_nand`, `pentac_sr_nor`, the comparators `pentac_cmp_ntail`, `pentac_cmp_ptail`, `pentac_cmp_ntail_svt`, `pentac_cmp_ptail_svt` (sampling switches, hold capacitors, latch, SR latch and wire estimates), `pentac_clkgen`; `sizes.py`, the table of every per-tap size and pair flavour; typed out by scripts: `pentac_ladder` (`gen_ladder.py`), `pentac_core` and the benches' size functions `pentac_sizes.spice` (`gen_core.py`), the ramp bench's flattened core `bench/ramp_core.inc` (`gen_core.py` with `flatten.py`), and the drawn cells' schematics `pentac_slice`, `pentac_cmp_tap1` and `pentac_cmp_tap31` (`gen_drawn.py`) |
 | `layout/` | `pentac_slice.py`, the klayout.db script that draws the slice and the tap-1 and tap-31 comparators into `build/gds/` at the sizes of `spice/sizes.py`, and `render.py`, which draws `doc/pentac_slice.png` |
 | `rtl/pentac_encoder.sv` | encoder and the wrapper that d_cosim runs in Icarus |
-| `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the crossings configuration writer, the model's command benches (`model_enob.py`, `agreement.py`) with `model_blocks.py` and its block decks (`model_trip.sp`, `model_front.sp`, `model_kick.sp`, `model_noise.sp`), and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
+| `bench/` | ngspice testbenches, their post scripts, the comparator clock include, the drawn and innermost comparators' shared search (`decision_search.inc`), the offset command bench (`offset.py` with `offset.sp`), the crossings configuration writer, the model's command benches (`model_enob.py`, `agreement.py`) with `model_blocks.py` and its block decks (`model_trip.sp`, `model_front.sp`, `model_kick.sp`, `model_noise.sp`), `step_check.py`, which runs the searches at 5 ps and at candidate step settings (`make step-check`), and `wired_delay.py`, a design script that reruns the slice delay with drawn-wiring loads on a copy of the latches |
 | `tb/` | the encoder's self-checking Icarus bench |
 | `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck behind the fastest decision in the SDC (`make decide-fast`) |
 | `pentac/` | Python measurements used by the post scripts, the behavioural model (`model.py`), `couplings.py`, which compares the extracted coupling of a latch's mirrored nets, and `command.py`, which runs the model benches' block decks and transistor ramp |
@@ -153,6 +155,7 @@ make picture         # redraws doc/pentac_slice.png
 make plots           # redraws the datasheet's plots from build/signoff/pentac and build/signoff/headroom_sweep
 make decide-fast     # reruns the fastest slice decision that the encoder's SDC cites
 make couplings       # extracts every drawn cell and prints how far each latch's mirrored nets differ in coupling
+make step-check      # every search and timed decision at 5 ps and at its candidate step settings, and the table, outside CI
 ```
 
 `.ci/run` installs what is missing and calls `make check`.
