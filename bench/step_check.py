@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Time steps of the searches and timed decisions against a 5 ps run (make step-check).
+"""Step settings of the searches and timed decisions against a 5 ps run (make step-check).
 
-Each checked bench runs at 5 ps and at its candidate steps, at tt, ss_cold and ff_hot, in a
-copy of the sign-off configuration; the table prints every figure that moved by more than
-the tolerance and the largest step within it. Outside CI."""
+Each checked bench runs at 5 ps and at its candidate settings (step limit and reltol), at
+tt, ss_cold and ff_hot, in a copy of the sign-off configuration; the table prints every
+trip or delay that moved by more than the tolerance, each setting's worst move as a share
+of the tolerance, and the settings within it. Outside CI."""
 import argparse
 import math
 import os
@@ -270,7 +271,7 @@ def timed(command):
 
 
 def deck(path):
-    """Run a deck bench as a command, with the run's range end and step."""
+    """Run a deck bench as a command, with the run's range end, step limit, reltol and search."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = command_deck(ROOT / path, folder)
     text = re.sub(r"(?m)^\.param (range_end|max_step_ps|search_steps)=\S+\n", "", text)
@@ -295,7 +296,7 @@ def main():
     if len(sys.argv) == 3 and sys.argv[1] == "deck":
         return deck(sys.argv[2])
 
-    parser = argparse.ArgumentParser(description="time steps of the searches against a 5 ps run")
+    parser = argparse.ArgumentParser(description="step settings of the searches against a 5 ps run")
     parser.add_argument("--bench", action="append", choices=list(BENCHES), help="default: every checked bench")
     parser.add_argument("--setting", action="append", metavar="PS[:RELTOL]",
                         help="default: the reference and the bench's candidates")
