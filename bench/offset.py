@@ -17,7 +17,7 @@ from pentac.table import MeasureError  # noqa: E402
 RANGE_ENDS = {"p": (1, sizes.PTAIL_TAPS), "n": (sizes.PTAIL_TAPS + 1, sizes.TAPS)}
 TAP_CAP_SIDE = {"p": 50, "n": 31.6}
 MAX_STEP_PS = 200        # with RELTOL, checked against 5 ps by make step-check
-RELTOL = 1e-5            # ngspice's default 1e-3 needs a 10 ps step for the same trips
+RELTOL = 1e-5            # at the default 1e-3, 5 ps for the same trips takes 3.5 times as long
 SEARCH_STEPS = 9         # bisection runs over +-25.6 mV, 0.1 mV left
 FIGURE = re.compile(r"^(offset_mv|hysteresis_mv) = (\S+)\s*$", re.M)
 
