@@ -156,6 +156,7 @@ make plots           # redraws the datasheet's plots from build/signoff/pentac a
 make decide-fast     # reruns the fastest slice decision that the encoder's SDC cites
 make couplings       # extracts every drawn cell and prints how far each latch's mirrored nets differ in coupling
 make step-check      # every search and timed decision at 5 ps and at its candidate step settings, and the table, outside CI
+make offset-second-draw   # both offset rows on another draw of 30 mismatch samples, outside CI
 ```
 
 `.ci/run` installs what is missing and calls `make check`.
