@@ -94,8 +94,9 @@ def plot_wake(run, out, latency=2):
     fig, axes = figure()
     vdd = CORNERS["ss_cold"][0]
     rails = Rails(vdd, VREFP, VREFN)
-    for phase, label in ((0, "EN in a CLK high phase"), (1, "EN in a CLK low phase")):
-        folder = run / "spec" / "wake" / f"ss_cold_en_phase_{phase}"
+    # The specification's wake row runs the deck's default phase; the project's row the other.
+    for name, label in (("ss_cold", "EN in a CLK high phase"), ("ss_cold_en_phase_1", "EN in a CLK low phase")):
+        folder = run / "spec" / "wake" / name
         table = read_table(folder / "wake.txt", ["en", "ck", *OUTPUTS])
         t = table["time"]
         enable = rising_edges(t, table["en"], rails.threshold)
