@@ -438,7 +438,9 @@ in the plan's section "Range-end pairs".
        cell of its own (pentac_sa_ptail_svt).
      - offset_ptail at range_end 0, tt and ss_cold; slice_delay on the
        redrawn tap-1 cell
-     - STATUS_U1
+     - met: tap 1 at 2.83 / 2.51 mV (tt / ss_cold) on CI's draw (clean-clone
+       CI run of ea49059), 3.77 / 3.16 mV on the second draw; the drawn
+       tap-1 cell decides in 2.05 ns at ss_cold
    * - U2
      - Row 2 at tap 31 held only on CI's draw (5.84 mV, 6.10 mV on another).
      - serious
@@ -446,7 +448,8 @@ in the plan's section "Range-end pairs".
        latch cell of its own (pentac_sa_ntail_svt); both offset rows rerun on
        a second draw by make offset-second-draw.
      - offset_ntail at range_end 1, tt and ss_cold; the second draw outside CI
-     - STATUS_U2
+     - met: tap 31 at 3.16 / 4.10 mV on CI's draw (CI run of ea49059),
+       3.30 / 4.25 mV on the second draw
    * - U3
      - The drawn range-end comparators missed their trip (-3.7 mV at tap 1,
        -2.25 mV at tap 31) and hysteresis (-1.1 mV at tap 1) rows.
@@ -454,21 +457,34 @@ in the plan's section "Range-end pairs".
      - The pairs of U1 and U2, redrawn without lvtn.
      - trip and hysteresis rows on the four drawn comparators, tt, ss_cold
        and ff_hot
-     - STATUS_U3
+     - met: trips from -1.05 to 0.9 mV and hysteresis from -0.8 to 0.7 mV
+       over the four drawn comparators at tt, ss_cold and ff_hot (CI run of
+       ea49059)
    * - U4
      - The offset searches ran at a 200 ps step, not converged at tt (single
        trips moved by up to 9.35 mV, false hysteresis up to 16 mV).
      - serious
-     - STEP_FIX
+     - Every search and timed decision is run at 5 ps and at candidate
+       settings of step limit and reltol, at tt, ss_cold and ff_hot, with
+       finer searches than CI's (make step-check). The offset searches run
+       at 200 ps with reltol 1e-5, the drawn comparators' and the
+       innermost standard-Vt comparators' at 20 ps.
      - make step-check, at tt, ss_cold and ff_hot
-     - STATUS_U4
+     - done for the offset, slice_delay and inner_delay searches (within
+       0.025 mV; 0.088 mV and 4.1 ps; 0.038 mV and 2.6 ps); open for the
+       model's trip search (0.61 mV at 40 ps, a scatter that does not
+       follow the step) and for the converter benches, which ngspice does
+       not run at 5 or 10 ps (pending list)
    * - U5
      - Rows met by a few percent: row 5 by 27 uW, row 7 by 2 %, row 3 by 1.6
        to 5 %.
      - moderate
-     - POWER_FIX
+     - Power by block from the ramp bench; ladder of 12.1 kohm, SMPB NOR
+       pull-ups of 6 um, taps 28 and 29 on the grade of taps 25 to 27.
      - ramp bench at tt with its power by block
-     - STATUS_U5
+     - met for row 5: 2.087 mW, 0.113 mW of margin; row 3 at 2.388 ns,
+       0.112 ns of margin; row 7 at 4.593 bits, still 2 %, open with the
+       model's extracted offsets (pending list; CI run of ea49059)
 
 Review of the standard-Vt range ends
 ====================================
@@ -499,7 +515,8 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
      - None beyond the plan: the tail is saturated at the top taps (6 um
        at 28 to 31), which limits the current, and the row is measured.
      - offset_ntail at range_end 1, tt and ss_cold, both draws
-     - STATUS_V1
+     - met: tap 31 at 3.16 / 4.10 mV and 3.30 / 4.25 mV (tt / ss_cold) on
+       the two draws (CI run of ea49059, make offset-second-draw)
    * - V2
      - The standard-Vt pair's gain comes from the lower current its overdrive
        allows, not from the device itself (equal gm at equal current), so at
@@ -508,7 +525,8 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
      - The trip and hysteresis rows of the drawn comparators also run at
        ff_hot.
      - trip and hysteresis rows at ff_hot
-     - STATUS_V2
+     - met: at ff_hot the drawn comparators trip within -0.7 to 0.9 mV
+       with 0.1 to 0.7 mV of hysteresis (CI run of ea49059)
    * - V3
      - Speed ends the PMOS standard-Vt region before overdrive does: the
        reader's latch took 1.42 ns at tap 4 and 1.99 ns at tap 5 without the
@@ -519,7 +537,8 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
        (schematic, ss_cold). A bench times the innermost standard-Vt tap of
        each tail.
      - inner_delay rows svt_delay_ptail and svt_delay_ntail at ss_cold
-     - STATUS_V3
+     - met: 2.12 ns at tap 2 and 1.56 ns at tap 19 at ss_cold (CI run of
+       ea49059)
    * - V4
      - The floating gates move by 50 to 70 mV in the first 0.3 ns at the
        PMOS taps, so an overdrive read with the gate held at the tap reads
@@ -528,7 +547,8 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
      - None needed: the headroom bench reads Vgs of the pair's own device,
        whose gate is the hold node, at peak tail current.
      - svt_overdrive_ntail and svt_overdrive_ptail at ss_cold
-     - STATUS_V4
+     - met: 132 mV at tap 2 and 162 mV at tap 19 at ss_cold, against 45 mV
+       at the crossover (CI run of ea49059)
    * - V5
      - A true sigma of 5 mV gives a 30-sample sigma over 6 mV with about 6 %
        probability, so row 2 sized for 5 mV fails one of its figures often.
@@ -536,11 +556,13 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
      - Sized for about 4.3 mV or less at every range end, and checked on a
        second draw.
      - offset rows, CI's draw and the second draw
-     - STATUS_V5
+     - met: every range end at 4.18 mV or less on CI's draw and 4.25 mV or
+       less on the second
    * - V6
      - The step check cannot resolve its own 0.1 mV tolerance at the
        searches' 0.1 mV interval.
      - minor
-     - V6_FIX
+     - The check runs every search with 12 or 13 bisections, to an interval
+       of 0.0125 mV.
      - make step-check
-     - STATUS_V6
+     - done: make step-check, design notes "Margins, time steps and CI time"

@@ -3,8 +3,8 @@
 Pentac is a 5-bit, 100 MS/s flash ADC for SKY130 at 1.8 V. It digitises the receive
 channel of a wearable ultrasound bladder monitor after the time-gain amplifier, and it
 goes dark between pulse lines: EN opens the reference ladder and parks every latch in
-reset, and the code is back within 1 LSB of final about 140 ns after EN rises at the
-slow, cold corner.
+reset, and the code is back within 1 LSB of final within 144 to 179 ns after EN rises at
+the slow, cold corner.
 
 A res_high_po ladder of about 12.1 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
 taps one LSB (43.75 mV) apart, each with a 1 pF capacitor. Each tap feeds a dynamic
@@ -40,39 +40,42 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 ## Results
 
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
-e30e7e5 (35.1 minutes of wall time on 8 cores, over the 30-minute aim; see the design
-notes). The commits after it change comments, documents and the pending list's wording; a
-clean-clone `.ci/run` of b0ffb0a gave the same value for every row at every corner in
-39.9 minutes. Limits are the
-specification's. Corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff,
-1.98 V, 85 C). Figures are from the schematic with wire estimates, except row 3 and the
-drawn comparators' rows, which are from the extraction of the comparator named, and the
-model's rows. The datasheet in `doc/` gives the same figures with their parts, timing and
-plots, and the carry report beside it says what changed from the 45 nm design.
+ea49059: 19.8 minutes of wall time on 8 cores and 136 CPU-minutes (user and system time of
+`.ci/run`). The commits after it change documents, the datasheet's plot script and the
+pending list's wording. Limits are the specification's. Corners: tt (1.8 V, 25 C), ss_cold
+(ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures are from the schematic with wire
+estimates, except row 3 and the drawn comparators' rows, which are from the extraction of
+the comparator named, and the model's rows. The datasheet in `doc/` gives the same figures
+with their parts, timing and plots, and the carry report beside it says what changed from
+the 45 nm design.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | 1, codes seen on the 128-cycle ramp | 32 | 32 | 32 | 32 | met |
 | 1, worst DNL on the ramp | 0.5 LSB | 0.25 | 0.25 | 0.25 | met |
-| 2, NMOS-tail offset sigma, tap 13 / tap 31 (30 samples) | 6 mV | 2.68 / 4.42 | 2.71 / 5.84 | | met |
-| 2, PMOS-tail offset sigma, tap 1 / tap 12 (30 samples) | 6 mV | 6.19 / 3.98 | 5.21 / 3.38 | | missed at tap 1, tt |
-| 3, clock to SR output, NMOS tail, drawn tap 13 / tap 31 (extracted) | 2.5 ns | | 2.38 / 2.46 | | met |
-| 3, clock to SR output, PMOS tail, drawn tap 1 / tap 12 (extracted) | 2.5 ns | | 2.37 / 2.39 | | met |
-| 4, wake-up to within 1 LSB, DC at 3/4 scale, EN in a CLK high / low phase | 200 ns (stretch 100) | | 149 / 154 | | met, stretch missed |
-| 5, average power during the ramp, core and encoder | 2.2 mW | 2.173 | | | met (core 2.083, encoder 0.090 from the flow) |
-| 6, powered-down current, core and encoder leakage | 5 uA | | | 2.457 | met (core 1.671, encoder 0.786 at ff_100C_1v95) |
-| 7, model ENOB, 5 MHz at -0.5 dBFS, 10 samples | 4.5 bits (stretch 4.8) | | 4.591 to 4.668 | | met, stretch missed |
+| 2, NMOS-tail offset sigma, tap 13 / tap 31 (30 samples) | 6 mV | 2.76 / 3.16 | 2.76 / 4.10 | | met |
+| 2, PMOS-tail offset sigma, tap 1 / tap 12 (30 samples) | 6 mV | 2.83 / 3.97 | 2.51 / 4.18 | | met |
+| 3, clock to SR output, NMOS tail, drawn tap 13 / tap 31 (extracted) | 2.5 ns | | 2.38 / 2.36 | | met |
+| 3, clock to SR output, PMOS tail, drawn tap 1 / tap 12 (extracted) | 2.5 ns | | 2.05 / 2.39 | | met |
+| 4, wake-up to within 1 LSB, DC at 3/4 scale, EN in a CLK high / low phase | 200 ns (stretch 100) | | 179 / 144 | | met, stretch missed |
+| 5, average power during the ramp, core and encoder | 2.2 mW | 2.087 | | | met (core 1.997, encoder 0.090 from the flow) |
+| 6, powered-down current, core and encoder leakage | 5 uA | | | 2.490 | met (core 1.705, encoder 0.786 at ff_100C_1v95) |
+| 7, model ENOB, 5 MHz at -0.5 dBFS, 10 samples | 4.5 bits (stretch 4.8) | | 4.593 to 4.659 | | met, stretch missed |
 | crossover overdrive, least of both pairs | 0 mV | | 45 | | met |
 | sine, worst code error | 1 LSB | 1 | 1 | 1 | met |
-| model against the transistor ramp, worst transition | 0.3 LSB | 0.115 | | | met |
+| model against the transistor ramp, worst transition | 0.3 LSB | 0.117 | | | met |
 | encoder bench failures / unknown bits | 0 / 0 | 0 / 0 | | | met (RTL in Icarus) |
 | encoder flow: route violations, setup / hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 2.915 (slow), 0.233 (fast) | | | met |
 
-Row 2 misses at tap 1 at tt because the 8 um tail that gives tap 1 its decision time for
-row 3 lowers the latch's gain there; no size tried met both (design notes). The sine bench
-also prints the aperture delay from each comparator's held input: 2.94 ns (tt), 3.84 ns
-(ss_cold) and 2.21 ns (ff_hot), with 0.75 to 0.81 ns between the earliest and the latest
-comparator.
+Margins: row 2 keeps 1.8 mV at its worst range end (4.18 mV at tap 12, ss_cold), and 1.75
+mV on a second draw of 30 samples (4.25 mV at tap 31, ss_cold; `make offset-second-draw`);
+row 3 keeps 0.11 ns (4.5 %) at tap 12; row 4 21 ns; row 5 0.113 mW; row 6 2.5 uA; row 7
+0.093 bits (2 %). The offset searches run at a 200 ps step limit with reltol 1e-5, and the
+drawn and the innermost standard-Vt comparators' searches at 20 ps; `make step-check`
+holds each within 0.1 mV of trip and 5 ps of delay of a 5 ps run at tt, ss_cold and
+ff_hot. The sine bench also prints the aperture delay from each comparator's held input:
+2.99 ns (tt), 3.84 ns (ss_cold) and 2.25 ns (ff_hot), with 0.75 to 0.83 ns between the
+earliest and the latest comparator.
 
 Four comparators are drawn from the size table: the slice (taps 12 and 13 with their
 switches, holds, ladder units and tap capacitors, 10151 um2) and the range-end cells at
@@ -85,26 +88,28 @@ The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| CK to CKB skew | 20 ps | 8.9 | 14.0 | 13.3 |
-| CKD rising minus CK rising | 0 ps | -51 | -70 | -43 |
+| CK to CKB skew | 20 ps | 8.1 | 12.6 | 12.5 |
+| CKD rising minus CK rising | 0 ps | -50 | -68 | -43 |
 | CK with CLK stopped high and EN low | 0.05 V | 0.3 nV | 0.2 nV | 10 nV |
-| SMP / SMPB lead ahead of CK | 150 ps at least | 471 / 460 | 802 / 767 | 357 / 319 |
-| SMP / SMPB return after CK falls | 500 ps | 228 / 235 | 356 / 330 | 170 / 181 |
-| SMP drop / SMPB level while dark | 0.05 V | 0 / 0.8 uV | 0 / 0.8 uV | 0 / 1.1 uV |
-| worst tap against the ladder's own pins | 0.2 LSB | 0.098 | 0.071 | 0.126 |
-| hysteresis, drawn tap 13 / tap 31 (extracted) | 1 mV | 0 / 0.4 | -0.2 / 0.4 | |
-| hysteresis, drawn tap 1 / tap 12 (extracted) | 1 mV | -0.3 / 0 | -1.1 / -0.3 | |
-| trip without mismatch, drawn tap 13 / tap 31 (extracted) | 2 mV | -0.15 / -0.15 | 0.05 / -2.25 | |
-| trip without mismatch, drawn tap 1 / tap 12 (extracted) | 2 mV | -3.7 / -0.85 | -3.1 / -0.5 | |
-| tap kick less VIN kick, peak over the first 0.3 ns | 0.1 LSB | 0.19 | 0.09 | 0.31 |
-| VIN minus its source, peak over the first 0.3 ns | 0.1 LSB | 0.22 | 0.12 | 0.35 |
-| held input error at the sampling instant | 0.1 LSB | 0.33 | 0.52 | 0.10 |
-| wake-up, EN in a high / low CLK phase | 200 ns | | 149 / 154 | |
+| SMP / SMPB lead ahead of CK | 150 ps at least | 490 / 480 | 824 / 790 | 376 / 337 |
+| SMP / SMPB return after CK falls | 500 ps | 254 / 266 | 395 / 377 | 190 / 205 |
+| SMP drop / SMPB level while dark | 0.05 V | 0 / 0.9 uV | 0 / 0.8 uV | 0 / 1.1 uV |
+| worst tap against the ladder's own pins | 0.2 LSB | 0.098 | 0.075 | 0.127 |
+| hysteresis, drawn tap 13 / tap 31 (extracted) | 1 mV | 0 / 0.3 | -0.2 / 0.2 | 0.1 / 0.7 |
+| hysteresis, drawn tap 1 / tap 12 (extracted) | 1 mV | -0.1 / -0.1 | -0.8 / -0.3 | 0.2 / 0.3 |
+| trip without mismatch, drawn tap 13 / tap 31 (extracted) | 2 mV | -0.05 / 0.2 | 0.05 / -1.05 | 0.6 / 0.9 |
+| trip without mismatch, drawn tap 1 / tap 12 (extracted) | 2 mV | -0.5 / -0.8 | -0.35 / -0.5 | -0.35 / -0.7 |
+| standard-Vt pair overdrive at its innermost tap, tap 2 / tap 19 | 0 mV at least | | 132 / 162 | |
+| clock to SR output at 2 mV, innermost standard-Vt tap 2 / tap 19 (schematic) | 2.5 ns | | 2.12 / 1.56 | |
+| tap kick less VIN kick, peak over the first 0.3 ns | 0.1 LSB | 0.18 | 0.08 | 0.29 |
+| VIN minus its source, peak over the first 0.3 ns | 0.1 LSB | 0.21 | 0.11 | 0.34 |
+| held input error at the sampling instant | 0.1 LSB | 0.34 | 0.55 | 0.10 |
+| wake-up, EN in a CLK low phase | 200 ns | | 144 | |
+| model ENOB without mismatch | 4.5 bits | | 4.672 | |
 
 The kick rows miss at tap 31, where every switch's PMOS half injects as it opens, and the
-held error after a full-scale step. The drawn comparators' trip misses at tap 1 and tap 31,
-where a coupling difference of about 0.1 fF on the latch nodes reaches the input at the
-latch's gain of 1 to 2; `make couplings` prints every mirrored pair's differences.
+held error after a full-scale step. `make couplings` prints how far each drawn latch's
+mirrored nets differ in coupling.
 
 Everything that is missed or not built stands in `signoff/pending` with its reason.
 
@@ -163,46 +168,54 @@ make offset-second-draw   # both offset rows on another draw of 30 mismatch samp
 
 ## Testbenches
 
-Wall time is that of one run inside the CI run above, with up to eight runs at once on
-8 cores (one thread a run), so it is an upper bound on the CPU time of the run. The runs
-of the specification's configuration add up to about 192 CPU-minutes. In that CI run
-pytest took 53 seconds, the specification's benches about 29 minutes, the planted faults
-4.7 minutes and the three drawn cells' configurations about a minute, 35.1 minutes in all.
+Wall time is that of one run inside the CI run above, from its command to the end of its
+post script, with up to eight runs at once on 8 cores and one thread an ngspice run. A
+model run starts its long block decks side by side, so its CPU time exceeds its wall time;
+for every other bench the wall time bounds the CPU time. The runs of the specification's
+configuration add up to 133 minutes of wall time. In that CI run pytest took 40 seconds,
+the specification's benches 18.1 minutes, the planted faults 39 seconds, and the build and
+the three drawn cells' configurations the remaining half minute, 19.8 minutes in all.
 
 | Bench | Purpose | Runs in CI | Wall time of one run |
 |---|---|---|---|
-| `ramp` | 128-cycle ramp from 0.2 V to 1.6 V: codes, DNL brackets, core power; at tt also the encoder's flow and power report | 3 | 953 s at most |
-| `sine` | 64 samples of a 4.6875 MHz sine at -0.5 dBFS: worst code error, aperture delay | 3 | 541 s at most |
-| `wake` | one wake-up from 1 us dark a run, EN in either clock phase | 3 | 557 s at most |
-| `sleep` | dark current with CLK running and with CLK stopped high, clock generator share; the encoder's flow and its Liberty leakage | 1 | 704 s |
-| `kickback` | kick on VIN, on the taps and on the held inputs at taps 1, 12, 13, 31 | 3 | 416 s at most |
-| `offset_ntail`, `offset_ptail` | trips after two high and after two low decisions by bisection, offset as the centre of the band, 30 mismatch samples at each range end | 240 | 12 s at most |
-| `slice_delay` | the four drawn comparators on their extraction: trips and hysteresis against each tap node, clock to SR output at 2 mV from the centre | 4 | 134 s at most |
-| `headroom` | pair overdrive at peak channel current, taps 12 and 13 (or any pair by `sweep`) | 1 | 8 s |
-| `clkgen` | skew, CKD lead, sampling phases, parking, first pulse, power | 3 | 53 s at most |
-| `ladder` | tap accuracy and settling after EN; the planted switch fault reruns it | 3, and 3 with the fault | 8 s |
-| `model_enob` | block benches for the model's parameters, then the model's ENOB on a 4096-sample sine; the planted ladder fault reruns it | 10 samples at ss_cold, and 10 with the fault | 123 s at most |
-| `agreement` | block benches and a 128-cycle transistor ramp at tt, side by side, then the model's transition levels against the ramp's | 1 | 828 s |
+| `ramp` | 128-cycle ramp from 0.2 V to 1.6 V: codes, DNL brackets, core power by block; at tt also the encoder's flow and power report | 3 | 352 s at most |
+| `sine` | 64 samples of a 4.6875 MHz sine at -0.5 dBFS: worst code error, aperture delay | 3 | 198 s at most |
+| `wake` | one wake-up from 1 us dark a run, EN in a CLK-high phase (the specification's row) or a CLK-low phase (the project's) | 2 | 269 s at most |
+| `sleep` | dark current with CLK running and with CLK stopped high, clock generator share; the encoder's flow and its Liberty leakage | 1 | 481 s |
+| `kickback` | kick on VIN, on the taps and on the held inputs at taps 1, 12, 13, 31 | 3 | 217 s at most |
+| `offset_ntail`, `offset_ptail` | command bench (`bench/offset.py`) that types the range end's comparator cell from the size table: trips after two high and after two low decisions by bisection, offset as the centre of the band, hysteresis as its width, 30 mismatch samples at each range end | 240 | 16 s at most |
+| `slice_delay` | the four drawn comparators on their extraction: trips and hysteresis against each tap node, clock to SR output at 2 mV from the centre | 6 | 259 s at most |
+| `inner_delay` | the schematic comparators at the innermost standard-Vt taps (2 and 19), with the drawn comparators' search | 1 | 37 s |
+| `headroom` | pair overdrive at peak channel current at the crossover taps and at the innermost standard-Vt taps (or any pair by `sweep`) | 1 | 8 s |
+| `clkgen` | skew, CKD lead, sampling phases, parking, first pulse, power | 3 | 32 s at most |
+| `ladder` | tap accuracy and settling after EN; the planted switch fault reruns it | 3, and 3 with the fault | 5 s |
+| `model_enob` | block benches for the model's parameters, then the model's ENOB on a 4096-sample sine; the planted ladder fault reruns the sample without mismatch | 10 samples and 1 without mismatch at ss_cold, and 1 with the fault | 101 s at most |
+| `agreement` | block benches and a 128-cycle transistor ramp at tt, side by side, then the model's transition levels against the ramp's; its ramp repeats the ramp bench's at tt, because benches share no results | 1 | 298 s |
 | `encoder_bench` | self-checking encoder bench and reset test in Icarus; the planted majority fault reruns it | 1, and 1 with the fault | 1 s |
-| `encoder_flow` | the stock OpenROAD flow on the encoder, route violations, setup and hold slack at the slow and the fast Liberty | 1 | 72 s |
+| `encoder_flow` | the stock OpenROAD flow on the encoder, route violations, setup and hold slack at the slow and the fast Liberty | 1 | 79 s |
 | `slice_decide`, `cmp_tap1_decide`, `cmp_tap31_decide` | each drawn cell decides right at 20 mV (its own configuration of kind analog) | 3 each | under 10 s |
 
 ## Not simulated
 
-- Four comparators are drawn: the slice (taps 12 and 13 with their switches, holds,
-  ladder units and tap capacitors) and the range-end cells at taps 1 and 31. The rest of
-  the core is the schematic, with wire estimates taken from the drawn comparators'
-  extraction on the latch nodes and hold nodes, and estimates elsewhere. Row 3, the
-  hysteresis rows and the trip rows are judged on the four drawn comparators' extraction;
-  rows 1, 2, 4, 5 and 6 and the converter rows on the schematic.
+- Four comparators are drawn: the slice (taps 12 and 13 with their switches, holds, ladder
+  units and tap capacitors) and the range-end cells at taps 1 and 31. The rest of the core
+  is the schematic, with wire estimates taken from the drawn comparators' extraction on
+  the latch nodes and hold nodes, and estimates elsewhere. Row 3, the hysteresis rows and
+  the trip rows are judged on the four drawn comparators' extraction; rows 1, 2, 4, 5 and
+  6 and the converter rows on the schematic.
 - The extraction is capacitance only. Layout-dependent effects on the devices (well
   proximity, diffusion length) are not modelled, so mirrored devices of a pair are equal
   in the extracted netlist.
-- The encoder runs as RTL through d_cosim in every converter bench. Its gate-level
-  netlist and parasitics enter only the flow's timing, power and leakage.
-- The process corners sf and fs were not simulated. Mismatch enters the offset benches
-  and the model; the converter benches run without it.
+- The encoder runs as RTL through d_cosim in every converter bench. Its gate-level netlist
+  and parasitics enter only the flow's timing, power and leakage.
+- The process corners sf and fs were not simulated. Mismatch enters the offset benches and
+  the model; the converter benches run without it.
 - Comparator noise enters the model only, as an estimate from .noise. The transistor
   benches are noiseless.
+- The converter benches' steps were not checked against 5 ps: ngspice stops with "timestep
+  too small" at 5 ps and at 10 ps. At 20 ps the ramp and the sine give the same codes at
+  every corner; the wake reads 139 ns against 179 ns, because VIN sits on tap 24 and its
+  final code flips from 24 to 23 (design notes, pending list). The model's trip search
+  scatters by up to 0.61 mV against a 5 ps run, at every step tried (pending list).
 - The encoder's leakage is taken from the kit's ff_100C_1v95 Liberty, which is hotter
   than the 85 C corner and at 1.95 V rather than 1.98 V.

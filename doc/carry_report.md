@@ -35,15 +35,15 @@ CI run named in the README's results, unless a line names another run.
 The 45 nm design uses 63 units of 30 ohm (1.89 kohm, 529 uW at 1 V) and relies on the
 low resistance to settle the kick (section II.A).
 
-- Pentac's ladder is 32 units of res_high_po, about 4.4 kohm in all, between 0.2 V and
+- Pentac's ladder is 32 units of res_high_po, about 12.1 kohm in all, between 0.2 V and
   1.6 V, with a 1 pF MIM capacitor on every tap.
 - The kick no longer sets the ladder. The sampling front end (below) keeps the pairs'
-  charge off the taps during the decision, so we could raise the ladder from the first
-  cut's 2.1 kohm to 4.4 kohm. That pays for the clock generator's sampling phases within
-  the power row, at 2.04 mW for the core at tt.
+  charge off the taps during the decision, so the ladder rose from the first cut's
+  2.1 kohm to 12.1 kohm, about 0.16 mW at tt. That pays for the clock generator's sampling
+  phases and the drawn wiring of the comparators within the power row.
 - An nfet_01v8 switch at the VREFN end opens the ladder while EN is low. The tap
-  capacitors then settle the ladder after EN rises, and the wake-up row is met in 69 to
-  74 ns at ss_cold.
+  capacitors then settle the ladder after EN rises, and the ladder's R x C sets most of
+  the wake-up time, 179 ns (EN in a CLK-high phase) and 144 ns (CLK-low phase) at ss_cold.
 
 ## Tail devices and the crossover
 
@@ -62,11 +62,12 @@ supply, from the headroom equations of section II.B.
   the NMOS one by the overdrive left at tap 19.
 - The crossover sits between tap 12 (0.725 V) and tap 13 (0.769 V). The headroom bench
   reads the least gate overdrive of both pairs at the instant of peak channel current,
-  92 mV at ss_cold, and the sweep over every tap pair keeps at least that much at tt,
-  ss_cold and ff_hot.
-- The PMOS pair is graded with the tap at a constant 12 um2 of gate (24/0.5 standard Vt at
-  taps 1 and 2, lvt 8/1.5 at taps 3 and 4, 12/1.0 at 5 to 8, 24/0.5 at 9 to 12), because near the low end a wide lvt pair acts as a
-  closed switch and leaves the decision to the cross-coupled devices. The PMOS cross-coupled
+  45 mV at ss_cold with the wide 24/0.3 NMOS pair at tap 13, and the sweep over every tap
+  pair (`make headroom-sweep`) reads no less at tt, ss_cold and ff_hot.
+- The PMOS pair is graded with the tap at a constant 12 um2 of gate (24/0.5 standard Vt
+  at taps 1 and 2, lvt 8/1.5 at taps 3 and 4, 12/1.0 at 5 to 8, 24/0.5 at 9 to 12),
+  because near the low end a wide lvt pair acts as a closed switch and leaves the decision
+  to the cross-coupled devices. The PMOS cross-coupled
   pair is pfet_01v8_lvt so that it turns on while the pair still integrates.
 - Tails are sized for about 50 mV of drop. The PMOS tail is pfet_01v8_hvt, which leaks
   less while dark.

@@ -8,10 +8,10 @@ latches. A SystemVerilog encoder removes single bubbles and registers the binary
 EN powers the converter down between pulse lines: the ladder opens, every latch is held
 in reset and the encoder is cleared.
 
-Every figure below is from the clean-clone CI run of commit e30e7e5 (`.ci/run`, which
+Every figure below is from the clean-clone CI run of commit ea49059 (`.ci/run`, which
 runs `signoff run` on `signoff/pentac.toml` and on the three drawn cells'
-configurations), unless a line names another run. The later commits change comments and
-documents only. Limits are the specification's.
+configurations), unless a line names another run. The later commits change documents,
+the plot script and the pending list's wording. Limits are the specification's.
 
 ## Ports
 
@@ -48,15 +48,15 @@ from schematic block benches at the same corner and mismatch sample.
 |---|---|---|---|---|---|
 | 1, codes seen on a 128-cycle ramp | 32 | 32 | every corner | schematic | met |
 | 1, worst DNL on the ramp | 0.5 LSB | 0.25 LSB | every corner | schematic | met |
-| 2, NMOS-tail offset sigma (30 samples, taps 13 and 31) | 6 mV | 5.84 mV | ss_cold, tap 31 | schematic | met |
-| 2, PMOS-tail offset sigma (30 samples, taps 1 and 12) | 6 mV | 6.19 mV | tt, tap 1 | schematic | missed |
-| 3, clock to SR output at 2 mV, NMOS tail | 2.5 ns | 2.38 ns at tap 13, 2.46 ns at tap 31 | ss_cold | extracted, drawn tap 13 (slice) and tap 31 | met |
-| 3, clock to SR output at 2 mV, PMOS tail | 2.5 ns | 2.37 ns at tap 1, 2.39 ns at tap 12 | ss_cold | extracted, drawn tap 1 and tap 12 (slice) | met |
-| 4, wake-up to within 1 LSB, DC at 3/4 scale | 200 ns (stretch 100 ns) | 149 ns | ss_cold | schematic | met, stretch missed |
-| 5, average power during the ramp | 2.2 mW | 2.173 mW | tt | schematic and flow | met |
-| 6, powered-down current | 5 uA | 2.457 uA | ff_hot, encoder at ff_100C_1v95 | schematic and Liberty | met |
-| 7, model ENOB, 5 MHz at -0.5 dBFS (10 samples) | 4.5 bits (stretch 4.8) | 4.591 bits worst | ss_cold | model | met, stretch missed |
-| model against the transistor ramp | 0.3 LSB | 0.115 LSB | tt | model and schematic | met |
+| 2, NMOS-tail offset sigma (30 samples, taps 13 and 31) | 6 mV | 4.10 mV | ss_cold, tap 31 | schematic | met |
+| 2, PMOS-tail offset sigma (30 samples, taps 1 and 12) | 6 mV | 4.18 mV | ss_cold, tap 12 | schematic | met |
+| 3, clock to SR output at 2 mV, NMOS tail | 2.5 ns | 2.38 ns at tap 13, 2.36 ns at tap 31 | ss_cold | extracted, drawn tap 13 (slice) and tap 31 | met |
+| 3, clock to SR output at 2 mV, PMOS tail | 2.5 ns | 2.05 ns at tap 1, 2.39 ns at tap 12 | ss_cold | extracted, drawn tap 1 and tap 12 (slice) | met |
+| 4, wake-up to within 1 LSB, DC at 3/4 scale | 200 ns (stretch 100 ns) | 179 ns | ss_cold | schematic | met, stretch missed |
+| 5, average power during the ramp | 2.2 mW | 2.087 mW | tt | schematic and flow | met |
+| 6, powered-down current | 5 uA | 2.490 uA | ff_hot, encoder at ff_100C_1v95 | schematic and Liberty | met |
+| 7, model ENOB, 5 MHz at -0.5 dBFS (10 samples) | 4.5 bits (stretch 4.8) | 4.593 bits worst | ss_cold | model | met, stretch missed |
+| model against the transistor ramp | 0.3 LSB | 0.117 LSB | tt | model and schematic | met |
 | crossover overdrive, least of both pairs | 0 mV | 45 mV | ss_cold | schematic | met |
 | worst code error on a 64-sample sine | 1 LSB | 1 LSB | every corner | schematic | met |
 | encoder bench failures, unknown bits after reset | 0, 0 | 0, 0 | RTL in Icarus | RTL | met |
@@ -64,11 +64,22 @@ from schematic block benches at the same corner and mismatch sample.
 | encoder flow, worst setup slack with 5 % derate | 0 ns | 2.915 ns | slow Liberty (ss_n40C_1v60) | routed | met |
 | encoder flow, worst hold slack with 5 % derate | 0 ns | 0.233 ns | fast Liberty (ff_n40C_1v95) | routed | met |
 
-Row 2 misses at tap 1 at tt. The 8 um tail that gives the tap-1 comparator its decision
-time for row 3 lowers its latch's gain, and no size tried met both rows there. The
-crossover overdrive fell from 92 mV to 45 mV with the wide 24/0.3 NMOS pair at tap 13,
-which draws more tail current. The project's own kick rows (peak over the first 0.3 ns of
-evaluation, 0.1 LSB) miss at tap 31. Each stands in `signoff/pending` with its attempts.
+Margins: row 2 keeps 1.8 mV (30 %) at its worst range end on this draw and 1.75 mV on a
+second draw of 30 samples (`make offset-second-draw`: 4.25 mV at tap 31, ss_cold); row 3
+keeps 0.11 ns (4.5 %) at tap 12; row 4 21 ns; row 5 0.113 mW; row 6 2.5 uA; row 7
+0.093 bits (2 %). The offset searches run at a 200 ps step limit with reltol 1e-5 and the
+drawn comparators' at 20 ps, each within 0.1 mV of a 5 ps run at tt, ss_cold and ff_hot
+(`make step-check`). The project's own kick rows (0.1 LSB) miss at tap 31 and the held
+error after a full-scale step at tap 12, each on `signoff/pending` with its attempts.
+
+Offset sigma at each range end, 30 samples:
+
+| Range end | Pair | tt | ss_cold | Worst sample's hysteresis, tt / ss_cold |
+|---|---|---|---|---|
+| tap 1, PMOS tail | pfet_01v8 24/0.5 | 2.83 mV | 2.51 mV | 0.1 / -0.8 mV |
+| tap 12, PMOS tail | pfet_01v8_lvt 24/0.5 | 3.97 mV | 4.18 mV | 0.2 / 0.1 mV |
+| tap 13, NMOS tail | nfet_01v8_lvt 24/0.3 | 2.76 mV | 2.76 mV | 0.1 / 0.1 mV |
+| tap 31, NMOS tail | nfet_01v8 12/0.6 | 3.16 mV | 4.10 mV | 0.3 / 0.1 mV |
 
 ## Drawn comparators
 
@@ -77,27 +88,28 @@ extraction without mismatch (slice_delay). The trip is read against the comparat
 tap node at the sampling instant, after two high and after two low decisions; the
 hysteresis is the first less the second, and the trip the centre of that band.
 
-| Comparator | Decision at 2 mV, ss_cold | Trip, tt / ss_cold | Hysteresis, tt / ss_cold |
+| Comparator | Decision at 2 mV, ss_cold | Trip, tt / ss_cold / ff_hot | Hysteresis, tt / ss_cold / ff_hot |
 |---|---|---|---|
-| tap 1, PMOS tail (range-end cell) | 2.37 ns | -3.7 / -3.1 mV | -0.3 / -1.1 mV |
-| tap 12, PMOS tail (slice) | 2.39 ns | -0.85 / -0.5 mV | 0 / -0.3 mV |
-| tap 13, NMOS tail (slice) | 2.38 ns | -0.15 / 0.05 mV | 0 / -0.2 mV |
-| tap 31, NMOS tail (range-end cell) | 2.46 ns | -0.15 / -2.25 mV | 0.4 / 0.4 mV |
+| tap 1, PMOS tail, pfet_01v8 pair (range-end cell, 3547 um2) | 2.05 ns | -0.5 / -0.35 / -0.35 mV | -0.1 / -0.8 / 0.2 mV |
+| tap 12, PMOS tail, lvt pair (slice) | 2.39 ns | -0.8 / -0.5 / -0.7 mV | -0.1 / -0.3 / 0.3 mV |
+| tap 13, NMOS tail, lvt pair (slice) | 2.38 ns | -0.05 / 0.05 / 0.6 mV | 0 / -0.2 / 0.1 mV |
+| tap 31, NMOS tail, nfet_01v8 pair (range-end cell, 3794 um2) | 2.36 ns | 0.2 / -1.05 / 0.9 mV | 0.3 / 0.2 / 0.7 mV |
 
-The limits are the project's: 2 mV on the trip and 1 mV on the hysteresis. The tap-1 and
-tap-31 trips and the tap-1 hysteresis at ss_cold miss them. Every mirrored net pair
+The limits are the project's: 2 mV on the trip and 1 mV on the hysteresis, met at every
+corner. The slice (taps 12 and 13 with their switches, holds, ladder units and tap
+capacitors) is 10151 um2. Each cell passes the kit's DRC and LVS and decides right at
+20 mV at every corner in its own configuration (SIGNOFF PASS). Every mirrored net pair
 (OUTM and OUTP, DM and DP, Q and QB, the holds) sees each neighbour within about 0.13 fF
-(`make couplings`), and at the range ends the latch's gain of 1 to 2 refers that to the
-input nearly whole.
+(`make couplings`).
 
 ## Timing
 
 | Parameter | Value | Corner, run |
 |---|---|---|
 | Latency | 2 CLK cycles from the sampling edge to DOUT | every corner |
-| Aperture delay, CLK rising to the effective sampling instant, read from each comparator's held input | 2.21 ns (ff_hot), 2.94 ns (tt), 3.84 ns (ss_cold) | sine bench |
-| Aperture spread between the earliest and the latest comparator | 0.75 ns (ff_hot), 0.81 ns (tt), 0.75 ns (ss_cold) | sine bench |
-| Wake-up, EN rising to a code within 1 LSB after 1 us dark, EN in a CLK-high or CLK-low phase | 149 ns, 154 ns | ss_cold, wake bench |
+| Aperture delay, CLK rising to the effective sampling instant, read from each comparator's held input | 2.25 ns (ff_hot), 2.99 ns (tt), 3.84 ns (ss_cold) | sine bench |
+| Aperture spread between the earliest and the latest comparator | 0.78 ns (ff_hot), 0.83 ns (tt), 0.75 ns (ss_cold) | sine bench |
+| Wake-up, EN rising to a code within 1 LSB after 1 us dark, EN in a CLK-high or CLK-low phase | 179 ns, 144 ns | ss_cold, wake bench |
 
 The aperture delay is the same for every code to within its spread, so it delays the
 sampled waveform and does not distort it. The first code after EN rises may be lost,
@@ -106,47 +118,71 @@ time.
 
 ## Power
 
-| Share | tt, converting at 100 MHz | ff_hot, powered down |
-|---|---|---|
-| VDDA | 1.883 mW | 1.665 uA |
-| VDDD (thermometer buffers) | 0.003 mW | 0.004 uA |
-| VREFP | 0.225 mW | 0.002 uA |
-| VREFN | -0.028 mW (taken in) | 0.0001 uA |
-| Encoder, from the flow | 0.090 mW | 0.786 uA |
-| Total | 2.173 mW | 2.457 uA |
+The ramp bench runs the core lifted out of its subcircuits (`bench/ramp_core.inc`, typed
+out by `spice/gen_core.py`), with ngspice's `.probe` ammeters on the VDDA pin of the clock
+generator and on the latch, the SR latch and the two PMOS switch wells of every
+comparator. A comparator's share is its latch and its switch wells, the ladder's is the
+power of VREFP and VREFN, and the thermometer buffers' is VDDD. The VDDA blocks must add
+up to the VDDA power to within 0.1 %, or the bench fails.
+
+| Block, tt, converting at 100 MHz on the 128-cycle ramp | mW |
+|---|---|
+| 12 PMOS-tail comparators | 0.503 |
+| 19 NMOS-tail comparators | 0.901 |
+| 31 SR latches | 0.001 |
+| Clock generator, with the clock and sampling lines it drives | 0.427 |
+| Ladder (VREFP and VREFN) | 0.161 |
+| Thermometer buffers (VDDD) | 0.003 |
+| Encoder, from the flow | 0.090 |
+| Total | 2.087 |
+
+A comparator takes 39 to 50 uW at taps 1 to 29 and about 60 uW at taps 30 and 31, where
+the 24/0.15 cross-coupled pair and the 6 um tail sit (`ramp_power.txt` in the run folder
+lists every tap).
+
+| Supply, ff_hot, powered down | uA |
+|---|---|
+| VDDA | 1.665 |
+| VDDD (thermometer buffers) | 0.004 |
+| VREFP | 0.036 |
+| VREFN | 0.0001 |
+| Encoder, from Liberty | 0.786 |
+| Total | 2.490 |
 
 The encoder's power comes from the flow's power report on the routed encoder at
 sky130_fd_sc_hd__tt_025C_1v80 and 100 MHz, with the thermometer activity of the ramp's own
 codes. Its leakage comes from the kit's sky130_fd_sc_hd__ff_100C_1v95 Liberty for every
-instance of the final layout. That corner is 100 C and 1.95 V, hotter than the 85 C corner;
-it is the hottest fast corner of the kit's Liberty. With CLK stopped high the core draws
-1.644 uA, against 1.671 uA with CLK running (sleep bench, ff_hot). The average starts
-1.1 us after EN falls, once the ladder has floated to VREFP (0.010 uA of VREFP drift
-across the window).
+instance of the final layout. That corner is 100 C and 1.95 V, hotter than the 85 C
+corner; it is the hottest fast corner of the kit's Liberty. With CLK stopped high the core
+draws 1.643 uA, against 1.705 uA with CLK running (sleep bench, ff_hot). The average
+starts about 1.1 us after EN falls, once the 12.1 kohm ladder has mostly floated to VREFP;
+the VREFP current still drifts by 0.049 uA across the window, and the figure includes it.
 
 ## Model
 
 `pentac/model.py` converts a coherent sine with per-comparator trip points, ladder tap
 errors, the kick as a signal-dependent shift of each trip point, each hold's lag behind
-VIN, and comparator noise as an input-referred sigma. Quantisation and bubble
-correction follow the RTL. Its parameters come from block benches run at the same
-corner and mismatch sample (`bench/model_blocks.py`).
+VIN, and comparator noise as an input-referred sigma. Quantisation and bubble correction
+follow the RTL. Its parameters come from block benches run at the same corner and mismatch
+sample (`bench/model_blocks.py`).
 
 | Figure | Value | Corner, samples |
 |---|---|---|
-| ENOB, 4096 samples of a 5.0049 MHz sine at -0.5 dBFS | 4.591 to 4.668 bits | ss_cold, 10 fixed-seed samples |
+| ENOB, 4096 samples of a 5.0049 MHz sine at -0.5 dBFS | 4.593 to 4.659 bits | ss_cold, 10 fixed-seed samples |
+| ENOB without mismatch | 4.672 bits | ss_cold |
 | Comparator noise, input-referred (an estimate from .noise) | 0.24 mV | ss_cold |
-| Worst transition level against the transistor ramp | 0.115 LSB | tt |
+| Worst transition level against the transistor ramp | 0.117 LSB | tt |
 
-The comparator noise is an estimate from `.noise` on the extracted slice's latches at
-the start of evaluation, weighted by the integration window, plus the sampled 2kT/C of the
-two holds. The model's hold lags spread over 1.7 ns at ss_cold, against the 0.78 ns of
-aperture spread that the sine bench reads on transistors. The two are taken differently
-and were not reconciled, so the model may understate ENOB. The planted ladder fault (one
-unit of twice the length between taps 30 and 31) brings ENOB to 4.30 to 4.61 bits over
-the 10 samples at ss_cold, eight of them under the specification's 4.5 bits. The model's
-trip points still come from schematic comparators, without the drawn comparators'
-systematic trip and hysteresis.
+The comparator noise is an estimate from `.noise` on the extracted slice's latches at the
+start of evaluation, weighted by the integration window, plus the sampled 2kT/C of the two
+holds. In the review of the drawn slice the model's hold lags spread over about 1.7 ns at
+ss_cold, against the 0.75 ns of aperture spread that the sine bench reads on transistors.
+The two are taken differently and were not reconciled, so the model may understate ENOB.
+The planted ladder fault (one unit of twice the length between taps 30 and 31) brings the
+ENOB without mismatch to 4.448 bits at ss_cold, under the specification's 4.5 bits. The
+model's trip points still come from schematic comparators, without the drawn comparators'
+systematic trip and hysteresis, and its trip search scatters by up to 0.61 mV against a 5
+ps run (pending).
 
 ## Encoder
 
@@ -166,7 +202,7 @@ CKD lag.
 ## Plots
 
 Drawn by `doc/plots.py` (`make plots`) from the CI run named above and from
-`make headroom-sweep` run in the same checkout.
+`make headroom-sweep` run on the same sizes outside CI.
 
 The ramp's transfer and code widths at the three corners:
 
@@ -202,5 +238,10 @@ The drawn slice (`layout/render.py`):
   package were not simulated. The references are ideal sources behind 10 ohm.
 - Comparator noise enters the model only, as an estimate. The transistor benches are
   noiseless.
+- The converter benches' steps were not checked against 5 ps, because ngspice stops with
+  "timestep too small" at 5 ps and at 10 ps. At 20 ps the ramp and the sine give the same
+  codes at every corner, and the kickback bench reads the same at 10 ps as at its 20 ps
+  at tt. The wake reads 139 ns at 20 ps against 179 ns: VIN sits on tap 24, and its final
+  code flips from 24 to 23 (design notes).
 - The encoder's leakage is taken at 100 C and 1.95 V, the kit's hottest fast Liberty,
   not at 85 C and 1.98 V.

@@ -2,33 +2,116 @@
 
 Failures met while building the converter, with their cause and the fix. Figures are
 from the schematic at the corner named, from the bench named, unless they say they
-are from the extracted slice. The standard-Vt range ends come first, then the drawn range
-ends, then the second cut
+are from the extracted slice. Margins, time steps and CI time come first, then the
+standard-Vt range ends, then the drawn range ends, then the second cut
 (sampling front end, graded comparators, 4.4 kohm ladder, new clock generator, drawn
 slice), then the first cut.
 
+## Margins, time steps and CI time
+
+Figures in this section are from `signoff sim` runs of single benches and from `make
+step-check`, made while the change was built; the datasheet carries the CI run's.
+
+- **Searches not converged in their time step.** The offset searches ran at a 200 ps step
+  limit, which had been checked at ss_cold only; in the review's runs at tt single trips
+  moved by up to 9.35 mV against a 20 ps run. `make step-check` now runs every search and
+  timed decision at 5 ps and at candidate settings, at tt, ss_cold and ff_hot: the offset
+  benches on three samples at each range end, the model's trip search on two, the drawn
+  comparators and the innermost standard-Vt comparators without mismatch. A setting passes
+  when every trip is within 0.1 mV and every delay within 5 ps of the 5 ps run. ngspice's
+  reltol bounds the truncation error as well as the Newton error, and at 1e-5 a 200 ps
+  limit gave the trips of 5 ps to 0.025 mV at under a third of its time:
+
+  | Search | Setting | Worst trip / delay against 5 ps | CPU s a run (5 ps) |
+  |---|---|---|---|
+  | offset benches | 200 ps, reltol 1e-5 (CI) | 0.025 mV | 13 (46) |
+  | offset benches | 200 ps, reltol 1e-4 | 0.062 mV | 7.8 |
+  | slice_delay | 20 ps (CI) | 0.088 mV, 4.1 ps | 181 (547) |
+  | slice_delay | 200 ps, reltol 1e-5 | 0.013 mV, 5.3 ps (over) | 167 |
+  | inner_delay | 20 ps (CI) | 0.038 mV, 2.6 ps | 54 (169) |
+  | inner_delay | 200 ps, reltol 1e-5 | 0.013 mV, 2.6 ps | 52 |
+  | model's trip search | 40 ps (CI) | 0.61 mV (over) | 57 (230) |
+  | model's trip search | 20 ps | 0.71 mV (over) | 79 |
+  | model's trip search | 200 ps, reltol 1e-5 | 0.75 mV (over) | 166 |
+
+  CPU times are those of the check's runs, with 12 or 13 bisections a search; CI's
+  searches run 8 to 10. The model's trip search, all 31 comparators in one deck behind the
+  core's clock generator, misses at every setting, and a 2.5 ps run at tt moved single
+  trips by up to 0.69 mV against the 5 ps run, so its scatter does not follow the step.
+  The 31 latches share the clock generator and its lines, and a decision that flips at one
+  tap between two runs moves the edges that the others see; that reading is not yet
+  tested. The search stays at 40 ps and on the pending list.
+- **The step check could not resolve its own tolerance.** The searches of CI stop at an
+  interval of 0.1 mV (0.2 mV in the model's), so two runs differ in whole intervals and a
+  difference of one interval can stand for any move under 0.2 mV. Fix: the check runs
+  every search with 12 or 13 bisections, to an interval of 0.0125 mV.
+- **Converter benches under trtol 1.** With d_cosim in the circuit ngspice lowers trtol
+  from 7 to 1 for the whole circuit, and the ramp at tt took 12.2 minutes. Fix: the
+  converter decks set `xtrtol=7`, the truncation control of every bench without XSPICE,
+  and solve with KLU: 5.8 minutes, with every one of the 128 codes the same, VIN at the
+  sampling instants within 0.17 mV and the power 0.5 uW higher (ramp at tt, 100 ps step
+  limit in both). A finer check failed to run: at a 5 ps limit ngspice stopped with
+  "timestep too small" at 25 ns, and at 10 ps near 481 ns, in the ramp and the sine at
+  every corner, with KLU or Sparse, trtol 1 or 7, and gear at 5 ps. At a 20 ps limit the
+  ramp gave the same 128 codes at every corner and 0.8 uW less power at tt, and the sine
+  the same 64 codes at every corner, its aperture delays within 19 ps and their spreads
+  within 32 ps of the CI run's. The kickback bench ran at 10 ps at tt: kick on the taps
+  0.181 LSB, on VIN 0.214 and held error 0.342, the same as at its 20 ps in the CI run.
+  The wake bench at 20 ps read 139 ns against 179 ns at its 0.5 ns limit: VIN sits on tap
+  24, so the final code is 23 or 24 by a fraction of a millivolt, and the wake-up time,
+  read to within 1 LSB of that final code, moves by 40 ns with it (the CI run's CLK-low
+  phase also settled to 23, in 144 ns). The row holds at the worse of the two. The
+  converter benches' step check stays on the pending list.
+- **CI over its 30 minutes.** The previous clean-clone CI run took 35.1 minutes, with its
+  offset searches at 200 ps and the default reltol, unconverged at tt; at 5 ps a search
+  took about 46 CPU seconds in the check, and CI runs 240. Fix: the offset searches at 200
+  ps with reltol 1e-5 (about 10 s a run with CI's nine bisections), the converter benches
+  on KLU with xtrtol 7 (above), the project's wake row at the CLK-low phase alone and the
+  planted ladder-unit fault aimed at the model's ENOB without mismatch (one run in place
+  of ten). The agreement bench still repeats the ramp bench's 128-cycle ramp at tt:
+  signoff's benches share no results, and the lock's rows name both. The clean-clone CI
+  run of ea49059 took 19.8 minutes of wall time on 8 cores and 136 CPU-minutes (user and
+  system time of `.ci/run`): pytest 40 s, the specification's benches 18.1 minutes, the
+  planted faults 39 s. Its longest runs were the ramps (up to 352 s), the sleep run (481 s
+  with its flow) and the agreement (298 s).
+
+- **Row 5 by 27 uW.** The previous CI run read 2.173 mW at tt with the ladder at 9.9 kohm.
+  A ladder unit of 5.73/5.4 (12.1 kohm) and the clock generator's SMPB NOR pull-ups at 6
+  um in place of 10 took it to 2.104 mW (ramp at tt): PMOS-tail comparators 0.503 mW,
+  NMOS-tail 0.919, SR latches 0.001, clock generator 0.427, ladder 0.162, thermometer
+  buffers 0.003, encoder 0.090. Taps 28 to 31 drew 59 to 60 uW each against 49 to 50 uW at
+  taps 25 to 27, from their 24/0.15 cross-coupled pair and 6 um tail, which had been sized
+  for offset when those pairs were lvt. Fix: taps 28 and 29 on the grade of taps 25 to 27,
+  2.087 mW. Offset sigma with that grade, 30 samples, tt / ss_cold: tap 28 2.83 / 3.66 mV
+  and tap 29 2.99 / 4.07 mV on CI's draw, 3.05 / 3.87 and 3.20 / 4.25 mV on the second
+  draw (`--seed 2`), against 3.16 / 4.10 mV on CI's draw and 3.30 / 4.25 mV on the second
+  at tap 31; tap 30 on that grade read 3.19 / 4.55 mV on CI's draw and decided in 1.70 ns
+  at ss_cold, so taps 30 and 31 keep the large grade. The clock generator's other drivers
+  gave 1 to 2 uW each for up to 70 ps of the sampling leads and returns, and were left.
+
 ## Standard-Vt range ends
 
-Figures in this section are from `signoff sim` runs of single benches at one corner,
-made while the change was built; the datasheet carries the CI run's.
+Figures in this section are from `signoff sim` runs of single benches at one corner, made
+while the change was built; the datasheet carries the CI run's.
 
-- **Offset at the range ends.** On lvt pairs, tap 1 read 6.19 mV at tt and tap 31 held
-  6 mV only on CI's draw (6.10 mV on another), because there the pair runs with most of
-  the supply as overdrive and integrates with a gain of 1 to 2. Fix: standard-Vt pairs,
+- **Offset at the range ends.** On lvt pairs, tap 1 read 6.19 mV at tt and tap 31 held 6
+  mV only on CI's draw (6.10 mV on another), because there the pair runs with most of the
+  supply as overdrive and integrates with a gain of 1 to 2. Fix: standard-Vt pairs,
   pfet_01v8 24/0.5 at taps 1 and 2 and nfet_01v8 from tap 19 up (12/0.6 at tap 31), each
-  flavour a latch and a comparator cell of its own. Offset sigma, 30 samples, 20 ps step
-  limit:
+  flavour a latch and a comparator cell of its own. Offset sigma, 30 samples, at the
+  searches' converged setting (200 ps, reltol 1e-5, above); CI's draw from the CI run of
+  ea49059, the second draw from `make offset-second-draw` on the same design, with the
+  worst sample's hysteresis at tt / ss_cold:
 
-  | Range end | CI's draw, tt / ss_cold (mV) | second draw (`--seed 2`), tt / ss_cold (mV) |
-  |---|---|---|
-  | tap 1, pfet_01v8 | 2.84 / 2.51 | 3.77 / 3.16 |
-  | tap 12, lvt | 3.96 / 4.19 | 3.91 / 3.58 |
-  | tap 13, lvt | 2.76 / 2.75 | 3.97 / 4.02 |
-  | tap 31, nfet_01v8 | 3.16 / 4.10 | 3.29 / 4.25 |
+  | Range end | CI's draw, tt / ss_cold (mV) | second draw (`--seed 2`), tt / ss_cold (mV) | worst sample's hysteresis, tt / ss_cold, CI's draw; second draw (mV) |
+  |---|---|---|---|
+  | tap 1, pfet_01v8 | 2.83 / 2.51 | 3.77 / 3.16 | 0.1 / -0.8; 0.1 / -0.7 |
+  | tap 12, lvt | 3.97 / 4.18 | 3.91 / 3.58 | 0.2 / 0.1; 0.2 / 0.1 |
+  | tap 13, lvt | 2.76 / 2.76 | 3.97 / 4.01 | 0.1 / 0.1; 0.1 / 0.1 |
+  | tap 31, nfet_01v8 | 3.16 / 4.10 | 3.30 / 4.25 | 0.3 / 0.1; 0.3 / -0.1 |
 
-  The second draw is `make offset-second-draw`. Every range end stays under 4.3 mV on
-  both draws, where a 30-sample sigma over 6 mV would take a true sigma about 40 % above
-  the figure.
+  Every range end stays under 4.3 mV on both draws, where a 30-sample sigma over 6 mV
+  would take a true sigma about 40 % above the figure.
 - **Standard-Vt PMOS pairs too far in.** With pfet_01v8 at taps 1 to 4, the tap-4
   comparator decided at 2 mV in 3.18 ns at ss_cold and tap 3 in 2.53 ns (schematic with
   wire estimates, the drawn cells' search on copies of slice_delay). The pair's overdrive
