@@ -1,9 +1,10 @@
 
 * SOLVER AND STEP CONTROL
-* KLU solves the core's matrix faster than Sparse 1.3, to the same waveforms. The encoder's
-* d_cosim makes ngspice lower trtol from 7 to 1 for the whole circuit; every deck sets
+* KLU solves the core's matrix faster than Sparse 1.3. The encoder's d_cosim makes ngspice
+* lower trtol from 7 to 1 for the whole circuit; every deck that includes this file sets
 * xtrtol=7 in its .control, the truncation control of every bench without XSPICE, under its
-* maximum step (see the design notes, "Time steps of the benches").
+* own maximum step. Both together gave the same 128 codes on the ramp at tt in half the time
+* (design notes, section "Margins, time steps and CI time").
 .option klu
 
 * SUPPLIES AND REFERENCES

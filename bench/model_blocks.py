@@ -122,7 +122,7 @@ def rows(log, word, width):
 
 SEARCH_V = 0.0256        # either side of the tap, over 5 sigma of the worst pair
 SEARCH_STEPS = 8         # 0.2 mV left
-TRIP_MAX_STEP_PS = 40    # with TRIP_RELTOL, checked against 5 ps by make step-check
+TRIP_MAX_STEP_PS = 40    # against 5 ps in make step-check: up to 0.61 mV, on the pending list
 TRIP_RELTOL = 1e-3       # ngspice's default
 
 

@@ -7,8 +7,9 @@ trip points of the 31 comparators, one bisection for all
 * converge at every mismatch sample; at the default, dynamic gmin stepping failed in two of
 * ten samples at ss_cold before true gmin stepping converged.
 .option gmin=1e-11
-* The trips move with the step control, which make step-check holds to 0.1 mV of a 5 ps run
-* (model_blocks.TRIP_MAX_STEP_PS and TRIP_RELTOL).
+* The step control is model_blocks.TRIP_MAX_STEP_PS and TRIP_RELTOL. make step-check compares
+* the trips with a 5 ps run: they scatter by up to 0.61 mV at every setting tried, which stands
+* on the pending list (model_trip_step).
 .option reltol=@RELTOL@
 
 * CLOCK AND ENABLE

@@ -116,7 +116,6 @@ def test_ramp_power_by_source(run, first, second, watts):
     assert figures["power_core_mw"] == pytest.approx(total * 1e3, rel=1e-6)
 
 
-
 def block_currents(extra=0.0):
     """Each comparator k takes k uA and its SR latch (32 - k) / 10 uA, so both
     tails and the latches differ; VDDA carries them, the clock generator and extra."""
@@ -171,6 +170,7 @@ def test_ramp_needs_every_block(run):
     assert code == 1
     assert figures == {}
     assert "i_sr7" in err
+
 
 def test_ramp_missing_code(run):
     levels = ideal_levels()

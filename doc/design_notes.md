@@ -62,6 +62,11 @@ step-check`, made while the change was built; the datasheet carries the CI run's
   read to within 1 LSB of that final code, moves by 40 ns with it (the CI run's CLK-low
   phase also settled to 23, in 144 ns). The row holds at the worse of the two. The
   converter benches' step check stays on the pending list.
+- **Searches that ran once.** With the bisection count taken from a deck parameter, the
+  drawn comparators' searches ran a single step and reported the edge of their range
+  (25.6 mV, no right decision): ngspice reads a repeat count inside a loop when the loop
+  begins, before the count was set within it. Fix: the count is set before the loop in
+  `bench/decision_search.inc`.
 - **CI over its 30 minutes.** The previous clean-clone CI run took 35.1 minutes, with its
   offset searches at 200 ps and the default reltol, unconverged at tt; at 5 ps a search
   took about 46 CPU seconds in the check, and CI runs 240. Fix: the offset searches at 200
