@@ -41,13 +41,15 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
 ea49059: 19.8 minutes of wall time on 8 cores and 136 CPU-minutes (user and system time of
-`.ci/run`). The commits after it change documents, the datasheet's plot script and the
-pending list's wording. Limits are the specification's. Corners: tt (1.8 V, 25 C), ss_cold
-(ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures are from the schematic with wire
-estimates, except row 3 and the drawn comparators' rows, which are from the extraction of
-the comparator named, and the model's rows. The datasheet in `doc/` gives the same figures
-with their parts, timing and plots, and the carry report beside it says what changed from
-the 45 nm design.
+`.ci/run`). The commits after it change documents, the datasheet's plot script, comments,
+a test and the pending list's wording; a clean-clone `.ci/run` of d0e97fa gave the same
+value for every row at every corner in 23.7 minutes and 159 CPU-minutes, each run about a
+quarter slower than in the first. Limits are the specification's. Corners: tt (1.8 V, 25
+C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures are from the schematic
+with wire estimates, except row 3 and the drawn comparators' rows, which are from the
+extraction of the comparator named, and the model's rows. The datasheet in `doc/` gives
+the same figures with their parts, timing and plots, and the carry report beside it says
+what changed from the 45 nm design.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -174,7 +176,9 @@ model run starts its long block decks side by side, so its CPU time exceeds its 
 for every other bench the wall time bounds the CPU time. The runs of the specification's
 configuration add up to 133 minutes of wall time. In that CI run pytest took 40 seconds,
 the specification's benches 18.1 minutes, the planted faults 39 seconds, and the build and
-the three drawn cells' configurations the remaining half minute, 19.8 minutes in all.
+the three drawn cells' configurations the remaining half minute, 19.8 minutes in all. In
+the run of d0e97fa every run took about a quarter longer (benches 21.6 minutes, 23.7 in
+all).
 
 | Bench | Purpose | Runs in CI | Wall time of one run |
 |---|---|---|---|

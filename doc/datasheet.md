@@ -11,7 +11,9 @@ in reset and the encoder is cleared.
 Every figure below is from the clean-clone CI run of commit ea49059 (`.ci/run`, which
 runs `signoff run` on `signoff/pentac.toml` and on the three drawn cells'
 configurations), unless a line names another run. The later commits change documents,
-the plot script and the pending list's wording. Limits are the specification's.
+the plot script, comments, a test and the pending list's wording; a clean-clone
+`.ci/run` of d0e97fa gave the same value for every row at every corner. Limits are the
+specification's.
 
 ## Ports
 

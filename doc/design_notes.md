@@ -63,9 +63,9 @@ step-check`, made while the change was built; the datasheet carries the CI run's
   phase also settled to 23, in 144 ns). The row holds at the worse of the two. The
   converter benches' step check stays on the pending list.
 - **Searches that ran once.** With the bisection count taken from a deck parameter, the
-  drawn comparators' searches ran a single step and reported the edge of their range
-  (25.6 mV, no right decision): ngspice reads a repeat count inside a loop when the loop
-  begins, before the count was set within it. Fix: the count is set before the loop in
+  drawn comparators' searches ran a single step and reported the edge of their range (25.6
+  mV, no right decision): ngspice reads a repeat count inside a loop when the loop begins,
+  before the count was set within it. Fix: the count is set before the loop in
   `bench/decision_search.inc`.
 - **CI over its 30 minutes.** The previous clean-clone CI run took 35.1 minutes, with its
   offset searches at 200 ps and the default reltol, unconverged at tt; at 5 ps a search
@@ -78,7 +78,9 @@ step-check`, made while the change was built; the datasheet carries the CI run's
   run of ea49059 took 19.8 minutes of wall time on 8 cores and 136 CPU-minutes (user and
   system time of `.ci/run`): pytest 40 s, the specification's benches 18.1 minutes, the
   planted faults 39 s. Its longest runs were the ramps (up to 352 s), the sleep run (481 s
-  with its flow) and the agreement (298 s).
+  with its flow) and the agreement (298 s). A second clean-clone run, of d0e97fa, gave the
+  same figures in 23.7 minutes and 159 CPU-minutes, every run about a quarter slower on
+  the same machine, so the wall time varies by that much from run to run.
 
 - **Row 5 by 27 uW.** The previous CI run read 2.173 mW at tt with the ladder at 9.9 kohm.
   A ladder unit of 5.73/5.4 (12.1 kohm) and the clock generator's SMPB NOR pull-ups at 6
