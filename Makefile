@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include Makefile.cosim
 
-.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast bubble-table couplings offset-second-draw step-check
+.PHONY: all setup netlists layout picture plots ramp flow test check signoff clean crossings headroom-sweep decide-fast whole-array bubble-table couplings offset-second-draw step-check
 
 all: netlists cosim layout
 
@@ -13,13 +13,13 @@ setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 # NETLISTS
-netlists: spice/pentac_ladder.spice spice/pentac_core.spice spice/pentac_slice.spice bench/ramp_core.inc
+netlists: spice/pentac_ladder.spice spice/pentac_core.spice spice/pentac_slice.spice bench/ramp_core.inc bench/core_open.inc
 
 spice/pentac_ladder.spice: spice/gen_ladder.py
 	$(PYTHON) spice/gen_ladder.py
 
-spice/pentac_core.spice spice/pentac_sizes.spice bench/ramp_core.inc: spice/gen_core.py spice/sizes.py spice/gen_ladder.py \
-		spice/flatten.py spice/pentac_clkgen.spice $(wildcard spice/pentac_cmp_[np]tail*.spice)
+spice/pentac_core.spice spice/pentac_sizes.spice bench/ramp_core.inc bench/core_open.inc: spice/gen_core.py spice/sizes.py spice/gen_ladder.py \
+		spice/flatten.py spice/pentac_clkgen.spice $(wildcard spice/pentac_cmp_[np]tail*.spice spice/pentac_sa_*.spice spice/pentac_sr_*.spice)
 	$(PYTHON) spice/gen_core.py
 
 spice/pentac_slice.spice spice/pentac_cmp_tap1.spice spice/pentac_cmp_tap31.spice: spice/gen_drawn.py spice/sizes.py spice/gen_ladder.py
@@ -92,6 +92,17 @@ decide-fast: all
 	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --out build/signoff/decide_fast
 	signoff sim build/decide_fast/pentac_slice.toml decide_fast --corner ff_hot --schematic \
 		--out build/signoff/decide_fast_schematic
+
+# The drawn comparators' bench with the whole array in place of its equal load, at ss_cold,
+# into build/signoff/whole_array; about five times the CPU time of the bench in CI.
+whole-array: all
+	mkdir -p build/whole_array
+	sed 's/ pentac_core_open$$/ pentac_core_whole/' bench/slice_delay.sp > build/whole_array/slice_delay.sp
+	sed 's#^deck = "bench/slice_delay.sp"$$#deck = "build/whole_array/slice_delay.sp"#' $(CONFIG) > build/whole_array/pentac.toml
+	grep -q ' pentac_core_whole$$' build/whole_array/slice_delay.sp
+	grep -q '^deck = "build/whole_array/slice_delay.sp"$$' build/whole_array/pentac.toml
+	signoff sim build/whole_array/pentac.toml slice_delay -j 2 --corner ss_cold --at range_end=0,1 \
+		--out build/signoff/whole_array
 
 # TIME STEPS
 # Each search and timed decision at 5 ps and at its candidate settings (step limit and

@@ -33,10 +33,10 @@ foreach phase 0 1
   set ok = 1
 
   * TAP NODE
-  * The tap is read just before the switches open in the sixth evaluation, with VIN on it.
+  * The tap is read 0.1 ns before the switches open for the sixth evaluation, with VIN on it.
   let vh = v(vdda)[0]/2
-  meas tran tsample when v($clock)=$&vh $edge=6
-  let tread = tsample-0.4n
+  meas tran topen when v(smp)=$&vh fall=6
+  let tread = topen-0.1n
   meas tran vtap find v(tap$k) at=$&tread
   set level = "$&vtap"
   alterparam level = $level

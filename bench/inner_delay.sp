@@ -63,7 +63,7 @@ XB4 qb19 0 0 vdda vdda qb19buf sky130_fd_sc_hd__buf_2
 .tran 200p 60n 0 {max_step_ps*1e-12}
 .control
 set num_threads=1
-save vdda ck ckb tap2 tap19 q2 qb2 q19 qb19
+save vdda ck ckb smp tap2 tap19 q2 qb2 q19 qb19
 
 .include $ROOT/bench/decision_search.inc
 .endc

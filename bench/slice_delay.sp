@@ -14,14 +14,28 @@ clock to SR output, trip point and hysteresis of the drawn comparators at taps 1
 .param level={vrefn+ntap*lsb}
 .param v1=0 v2=0 v3=0 v4=0 v5=0 v6=0
 
-* SUPPLY AND CLOCKS
-.param t_edge=1n
+* SUPPLY, CLOCK AND ENABLE
+* The drawn comparators sit in the core in place of their schematic ones. The core's clock
+* generator drives them under the load of the rest of the array and the core's wire
+* estimates, and Q and QB carry the core's thermometer buffer and wire squares. CLK and EN
+* come through kit inverters. CLK first rises at 0.1 ns and EN is high from the start, so the
+* ladder starts settled. The clock generator delays CK by up to 1.7 ns (ss_cold), so each
+* evaluation ends by 6.8 ns after its CLK edge.
 VDD vdda 0 {vdd}
-.include $ROOT/bench/comparator_clocks.inc
+VCLK clk_src 0 pulse(0 {vdd} 0.1n 100p 100p 4.9n 10n)
+VEN en_src 0 {vdd}
+XCLKDRV1 clk_src 0 0 vdda vdda clk_b sky130_fd_sc_hd__inv_2
+XCLKDRV2 clk_b 0 0 vdda vdda clk sky130_fd_sc_hd__inv_4
+XENDRV1 en_src 0 0 vdda vdda en_b sky130_fd_sc_hd__inv_2
+XENDRV2 en_b 0 0 vdda vdda en sky130_fd_sc_hd__inv_2
+* The enable latch is bistable at the operating point, so it is started in its set state.
+.nodeset v(xcore.xclock.enabled)={vdd}
 
 * INPUT
-* Each level is set 5.5 ns after an edge, once the switches have closed again, and tracked
-* for 4.2 ns before they open.
+* Each level is set 6.5 ns after a CLK edge, once the evaluation is over, and tracked from the
+* moment the switches close until they open for the next one. The rest of the array takes the
+* same levels through 100 ohm of its own, and the core's 4 pF stays on that side, so the history
+* that the input network keeps (the kickback bench's held error) does not enter the searches.
 VIN vins 0 pwl(0 {level+v1} 6.5n {level+v1} 6.6n {level+v2} 16.5n {level+v2} 16.6n {level+v3}
 + 26.5n {level+v3} 26.6n {level+v4} 36.5n {level+v4} 36.6n {level+v5} 46.5n {level+v5} 46.6n {level+v6})
 RIN vins vin 100
@@ -57,15 +71,17 @@ XR32 tap31 tap32 0 sky130_fd_pr__res_high_po w={ladder_unit_w} l={ladder_unit_l}
 XC31 tap31 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCMP31 vin tap31 ck smp smpb q31 qb31 vdda 0 pentac_cmp_tap31
 
-* OUTPUT LOADS
-XB1 q1 0 0 vdda vdda q1buf sky130_fd_sc_hd__buf_2
-XB2 qb1 0 0 vdda vdda qb1buf sky130_fd_sc_hd__buf_2
-XB3 q12 0 0 vdda vdda q12buf sky130_fd_sc_hd__buf_2
-XB4 qb12 0 0 vdda vdda qb12buf sky130_fd_sc_hd__buf_2
-XB5 q13 0 0 vdda vdda q13buf sky130_fd_sc_hd__buf_2
-XB6 qb13 0 0 vdda vdda qb13buf sky130_fd_sc_hd__buf_2
-XB7 q31 0 0 vdda vdda q31buf sky130_fd_sc_hd__buf_2
-XB8 qb31 0 0 vdda vdda qb31buf sky130_fd_sc_hd__buf_2
+* CORE AROUND THE DRAWN COMPARATORS
+* Ladder, clock generator, the drawn taps' thermometer buffers and the core's wire estimates.
+* The other 27 comparators are an equal load typed out by spice/gen_core.py, their clocked and
+* input devices summed, at a sixth of the whole array's simulation time.
+RINA vins vina 100
+VREFP vrefps 0 {vrefp}
+RREFP vrefps vrefp 10
+VREFN vrefns 0 {vrefn}
+RREFN vrefns vrefn 10
+.include $ROOT/bench/core_open.inc
+XCORE vina vrefp vrefn clk en ck ckb smp smpb q1 qb1 q12 qb12 q13 qb13 q31 qb31 vdda 0 vdda 0 pentac_core_open
 
 * TIME STEP
 * Every run, searches and timed decisions alike, is held to max_step_ps internally, with a
@@ -77,7 +93,7 @@ XB8 qb31 0 0 vdda vdda qb31buf sky130_fd_sc_hd__buf_2
 .tran 200p 60n 0 {max_step_ps*1e-12}
 .control
 set num_threads=1
-save vdda ck ckb tap1 tap12 tap13 tap31 q1 qb1 q12 qb12 q13 qb13 q31 qb31
+save vdda ck ckb smp tap1 tap12 tap13 tap31 q1 qb1 q12 qb12 q13 qb13 q31 qb31
 
 .include $ROOT/bench/decision_search.inc
 .endc

@@ -26,8 +26,10 @@ RUNS = ROOT / "build/signoff/step_check"
 CORNERS = "tt,ss_cold,ff_hot"
 TRIP_TOLERANCE_MV = 0.1
 DELAY_TOLERANCE_NS = 0.005
-DRAWN_CELLS = ["pentac_slice", "pentac_cmp_tap1", "pentac_cmp_tap31",
-               "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
+DRAWN_CELLS = ["pentac_slice", "pentac_cmp_tap1", "pentac_cmp_tap31", "pentac_cmp_ntail", "pentac_cmp_ptail",
+               "pentac_cmp_ntail_svt", "pentac_cmp_ptail_svt", "pentac_ladder", "pentac_clkgen",
+               "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4",
+               "sky130_fd_sc_hd__nand2_1"]
 INNER_CELLS = ["pentac_cmp_ntail_svt", "pentac_cmp_ptail_svt",
                "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 # Bisection runs of each search in the check, finer than CI's 0.1 mV (0.2 mV in the model's
