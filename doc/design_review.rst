@@ -566,3 +566,27 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
        of 0.0125 mV.
      - make step-check
      - done: make step-check, design notes "Margins, time steps and CI time"
+
+Drawn comparators in the core
+=============================
+
+This case was found after the reviews above, by timing the drawn comparators inside
+the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - Clocked and loaded as in the core, the drawn comparators took 2.59 ns at
+       taps 12, 13 and 31 (ss_cold).
+     - serious
+     - Short SR input devices, 2 um stacks.
+     - slice_delay in the core, ss_cold
+     - met: 2.36 ns at tap 12, the worst (slice_delay)

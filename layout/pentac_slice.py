@@ -36,11 +36,11 @@ FIXED = {
     "ptail.reset_int": ("nfet_01v8", 1, 0.5, 1),
     "ntail.reset_out": ("pfet_01v8", 0.5, 0.15, 1),
     "ntail.reset_int": ("pfet_01v8", 0.42, 0.15, 1),
-    "nor.pull_up": ("pfet_01v8", 1, 0.15, 1),
-    "nor.input": ("nfet_01v8", 0.42, 0.3, 1),
+    "nor.pull_up": ("pfet_01v8", 2, 0.15, 1),
+    "nor.input": ("nfet_01v8", 0.52, 0.15, 1),
     "nor.feedback": ("nfet_01v8", 1, 0.15, 1),
-    "nand.pull_down": ("nfet_01v8", 1, 0.15, 1),
-    "nand.input": ("pfet_01v8", 0.42, 0.3, 1),
+    "nand.pull_down": ("nfet_01v8", 2, 0.15, 1),
+    "nand.input": ("pfet_01v8_hvt", 0.5, 0.15, 1),
     "nand.feedback": ("pfet_01v8", 1, 0.15, 1),
 }
 LADDER_UNIT = (gen_ladder.UNIT_W, gen_ladder.UNIT_L, 1)  # res_high_po W, L, units in parallel

@@ -2,10 +2,65 @@
 
 Failures met while building the converter, with their cause and the fix. Figures are
 from the schematic at the corner named, from the bench named, unless they say they
-are from the extracted slice. Margins, time steps and CI time come first, then the
-standard-Vt range ends, then the drawn range ends, then the second cut
+are from the extracted slice. The drawn comparators in the core come first, then margins,
+time steps and CI time, then the standard-Vt range ends, then the drawn range ends, then the
+second cut
 (sampling front end, graded comparators, 4.4 kohm ladder, new clock generator, drawn
 slice), then the first cut.
+
+## Drawn comparators in the core
+
+Figures in this section are from `signoff sim` runs of slice_delay, and from copies of
+their extracted netlists with single devices edited, made while the change was built; the
+datasheet carries the CI run's.
+
+- **Row 3 timed on the bench's own clocks and loads.** slice_delay clocked the drawn
+  comparators from kit inverters that carried only the four cells, and hung one kit buffer
+  on each Q and QB. In the core the clock generator drives the whole array through the
+  core's wire estimates, Q carries the thermometer buffer and a wire square, and QB a wire
+  square. Fix to the bench: the drawn cells sit in the core in place of their schematic
+  comparators (`bench/core_open.inc`, typed out by `spice/gen_core.py`), clocked by the
+  clock generator and loaded as in `pentac_core`. The other 27 comparators are an equal
+  load: every device of theirs whose gate is on a clock or sampling line or on a hold, with
+  widths and junctions summed, and their holds summed. The array takes VIN and the core's
+  4 pF from a source of its own. On one VIN with the drawn cells, the holds of the far
+  comparators, which do not settle a 20 mV step within a cycle, read as -3.7 to -8.4 mV of
+  hysteresis with the whole array (the kickback bench's held error). On the unchanged
+  circuit the bench read 2.24, 2.59, 2.59 and 2.59 ns at taps 1, 12, 13 and 31 (ss_cold),
+  over row 3.
+- **Slow SR set in the core.** The latch outputs part at the same instant as on the old
+  bench; the time goes in the SR latch. In the NAND latch the weak 0.42/0.3 input PMOS
+  charged Q, with its buffer and wire, at about 0.9 V/ns, and QB began to fall only once Q
+  passed about 0.85 V (tap 31, ss_cold: Q crossed half supply 2.16 ns after CK, QB 2.59
+  ns). The NOR latch pulled QB down through its weak input NMOS and then Q up through two
+  1 um PMOS in series. Attempts:
+  1. Inverters on the SR latch's outputs, so that the buffer and wire no longer load its
+     nodes (copy of the extraction): 2.65 ns at tap 31, no gain, because the time is spent
+     in the latch's own set.
+  2. A 1.26/0.3 pfet_01v8_hvt input PMOS, and the NOR at twice its widths (drawn): 1.96,
+     2.30, 2.11 and 2.11 ns at taps 1, 12, 13 and 31, but 1.2 to 1.5 mV of hysteresis at
+     taps 1, 12 and 31 at ff_hot. The input device's drain is Q or QB, so its gate load on
+     the latch output follows the stored state, and that load had grown threefold.
+  3. Short input devices and 3 um stacks (drawn): row 3 and the hysteresis met, but the
+     ramp read 2.110 mW at tt, a margin of 0.090 mW, from the gate load that the latch
+     outputs charge every cycle.
+
+  Fix: short input devices of no more than the old gate area, a 0.5/0.15 pfet_01v8_hvt in
+  the NAND latch and a 0.52/0.15 nfet_01v8 in the NOR, and 2 um stacks whose rail-end
+  input devices see no stored state. On a slow ramp with the other input idle the NAND sets
+  Q below 0.57 V at ss_cold, 0.70 V at tt and 0.74 V at ff_hot (0.60, 0.70 and 0.74 V
+  before), and the NOR clears QB above 0.79, 0.90 and 1.03 V (0.76, 0.88 and 1.02 V
+  before), so each stays at least as far from the outputs' common-mode swing as before.
+  Row 3 reads 2.00, 2.36, 2.22 and 2.16 ns at taps 1, 12, 13 and 31 (ss_cold), the ramp
+  2.096 mW at tt and the sleep bench 3.007 uA at ff_hot.
+- **Hysteresis of the tap-1 comparator in the core.** -1.6 mV at ss_cold on the unchanged
+  circuit and -1.7 mV after the fix, against -0.8 mV on the old bench. At ss_cold the clock
+  generator closes the switches 0.4 ns after CK falls and opens them 0.8 ns before CK
+  rises, which leaves the holds 3.6 ns to track against 4.5 ns on the old bench's clocks,
+  and the tap-1 hold keeps part of the 20 mV history. On copies of the extraction the old
+  bench's switch timing gave -0.4 mV, and a tap-1 NMOS switch of twice the width -0.1 mV.
+  With the core's 4 pF on the drawn cells' VIN it read -2.1 mV. Not fixed: the row stands
+  on the pending list, beside the kickback bench's held error, which has the same cause.
 
 ## Margins, time steps and CI time
 
