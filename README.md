@@ -3,8 +3,9 @@
 Pentac is a 5-bit, 100 MS/s flash ADC for SKY130 at 1.8 V. It digitises the receive
 channel of a wearable ultrasound bladder monitor after the time-gain amplifier, and it
 goes dark between pulse lines: EN opens the reference ladder and parks every latch in
-reset, and the code is back within 1 LSB of final within 144 to 179 ns after EN rises at
-the slow, cold corner.
+reset. At the slow, cold corner the first code within 1 LSB of final is sampled 179 ns
+after EN rises in the specification's wake-up run, which settles to code 24, and DOUT
+shows it two CLK cycles (20 ns) later.
 
 A res_high_po ladder of about 12.1 kohm between VREFN (0.2 V) and VREFP (1.6 V) sets 31
 taps one LSB (43.75 mV) apart, each with a 1 pF capacitor. Each tap feeds a dynamic
@@ -59,20 +60,35 @@ what changed from the 45 nm design.
 | 2, PMOS-tail offset sigma, tap 1 / tap 12 (30 samples) | 6 mV | 2.83 / 3.97 | 2.51 / 4.18 | | met |
 | 3, clock to SR output, NMOS tail, drawn tap 13 / tap 31 (extracted) | 2.5 ns | | 2.38 / 2.36 | | met |
 | 3, clock to SR output, PMOS tail, drawn tap 1 / tap 12 (extracted) | 2.5 ns | | 2.05 / 2.39 | | met |
-| 4, wake-up to within 1 LSB, DC at 3/4 scale, EN in a CLK high / low phase | 200 ns (stretch 100) | | 179 / 144 | | met, stretch missed |
+| 4, EN to the sampling edge of the first code within 1 LSB, DC at 3/4 scale, EN in a CLK high / low phase (final code 24 / 23) | 200 ns (stretch 100) | | 179 / 144 | | met, stretch missed |
 | 5, average power during the ramp, core and encoder | 2.2 mW | 2.087 | | | met (core 1.997, encoder 0.090 from the flow) |
 | 6, powered-down current, core and encoder leakage | 5 uA | | | 2.490 | met (core 1.705, encoder 0.786 at ff_100C_1v95) |
-| 7, model ENOB, 5 MHz at -0.5 dBFS, 10 samples | 4.5 bits (stretch 4.8) | | 4.593 to 4.659 | | met, stretch missed |
+| 7, model ENOB, 5 MHz at -0.5 dBFS, 10 samples | 4.5 bits (stretch 4.8) | | 4.593 to 4.659 | | open: the model lacks the extracted parameters; stretch missed |
 | crossover overdrive, least of both pairs | 0 mV | | 45 | | met |
 | sine, worst code error | 1 LSB | 1 | 1 | 1 | met |
 | model against the transistor ramp, worst transition | 0.3 LSB | 0.117 | | | met |
 | encoder bench failures / unknown bits | 0 / 0 | 0 / 0 | | | met (RTL in Icarus) |
 | encoder flow: route violations, setup / hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 2.915 (slow), 0.233 (fast) | | | met |
 
-Margins: row 2 keeps 1.8 mV at its worst range end (4.18 mV at tap 12, ss_cold), and 1.75
+Row 4's time runs from EN to the CK edge that samples the first code within 1 LSB of the
+final code, and DOUT shows that code two CLK cycles (20 ns) later. VIN at three-quarter
+scale sits on tap 24, so the final code is 23 or 24 and the time moves by tens of
+nanoseconds with it. Each figure belongs to the code its run settled to, not to the EN
+phase.
+
+Row 2's figures come from the range-end taps 1, 12, 13 and 31 alone. The comparators
+between them differ in pair size and threshold flavour and were not measured.
+
+Row 7 stays open until the model carries the drawn comparators' extracted trip and
+hysteresis and a lag read like the sine bench's aperture (pending list). Its figure is from
+the model as it stands. On some mismatch draws a model whose comparator thresholds were
+fitted to a transistor sine of the whole core, in a check outside the project's benches,
+fell below 4.5 bits.
+
+Margins: at the range-end taps row 2 keeps 1.8 mV (4.18 mV at tap 12, ss_cold), and 1.75
 mV on a second draw of 30 samples (4.25 mV at tap 31, ss_cold; `make offset-second-draw`);
-row 3 keeps 0.11 ns (4.5 %) at tap 12; row 4 21 ns; row 5 0.113 mW; row 6 2.5 uA; row 7
-0.093 bits (2 %). The offset searches run at a 200 ps step limit with reltol 1e-5, and the
+row 3 keeps 0.11 ns (4.5 %) at tap 12; row 4 21 ns; row 5 0.113 mW; row 6 2.5 uA. The
+offset searches run at a 200 ps step limit with reltol 1e-5, and the
 drawn and the innermost standard-Vt comparators' searches at 20 ps; `make step-check`
 holds each within 0.1 mV of trip and 5 ps of delay of a 5 ps run at tt, ss_cold and
 ff_hot. The sine bench also prints the aperture delay from each comparator's held input:
@@ -106,7 +122,7 @@ The project's own rows:
 | tap kick less VIN kick, peak over the first 0.3 ns | 0.1 LSB | 0.18 | 0.08 | 0.29 |
 | VIN minus its source, peak over the first 0.3 ns | 0.1 LSB | 0.21 | 0.11 | 0.34 |
 | held input error at the sampling instant | 0.1 LSB | 0.34 | 0.55 | 0.10 |
-| wake-up, EN in a CLK low phase | 200 ns | | 144 | |
+| wake-up, EN in a CLK low phase (final code 23) | 200 ns | | 144 | |
 | model ENOB without mismatch | 4.5 bits | | 4.672 | |
 
 The kick rows miss at tap 31, where every switch's PMOS half injects as it opens, and the

@@ -43,7 +43,9 @@ low resistance to settle the kick (section II.A).
   phases and the drawn wiring of the comparators within the power row.
 - An nfet_01v8 switch at the VREFN end opens the ladder while EN is low. The tap
   capacitors then settle the ladder after EN rises, and the ladder's R x C sets most of
-  the wake-up time, 179 ns (EN in a CLK-high phase) and 144 ns (CLK-low phase) at ss_cold.
+  the wake-up time: at ss_cold the first code within 1 LSB is sampled 179 ns after EN in
+  a run that settles to code 24 (144 ns in one that settles to 23), and DOUT shows it two
+  CLK cycles later.
 
 ## Tail devices and the crossover
 

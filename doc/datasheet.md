@@ -54,10 +54,10 @@ from schematic block benches at the same corner and mismatch sample.
 | 2, PMOS-tail offset sigma (30 samples, taps 1 and 12) | 6 mV | 4.18 mV | ss_cold, tap 12 | schematic | met |
 | 3, clock to SR output at 2 mV, NMOS tail | 2.5 ns | 2.38 ns at tap 13, 2.36 ns at tap 31 | ss_cold | extracted, drawn tap 13 (slice) and tap 31 | met |
 | 3, clock to SR output at 2 mV, PMOS tail | 2.5 ns | 2.05 ns at tap 1, 2.39 ns at tap 12 | ss_cold | extracted, drawn tap 1 and tap 12 (slice) | met |
-| 4, wake-up to within 1 LSB, DC at 3/4 scale | 200 ns (stretch 100 ns) | 179 ns | ss_cold | schematic | met, stretch missed |
+| 4, EN to the sampling edge of the first code within 1 LSB, DC at 3/4 scale | 200 ns (stretch 100 ns) | 179 ns (final code 24) | ss_cold | schematic | met, stretch missed |
 | 5, average power during the ramp | 2.2 mW | 2.087 mW | tt | schematic and flow | met |
 | 6, powered-down current | 5 uA | 2.490 uA | ff_hot, encoder at ff_100C_1v95 | schematic and Liberty | met |
-| 7, model ENOB, 5 MHz at -0.5 dBFS (10 samples) | 4.5 bits (stretch 4.8) | 4.593 bits worst | ss_cold | model | met, stretch missed |
+| 7, model ENOB, 5 MHz at -0.5 dBFS (10 samples) | 4.5 bits (stretch 4.8) | 4.593 bits worst | ss_cold | model, without extracted parameters | open, stretch missed |
 | model against the transistor ramp | 0.3 LSB | 0.117 LSB | tt | model and schematic | met |
 | crossover overdrive, least of both pairs | 0 mV | 45 mV | ss_cold | schematic | met |
 | worst code error on a 64-sample sine | 1 LSB | 1 LSB | every corner | schematic | met |
@@ -66,15 +66,21 @@ from schematic block benches at the same corner and mismatch sample.
 | encoder flow, worst setup slack with 5 % derate | 0 ns | 2.915 ns | slow Liberty (ss_n40C_1v60) | routed | met |
 | encoder flow, worst hold slack with 5 % derate | 0 ns | 0.233 ns | fast Liberty (ff_n40C_1v95) | routed | met |
 
-Margins: row 2 keeps 1.8 mV (30 %) at its worst range end on this draw and 1.75 mV on a
+Row 2's figures come from the range-end taps 1, 12, 13 and 31 alone; the comparators
+between them differ in pair size and threshold flavour and were not measured. Row 7 is
+open until the model carries the drawn comparators' extracted trip and hysteresis and a
+lag read like the sine bench's aperture. On some mismatch draws a model whose thresholds
+were fitted to a transistor sine of the whole core, in a check outside the project's
+benches, fell below 4.5 bits.
+
+Margins: at the range-end taps row 2 keeps 1.8 mV (30 %) on this draw and 1.75 mV on a
 second draw of 30 samples (`make offset-second-draw`: 4.25 mV at tap 31, ss_cold); row 3
-keeps 0.11 ns (4.5 %) at tap 12; row 4 21 ns; row 5 0.113 mW; row 6 2.5 uA; row 7
-0.093 bits (2 %). The offset searches run at a 200 ps step limit with reltol 1e-5 and the
+keeps 0.11 ns (4.5 %) at tap 12; row 4 21 ns; row 5 0.113 mW; row 6 2.5 uA. The offset searches run at a 200 ps step limit with reltol 1e-5 and the
 drawn comparators' at 20 ps, each within 0.1 mV of a 5 ps run at tt, ss_cold and ff_hot
 (`make step-check`). The project's own kick rows (0.1 LSB) miss at tap 31 and the held
 error after a full-scale step at tap 12, each on `signoff/pending` with its attempts.
 
-Offset sigma at each range end, 30 samples:
+Offset sigma at each range end, 30 samples (the taps between were not measured):
 
 | Range end | Pair | tt | ss_cold | Worst sample's hysteresis, tt / ss_cold |
 |---|---|---|---|---|
@@ -111,10 +117,12 @@ capacitors) is 10151 um2. Each cell passes the kit's DRC and LVS and decides rig
 | Latency | 2 CLK cycles from the sampling edge to DOUT | every corner |
 | Aperture delay, CLK rising to the effective sampling instant, read from each comparator's held input | 2.25 ns (ff_hot), 2.99 ns (tt), 3.84 ns (ss_cold) | sine bench |
 | Aperture spread between the earliest and the latest comparator | 0.78 ns (ff_hot), 0.83 ns (tt), 0.75 ns (ss_cold) | sine bench |
-| Wake-up, EN rising to a code within 1 LSB after 1 us dark, EN in a CLK-high or CLK-low phase | 179 ns, 144 ns | ss_cold, wake bench |
+| Wake-up, EN rising to the sampling CK edge of the first code within 1 LSB after 1 us dark; DOUT shows that code two CLK cycles (20 ns) later | 179 ns (EN in a CLK-high phase, final code 24), 144 ns (EN in a CLK-low phase, final code 23) | ss_cold, wake bench |
 
 The aperture delay is the same for every code to within its spread, so it delays the
-sampled waveform and does not distort it. The first code after EN rises may be lost,
+sampled waveform and does not distort it. VIN at three-quarter scale sits on tap 24, so
+the wake-up's final code is 23 or 24 and the wake-up time moves by tens of nanoseconds
+with it. The first code after EN rises may be lost,
 because EN clears the encoder asynchronously to CKD. That code falls inside the wake-up
 time.
 
@@ -179,7 +187,7 @@ The comparator noise is an estimate from `.noise` on the extracted slice's latch
 start of evaluation, weighted by the integration window, plus the sampled 2kT/C of the two
 holds. In the review of the drawn slice the model's hold lags spread over about 1.7 ns at
 ss_cold, against the 0.75 ns of aperture spread that the sine bench reads on transistors.
-The two are taken differently and were not reconciled, so the model may understate ENOB.
+The two are taken differently and were not reconciled.
 The planted ladder fault (one unit of twice the length between taps 30 and 31) brings the
 ENOB without mismatch to 4.448 bits at ss_cold, under the specification's 4.5 bits. The
 model's trip points still come from schematic comparators, without the drawn comparators'
