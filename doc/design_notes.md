@@ -22,7 +22,10 @@ datasheet carries the CI run's.
   comparators (`bench/core_open.inc`, typed out by `spice/gen_core.py`), clocked by the
   clock generator and loaded as in `pentac_core`. The other 27 comparators are an equal
   load: every device of theirs whose gate is on a clock or sampling line or on a hold, with
-  widths and junctions summed, and their holds summed. The array takes VIN and the core's
+  widths and junctions summed, and their holds summed. With the whole array in its place
+  (`make whole-array`, ss_cold) the bench read the same trips and hysteresis at all four
+  cells and delays within 2 ps, and in a trial of the same comparison it took 46 CPU-minutes
+  for both range ends against 8.9 with the equal load. The array takes VIN and the core's
   4 pF from a source of its own. On one VIN with the drawn cells, the holds of the far
   comparators, which do not settle a 20 mV step within a cycle, read as -3.7 to -8.4 mV of
   hysteresis with the whole array (the kickback bench's held error). On the unchanged
