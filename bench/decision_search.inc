@@ -51,13 +51,13 @@ foreach phase 0 1
   alterparam v5 = -0.02
 
   * TRIP POINTS
-  * The deck's search_steps runs over +-51.2 mV: 10 leave an interval of 0.1 mV on each
-  * search, and make step-check runs 13 to resolve its own tolerance. Each search must see
-  * both decisions.
-  set hlo = -0.0512
-  set hhi = 0.0512
-  set llo = -0.0512
-  set lhi = 0.0512
+  * The deck's search_steps runs over +-6.4 mV: 7 leave an interval of 0.1 mV on each
+  * search, and make step-check runs 10 to resolve its own tolerance. Each search must see
+  * both decisions, so a trip outside the window prints no right decision and fails.
+  set hlo = -0.0064
+  set hhi = 0.0064
+  set llo = -0.0064
+  set lhi = 0.0064
   set seen_hh = 0
   set seen_hl = 0
   set seen_lh = 0

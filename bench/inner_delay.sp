@@ -58,7 +58,7 @@ XB4 qb19 0 0 vdda vdda qb19buf sky130_fd_sc_hd__buf_2
 * coarse print step. The latch's trip moves with the step, so make step-check compares it
 * against 5 ps at tt, ss_cold and ff_hot. The searches run search_steps bisections.
 .param max_step_ps=20
-.param search_steps=10
+.param search_steps=7
 .csparam search_runs={search_steps}
 .tran 200p 60n 0 {max_step_ps*1e-12}
 .control

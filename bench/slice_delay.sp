@@ -88,7 +88,7 @@ XCORE vina vrefp vrefn clk en ck ckb smp smpb q1 qb1 q12 qb12 q13 qb13 q31 qb31 
 * coarse print step. The latch's trip moves with the step, so make step-check compares it
 * against 5 ps at tt, ss_cold and ff_hot. The searches run search_steps bisections.
 .param max_step_ps=20
-.param search_steps=10
+.param search_steps=7
 .csparam search_runs={search_steps}
 .tran 200p 60n 0 {max_step_ps*1e-12}
 .control

@@ -35,7 +35,7 @@ INNER_CELLS = ["pentac_cmp_ntail_svt", "pentac_cmp_ptail_svt",
 # Bisection runs of each search in the check, finer than CI's 0.1 mV (0.2 mV in the model's
 # trip search) so that a difference of 0.1 mV is resolved: 0.0125 mV on every search.
 OFFSET_SEARCH_STEPS = 12
-DECK_SEARCH_STEPS = 13
+DECK_SEARCH_STEPS = 10
 TRIP_SEARCH_STEPS = 12
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
