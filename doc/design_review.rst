@@ -562,7 +562,7 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
      - The step check cannot resolve its own 0.1 mV tolerance at the
        searches' 0.1 mV interval.
      - minor
-     - The check runs every search with 12 or 13 bisections, to an interval
+     - The check runs every search with 10 to 12 bisections, to an interval
        of 0.0125 mV.
      - make step-check
      - done: make step-check, design notes "Margins, time steps and CI time"
@@ -584,9 +584,9 @@ the core.
      - Test or run
      - Status
    * - W1
-     - Clocked and loaded as in the core, the drawn comparators took 2.59 ns at
-       taps 12, 13 and 31 (ss_cold).
+     - In the core's clocking and loads the drawn comparators took 2.59 ns at
+       taps 12, 13 and 31.
      - serious
      - Short SR input devices, 2 um stacks.
      - slice_delay in the core, ss_cold
-     - met: 2.36 ns at tap 12, the worst (slice_delay)
+     - met: 2.36 ns worst, tap 12 (CI run of 37f17f1)

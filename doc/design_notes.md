@@ -30,7 +30,9 @@ datasheet carries the CI run's.
   comparators, which do not settle a 20 mV step within a cycle, read as -3.7 to -8.4 mV of
   hysteresis with the whole array (the kickback bench's held error). On the unchanged
   circuit the bench read 2.24, 2.59, 2.59 and 2.59 ns at taps 1, 12, 13 and 31 (ss_cold),
-  over row 3.
+  over row 3. `make step-check` on the bench of 407fb65 held it at 20 ps within
+  0.0125 mV of trip and 2.7 ps of delay of a 5 ps run at tt, ss_cold and ff_hot (374 CPU
+  seconds a run against 1298 at 5 ps, with finer searches than CI's).
 - **Slow SR set in the core.** The latch outputs part at the same instant as on the old
   bench; the time goes in the SR latch. In the NAND latch the weak 0.42/0.3 input PMOS
   charged Q, with its buffer and wire, at about 0.9 V/ns, and QB began to fall only once Q
@@ -64,6 +66,13 @@ datasheet carries the CI run's.
   bench's switch timing gave -0.4 mV, and a tap-1 NMOS switch of twice the width -0.1 mV.
   With the core's 4 pF on the drawn cells' VIN it read -2.1 mV. Not fixed: the row stands
   on the pending list, beside the kickback bench's held error, which has the same cause.
+- **CI over its 30 minutes again.** The first clean-clone CI run with the bench in the core
+  (407fb65) took 32.4 minutes: its searches took 24 runs, and the ss_cold runs 562 s each.
+  Fix: searches over +-6.4 mV in 7 runs, which keep the 0.1 mV interval, since the drawn
+  comparators' trips lie within 2 mV; 18 runs, the same figures. The next run (37f17f1)
+  still took 35.1 minutes and 239 CPU-minutes, because every run took 1.6 to 1.8 times as
+  long as in the run of ea49059 (the ramp at tt 614 s against 352 s).
+  This is open (pending list, ci_time).
 
 ## Margins, time steps and CI time
 
@@ -102,7 +111,7 @@ step-check`, made while the change was built; the datasheet carries the CI run's
 - **The step check could not resolve its own tolerance.** The searches of CI stop at an
   interval of 0.1 mV (0.2 mV in the model's), so two runs differ in whole intervals and a
   difference of one interval can stand for any move under 0.2 mV. Fix: the check runs
-  every search with 12 or 13 bisections, to an interval of 0.0125 mV.
+  every search with 10 to 12 bisections, to an interval of 0.0125 mV.
 - **Converter benches under trtol 1.** With d_cosim in the circuit ngspice lowers trtol
   from 7 to 1 for the whole circuit, and the ramp at tt took 12.2 minutes. Fix: the
   converter decks set `xtrtol=7`, the truncation control of every bench without XSPICE,
