@@ -74,7 +74,7 @@ XCMP31 vin tap31 ck smp smpb q31 qb31 vdda 0 pentac_cmp_tap31
 * CORE AROUND THE DRAWN COMPARATORS
 * Ladder, clock generator, the drawn taps' thermometer buffers and the core's wire estimates.
 * The other 27 comparators are an equal load typed out by spice/gen_core.py, their clocked and
-* input devices summed, at a sixth of the whole array's simulation time.
+* hold-gated devices summed, at a fifth of the whole array's simulation time.
 RINA vins vina 100
 VREFP vrefps 0 {vrefp}
 RREFP vrefps vrefp 10
