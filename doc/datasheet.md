@@ -10,8 +10,8 @@ in reset and the encoder is cleared.
 
 Every figure below is from the clean-clone CI run of commit 37f17f1 (`.ci/run`, which
 runs `signoff run` on `signoff/pentac.toml` and on the three drawn cells'
-configurations), unless a line names another run. The later commits change documents
-and the plots. Limits are the specification's.
+configurations), unless a line names another run. The later commits change documents,
+the plots and a bench comment. Limits are the specification's.
 
 ## Ports
 
