@@ -43,12 +43,12 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
 37f17f1: 35.1 minutes of wall time on 8 cores and 239 CPU-minutes (user and system time of
 `.ci/run`), over the 30 minutes that CI aims at (pending list, `ci_time`). The commits
-after it change documents, the plots and a bench comment. Limits are the specification's. Corners: tt (1.8
-V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures are from the
-schematic with wire estimates, except row 3 and the drawn comparators' rows, which are
-from the extraction of the comparator named, and the model's rows. The datasheet in `doc/`
-gives the same figures with their parts, timing and plots, and the carry report beside it
-says what changed from the 45 nm design.
+after it change documents, the plots and a bench comment. Limits are the specification's.
+Corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures
+are from the schematic with wire estimates, except row 3 and the drawn comparators' rows,
+which are from the extraction of the comparator named, and the model's rows. The datasheet
+in `doc/` gives the same figures with their parts, timing and plots, and the carry report
+beside it says what changed from the 45 nm design.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
