@@ -457,9 +457,9 @@ in the plan's section "Range-end pairs".
      - The pairs of U1 and U2, redrawn without lvtn.
      - trip and hysteresis rows on the four drawn comparators, tt, ss_cold
        and ff_hot
-     - met: trips from -1.05 to 0.9 mV and hysteresis from -0.8 to 0.7 mV
-       over the four drawn comparators at tt, ss_cold and ff_hot (CI run of
-       ea49059)
+     - trips met, from -1.35 to 0.5 mV; hysteresis met from -0.7 to 0.6 mV
+       but at tap 1 at ss_cold, -1.7 mV once the comparators are clocked as
+       in the core (pending list; CI run of 37f17f1)
    * - U4
      - The offset searches ran at a 200 ps step, not converged at tt (single
        trips moved by up to 9.35 mV, false hysteresis up to 16 mV).
@@ -470,8 +470,9 @@ in the plan's section "Range-end pairs".
        at 200 ps with reltol 1e-5, the drawn comparators' and the
        innermost standard-Vt comparators' at 20 ps.
      - make step-check, at tt, ss_cold and ff_hot
-     - done for the offset, slice_delay and inner_delay searches (within
-       0.025 mV; 0.088 mV and 4.1 ps; 0.038 mV and 2.6 ps); open for the
+     - done for the offset searches (within 0.025 mV), the bench in the
+       core (0.0125 mV and 2.7 ps, on the bench of 407fb65) and inner_delay
+       (0.038 mV and 2.6 ps, not rerun since its SR latches changed); open for the
        model's trip search (0.61 mV at 40 ps, a scatter that does not
        follow the step) and for the converter benches, which ngspice does
        not run at 5 or 10 ps (pending list)
@@ -482,9 +483,9 @@ in the plan's section "Range-end pairs".
      - Power by block from the ramp bench; ladder of 12.1 kohm, SMPB NOR
        pull-ups of 6 um, taps 28 and 29 on the grade of taps 25 to 27.
      - ramp bench at tt with its power by block
-     - met for row 5: 2.087 mW, 0.113 mW of margin; row 3 at 2.388 ns,
-       0.112 ns of margin; row 7 at 4.593 bits, still 2 %, open with the
-       model's extracted offsets (pending list; CI run of ea49059)
+     - met for row 5: 2.096 mW, 0.104 mW of margin; row 3 at 2.36 ns in the
+       core, 0.14 ns of margin; row 7 open, 4.600 bits, until the model
+       carries its extracted parameters (pending list; CI run of 37f17f1)
 
 Review of the standard-Vt range ends
 ====================================
@@ -525,8 +526,8 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
      - The trip and hysteresis rows of the drawn comparators also run at
        ff_hot.
      - trip and hysteresis rows at ff_hot
-     - met: at ff_hot the drawn comparators trip within -0.7 to 0.9 mV
-       with 0.1 to 0.7 mV of hysteresis (CI run of ea49059)
+     - met: at ff_hot the drawn comparators trip within -0.65 to 0.5 mV
+       with 0 to 0.6 mV of hysteresis (CI run of 37f17f1)
    * - V3
      - Speed ends the PMOS standard-Vt region before overdrive does: the
        reader's latch took 1.42 ns at tap 4 and 1.99 ns at tap 5 without the
@@ -537,8 +538,8 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
        (schematic, ss_cold). A bench times the innermost standard-Vt tap of
        each tail.
      - inner_delay rows svt_delay_ptail and svt_delay_ntail at ss_cold
-     - met: 2.12 ns at tap 2 and 1.56 ns at tap 19 at ss_cold (CI run of
-       ea49059)
+     - met: 2.12 ns at tap 2 and 1.53 ns at tap 19 at ss_cold, on kit-inverter
+       clocks (CI run of 37f17f1)
    * - V4
      - The floating gates move by 50 to 70 mV in the first 0.3 ns at the
        PMOS taps, so an overdrive read with the gate held at the tap reads
@@ -556,8 +557,9 @@ cell. The latch sizes were the reader's own, so its latch figures are trends.
      - Sized for about 4.3 mV or less at every range end, and checked on a
        second draw.
      - offset rows, CI's draw and the second draw
-     - met: every range end at 4.18 mV or less on CI's draw and 4.25 mV or
-       less on the second
+     - met: every range end at 4.19 mV or less on CI's draw (CI run of
+       37f17f1) and 4.30 mV or less on the second (make offset-second-draw,
+       same sizes); the taps between were not measured
    * - V6
      - The step check cannot resolve its own 0.1 mV tolerance at the
        searches' 0.1 mV interval.

@@ -94,10 +94,10 @@ row 3 keeps 0.14 ns (5.8 %) at tap 12; row 4 21 ns; row 5 0.104 mW; row 6 2.0 uA
 offset searches run at a 200 ps step limit with reltol 1e-5, and the drawn and the
 innermost standard-Vt comparators' searches at 20 ps; `make step-check` holds each within
 0.1 mV of trip and 5 ps of delay of a 5 ps run at tt, ss_cold and ff_hot (the drawn
-comparators' bench in the core within 0.0125 mV and 2.7 ps, run on 407fb65). The sine
-bench also prints the aperture delay from each comparator's held input: 2.99 ns (tt), 3.84
-ns (ss_cold) and 2.25 ns (ff_hot), with 0.75 to 0.83 ns between the earliest and the
-latest comparator.
+comparators' bench in the core within 0.0125 mV and 2.7 ps, run on 407fb65; inner_delay
+was checked before its SR latches changed and not since). The sine bench also prints the
+aperture delay from each comparator's held input: 2.99 ns (tt), 3.84 ns (ss_cold) and 2.25
+ns (ff_hot), with 0.75 to 0.83 ns between the earliest and the latest comparator.
 
 Four comparators are drawn from the size table: the slice (taps 12 and 13 with their
 switches, holds, ladder units and tap capacitors, 10322 um2) and the range-end cells at
