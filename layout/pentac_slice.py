@@ -285,8 +285,11 @@ class Row:
             drawing.box("met1", cx - STRIPE / 2, yc + 0.145, cx + STRIPE / 2, track - 0.16)
             drawing.square("via1", cx, track, 0.15)
         if self.contacts:
-            drawing.box("npc", x0 + min(c[2] for c in self.contacts) - 0.1, npc_low,
-                        x0 + max(c[3] for c in self.contacts) + 0.1, npc_high)
+            # npc encloses each poly licon by 0.1 (licon.15); a licon on a lone 0.15 um gate is
+            # 0.01 wider than the gate on each side, so the edge follows the licon there.
+            left = min(min(x1, centre - 0.085) for _, centre, x1, _, _ in self.contacts)
+            right = max(max(x2, centre + 0.085) for _, centre, _, x2, _ in self.contacts)
+            drawing.box("npc", x0 + left - 0.1, npc_low, x0 + right + 0.1, npc_high)
 
     def _level(self, x1):
         for net, centre, a, b, level in self.contacts:

@@ -104,7 +104,10 @@ switches, holds, ladder units and tap capacitors, 10322 um2) and the range-end c
 tap 1 (3608 um2) and tap 31 (3856 um2), each with its two holds. Each passes the kit's
 KLayout and Magic DRC, matches its schematic in LVS, and decides right in its own row at
 every corner (`signoff/pentac_slice.toml`, `signoff/pentac_cmp_tap1.toml`,
-`signoff/pentac_cmp_tap31.toml`, SIGNOFF PASS). The layout is in `doc/pentac_slice.png`.
+`signoff/pentac_cmp_tap31.toml`, SIGNOFF PASS). The kit's rule licon.15 (npc encloses each
+poly licon by 0.1 um) is not in the KLayout deck the sign-off runs, and its Magic rules do
+not flag a 0.09 um enclosure; `tests/test_layout_rules.py` checks it on the three cells.
+The layout is in `doc/pentac_slice.png`.
 
 The project's own rows:
 
@@ -161,7 +164,7 @@ Everything that is missed or not built stands in `signoff/pending` with its reas
 | `flow/` | the encoder's OpenROAD-flow-scripts configuration, its SDC, `run_flow.sh`, which runs the stock flow and times the routed encoder at the slow and the fast corner, the power report script, and `decide_fast.sp`, the slice deck behind the fastest decision in the SDC (`make decide-fast`) |
 | `pentac/` | Python measurements used by the post scripts, the behavioural model (`model.py`), `couplings.py`, which compares the extracted coupling of a latch's mirrored nets, and `command.py`, which runs the model benches' block decks and transistor ramp |
 | `signoff/` | sign-off configurations (`pentac.toml`, kind models, and `pentac_slice.toml`, `pentac_cmp_tap1.toml` and `pentac_cmp_tap31.toml`, kind analog), the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements, and planted faults |
+| `tests/` | pytest tests of the measurements and of the kit rule licon.15 on the drawn cells, and planted faults |
 | `doc/` | datasheet, carry report, design notes, the design review table, `plots.py`, which draws the datasheet's plots from a finished run, and the plots |
 
 ## Running

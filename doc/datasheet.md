@@ -110,8 +110,10 @@ The limits are the project's: 2 mV on the trip, met at every corner, and 1 mV on
 hysteresis, met at every corner but by the tap-1 comparator at ss_cold. There the clock
 generator leaves the hold 3.6 ns to track, and the hold keeps part of the last input
 (pending list). The slice (taps 12 and 13 with their switches, holds, ladder units and
-tap capacitors) is 10322 um2. Each cell passes the kit's DRC and LVS and decides right at
-20 mV at every corner in its own configuration (SIGNOFF PASS). Every mirrored net pair
+tap capacitors) is 10322 um2. Each cell passes the sign-off's DRC (the kit's KLayout deck and
+Magic's rules) and LVS and decides right at 20 mV at every corner in its own configuration
+(SIGNOFF PASS), and the project's tests check the kit's rule licon.15 (npc encloses each poly
+licon by 0.1 um), which that deck leaves out. Every mirrored net pair
 (OUTM and OUTP, DM and DP, Q and QB, the holds) sees each neighbour within 0.14 fF, but
 for tap 12's Q and QB, whose couplings to the tap and to VIN differ by 0.22 fF
 (`make couplings` on 407fb65).

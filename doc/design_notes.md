@@ -510,6 +510,12 @@ made while the change was built; the datasheet carries the CI run's.
   cut centre is snapped to the 5 nm grid. m1.5: 0.26 um metal 1 stripes, with the 0.06 um enclosure along the stripe. rpm.2 between
   parallel units: one rpm shape over both. met3.3c at the notch between bottom plates:
   one bottom plate under the whole capacitor grid.
+- **npc short of a lone gate's contact (licon.15).** The npc over each row's gate contacts
+  ended 0.1 um beyond the outermost gates. A 0.17 um licon on a lone 0.15 um gate is 0.01 um
+  wider on each side, so npc enclosed it by 0.09 um against the kit's 0.1 um: 8 places in the
+  tap 1 cell, 12 in the tap 31 cell, 16 in the slice. The sign-off's KLayout deck has no
+  licon.15 and its Magic rules did not flag it. Fix: the npc edge follows the outermost licon;
+  `tests/test_layout_rules.py` checks the rule on the three cells, with a planted fault.
 - **A 5 mV decision check fails on the schematic too.** The systematic trip offsets
   exceed 5 mV (-8.25 mV at tap 13, tt), so the slice's own row decides at 20 mV.
 
