@@ -196,7 +196,7 @@ findings S1 to S5 and where they stand are below.
        the 9 s ladder bench through its own row ladder_tap_error; offset
        searches of 11 runs of 7 ns.
      - clean-clone CI wall time, recorded in the README
-     - done: the whole of .ci/run, with the model and the encoder's flow, took 26.6 minutes of wall time on 8 cores in a clean clone of 06cbfb9 (design notes, CI over its 30 minutes)
+     - open: the whole of .ci/run took 26.6 minutes on 8 cores in a clean clone of 06cbfb9, then 35.1 minutes in one of 37f17f1 and 29.8 minutes in one of fad6bce on the same benches, so it is not held under 30 minutes with margin (pending list, ci_time)
 
 Review of the sampling front end
 ================================

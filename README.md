@@ -43,7 +43,10 @@ it, and registers the binary code as DOUT, two cycles after the sample.
 Every figure is from the `signoff run` that `.ci/run` made in a clean clone of commit
 37f17f1: 35.1 minutes of wall time on 8 cores and 239 CPU-minutes (user and system time of
 `.ci/run`), over the 30 minutes that CI aims at (pending list, `ci_time`). The commits
-after it change documents, the plots and a bench comment. Limits are the specification's.
+after it change documents, the plots, a bench comment, the tests, and the npc of the three
+drawn cells, from which Magic extracts the same netlists as before. The clean-clone CI run
+of fad6bce passed 38 of 42 specification items and failed only the four open rows, at the
+figures the pending list gives, in 29.8 minutes. Limits are the specification's.
 Corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C). Figures
 are from the schematic with wire estimates, except row 3 and the drawn comparators' rows,
 which are from the extraction of the comparator named, and the model's rows. The datasheet
@@ -106,7 +109,7 @@ KLayout and Magic DRC, matches its schematic in LVS, and decides right in its ow
 every corner (`signoff/pentac_slice.toml`, `signoff/pentac_cmp_tap1.toml`,
 `signoff/pentac_cmp_tap31.toml`, SIGNOFF PASS). The kit's rule licon.15 (npc encloses each
 poly licon by 0.1 um) is not in the KLayout deck the sign-off runs, and its Magic rules do
-not flag a 0.09 um enclosure; `tests/test_layout_rules.py` checks it on the three cells.
+not flag a 0.09 um enclosure; `tests/test_layout.py` checks it on the three cells.
 The layout is in `doc/pentac_slice.png`.
 
 The project's own rows:

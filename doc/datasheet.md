@@ -11,7 +11,8 @@ in reset and the encoder is cleared.
 Every figure below is from the clean-clone CI run of commit 37f17f1 (`.ci/run`, which
 runs `signoff run` on `signoff/pentac.toml` and on the three drawn cells'
 configurations), unless a line names another run. The later commits change documents,
-the plots and a bench comment. Limits are the specification's.
+the plots, a bench comment, the tests, and the npc of the three drawn cells, from which
+Magic extracts the same netlists as before. Limits are the specification's.
 
 ## Ports
 

@@ -515,7 +515,7 @@ made while the change was built; the datasheet carries the CI run's.
   wider on each side, so npc enclosed it by 0.09 um against the kit's 0.1 um: 8 places in the
   tap 1 cell, 12 in the tap 31 cell, 16 in the slice. The sign-off's KLayout deck has no
   licon.15 and its Magic rules did not flag it. Fix: the npc edge follows the outermost licon;
-  `tests/test_layout_rules.py` checks the rule on the three cells, with a planted fault.
+  `tests/test_layout.py` checks the rule on the three cells, with a planted fault.
 - **A 5 mV decision check fails on the schematic too.** The systematic trip offsets
   exceed 5 mV (-8.25 mV at tap 13, tt), so the slice's own row decides at 20 mV.
 
